@@ -187,6 +187,11 @@ def check_sweeps(sweeps, codes):
 def delay_errors(sweeps, codes, band):
     """Delay error in ps of each code against code 0 plus its nominal step, over the band."""
     reference = group_delay(sweeps[0].freq, sweeps[0].s21)[band]
+    # a passive line delays, so a code 0 delay at or below zero is a flipped phase sign
+    lowest = np.nanmin(reference)
+    if not lowest > 0:
+        raise MeasureError(f"code 0 group delay falls to {lowest / PS:.3f} ps, not positive "
+                           "(flipped phase sign or a wrong S21 vector)")
     errors = {}
     for code in codes:
         delay = group_delay(sweeps[code].freq, sweeps[code].s21)[band]

@@ -126,10 +126,10 @@ class StatesTest(unittest.TestCase):
         self.assertAlmostEqual(figures["rl_out_db"], 30 - 6.3, places=9)
 
     def test_flipped_phase_sign_fails(self):
-        figures = measure.states_figures(ideal_line(sign=-1))
-        self.assertGreater(figures["rms_error_ps"], 3)
-        expected = 2 * 3.125 * math.sqrt(np.mean(np.arange(64) ** 2.0))
-        self.assertAlmostEqual(figures["rms_error_ps"], expected, places=4)
+        with self.assertRaisesRegex(MeasureError, "code 0 group delay .* not positive"):
+            measure.states_figures(ideal_line(sign=-1))
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            measure.mismatch_figures(ideal_line(codes=(0, 1, 2, 4, 8), sign=-1))
 
     def test_one_code_off_by_one_ps(self):
         figures = measure.states_figures(ideal_line(errors={5: (1.0, 1.0)}))
