@@ -46,10 +46,8 @@ rsb sw_b 0 50
 xsw sw_com sw_a sw_b sel sel_b 0 ttd_spdt
 
 * BITS
-xb0 b0_in b0_out sel sel_b 0 ttd_fine_bit0
-xb1 b1_in b1_out sel sel_b 0 ttd_fine_bit1
-xb2 b2_in b2_out sel sel_b 0 ttd_fine_bit2
-xb3 b3_in b3_out sel sel_b 0 ttd_fine_bit3
+xfine b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
++ sel sel_b sel sel_b sel sel_b sel sel_b 0 ttd_fine_bits
 xb4 b4_in b4_out sel sel_b 0 ttd_bit_b4
 xb5 b5_in b5_out sel sel_b 0 ttd_bit_b5
 

@@ -1,4 +1,4 @@
-* ttd_fine_bit: coils of each fine bit, and one bit with its coils for block runs
+* ttd_fine_bit: coils of each fine bit, and the four bits on one core with their coils for block runs
 * LIN and LOUT are the far ends of the half links, so two bits joined there share one whole link coil.
 
 * B0 COILS
@@ -39,23 +39,19 @@ xlr1 RS RM ttd_coil lc=0.85n
 xlr2 RM RE ttd_coil lc=0.85n
 .ends ttd_fine_coils_b3
 
-* BLOCK-RUN WRAPPERS
-.subckt ttd_fine_bit0 IN OUT SEL SEL_B VSS
-xcore com_in com_out ds de rs re SEL SEL_B VSS ttd_fine_b0
-xcoils IN com_in com_out OUT ds de rs re ttd_fine_coils_b0
-.ends ttd_fine_bit0
-
-.subckt ttd_fine_bit1 IN OUT SEL SEL_B VSS
-xcore com_in com_out ds dm de rs rm re SEL SEL_B VSS ttd_fine_b1
-xcoils IN com_in com_out OUT ds dm de rs rm re ttd_fine_coils_b1
-.ends ttd_fine_bit1
-
-.subckt ttd_fine_bit2 IN OUT SEL SEL_B VSS
-xcore com_in com_out ds dm de rs rm re SEL SEL_B VSS ttd_fine_b2
-xcoils IN com_in com_out OUT ds dm de rs rm re ttd_fine_coils_b2
-.ends ttd_fine_bit2
-
-.subckt ttd_fine_bit3 IN OUT SEL SEL_B VSS
-xcore com_in com_out ds dm de rs rm re SEL SEL_B VSS ttd_fine_b3
-xcoils IN com_in com_out OUT ds dm de rs rm re ttd_fine_coils_b3
-.ends ttd_fine_bit3
+* BLOCK RUNS
+* One core with each bit wrapped in its own coils, so that the block runs simulate the core as drawn and
+* extracted. The bits share only VSS inside the core.
+.subckt ttd_fine_bits IN0 OUT0 IN1 OUT1 IN2 OUT2 IN3 OUT3
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
+xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
++ b0_ds b0_de b0_rs b0_re
++ b1_ds b1_dm b1_de b1_rs b1_rm b1_re
++ b2_ds b2_dm b2_de b2_rs b2_rm b2_re
++ b3_ds b3_dm b3_de b3_rs b3_rm b3_re
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS ttd_fine_core
+xcoils0 IN0 b0_in b0_out OUT0 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
+xcoils1 IN1 b1_in b1_out OUT1 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
+xcoils2 IN2 b2_in b2_out OUT2 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2
+xcoils3 IN3 b3_in b3_out OUT3 b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
+.ends ttd_fine_bits
