@@ -1,6 +1,5 @@
 * ttd_fine_core: fine bits b0 to b3 with their switches and MIM capacitors, coil terminals as pins
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
-* cw_* are estimated wire loads for the schematic, 10 fF at switch nodes and 5 fF at mid nodes.
 
 * B0 SHARE, 3.125 PS
 * one pi-section per arm: its 0.18 ps of step ripple at tt is inside the 0.2 ps flatness budget
@@ -13,12 +12,6 @@ xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69
 * reference arm ends, 10 fF
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-cw_in IN VSS 10f
-cw_out OUT VSS 10f
-cw_ds DS VSS 10f
-cw_de DE VSS 10f
-cw_rs RS VSS 10f
-cw_re RE VSS 10f
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
@@ -32,14 +25,6 @@ xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
 xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
-cw_in IN VSS 10f
-cw_out OUT VSS 10f
-cw_ds DS VSS 10f
-cw_de DE VSS 10f
-cw_rs RS VSS 10f
-cw_re RE VSS 10f
-cw_dm DM VSS 5f
-cw_rm RM VSS 5f
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
@@ -52,14 +37,6 @@ xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
 xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-cw_in IN VSS 10f
-cw_out OUT VSS 10f
-cw_ds DS VSS 10f
-cw_de DE VSS 10f
-cw_rs RS VSS 10f
-cw_re RE VSS 10f
-cw_dm DM VSS 5f
-cw_rm RM VSS 5f
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
@@ -73,14 +50,6 @@ xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.76 l=3.76
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
-cw_in IN VSS 10f
-cw_out OUT VSS 10f
-cw_ds DS VSS 10f
-cw_de DE VSS 10f
-cw_rs RS VSS 10f
-cw_re RE VSS 10f
-cw_dm DM VSS 5f
-cw_rm RM VSS 5f
 .ends ttd_fine_b3
 
 * CORE

@@ -1,0 +1,362 @@
+import sys
+
+import klayout.db as db
+
+# MIM SIDES
+# Square cap_mim_m3_1 side in um at each coil terminal, equal to circuits/ttd_fine_core.spice.
+# 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
+MIM_SIDE = {
+    "B0_DS": 5.69, "B0_DE": 5.69, "B0_RS": 2.1, "B0_RE": 2.1,
+    "B1_DS": 2.13, "B1_DM": 9.97, "B1_DE": 2.13, "B1_RS": 1.24, "B1_RM": 6.05, "B1_RE": 1.24,
+    "B2_DS": 4.86, "B2_DM": 11.38, "B2_DE": 4.86, "B2_RS": 4.74, "B2_RM": 1.43, "B2_RE": 4.74,
+    "B3_DS": 3.76, "B3_DM": 16.85, "B3_DE": 3.76, "B3_RS": 4.95, "B3_RM": 0, "B3_RE": 4.95,
+}
+
+# COM pad length from the schematic's l = (rpad - 137) / 115
+RPAD = {0: 852, 1: 462, 2: 659, 3: 344}
+
+LAYER = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16),
+}
+
+# DEVICE PITCHES
+STRIP = 0.29  # source and drain strip, as in the schematic's ad and as
+GATE = 0.15
+FINGER = 5.0
+SERIES_FINGERS = 40
+SHUNT_FINGERS = 8
+
+# SPDT FLOORPLAN, distances from the COM axis
+SERIES_START = 1.0  # room for the substrate tie on the axis
+SHUNT_GAP = 2.0
+STACK = 1.0  # width of the via stacks and met4 arm routes
+ARM_SLOT = 12.0
+MID_SLOT = 26.0
+SPDT_PITCH = 54.0
+MID_SPAN = 56.0  # room for the two mid slots of a two-section bit
+
+# Y LEVELS
+COM_BUS = (-2.0, -1.0)
+ARM_BUS = (5.6, 6.6)
+BIAS_ROW = 7.6
+VSS_RAIL = (8.6, 9.2)
+SLOT_BASE = 9.8
+SEL_BUS = (-6.2, -5.8)
+SEL_B_BUS = (-7.0, -6.6)
+VSS_BUS = (-13.6, -12.8)
+GATE_ROW = -3.5
+SHUNT_GATE_ROW = -4.5
+RPAD_TOP = -3.3
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("ttd_fine_core")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYER.items()}
+        self.implants = {name: db.Region() for name in ("rpm", "psdm", "npc")}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        shape = db.DBox(x0, y0, x1, y1)
+        if layer in self.implants:
+            self.implants[layer].insert(shape.to_itype(self.layout.dbu))
+        else:
+            self.cell.shapes(self.index[layer]).insert(shape)
+
+    def pin(self, layer, name, x, y, half=0.2):
+        self.box(layer + "pin", x - half, y - half, x + half, y + half)
+        self.cell.shapes(self.index[layer + "pin"]).insert(db.DText(name, snap(x), snap(y)))
+
+    def write(self, path):
+        # each implant is merged so that neighbouring resistors share one rpm, psdm and npc area
+        for name, region in self.implants.items():
+            self.cell.shapes(self.index[name]).insert(region.merged())
+        self.layout.write(path)
+
+
+class Side:
+    """Draws in distances from an SPDT axis; sign -1 mirrors to the left."""
+
+    def __init__(self, core, axis, sign):
+        self.core, self.axis, self.sign = core, axis, sign
+
+    def box(self, layer, d0, y0, d1, y1):
+        self.core.box(layer, self.axis + self.sign * d0, y0, self.axis + self.sign * d1, y1)
+
+    def along(self, layer, u0, u1, v0, v1, vertical):
+        if vertical:
+            self.box(layer, v0, u0, v1, u1)
+        else:
+            self.box(layer, u0, v0, u1, v1)
+
+
+# VIAS AND CONTACTS
+
+def cuts(side, layer, d0, y0, d1, y1, size, space, margin):
+    pitch = size + space
+    columns = max(1, int((d1 - d0 - 2 * margin + space) / pitch + 1e-9))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-9))
+    first_d = (d0 + d1) / 2 - (columns * pitch - space) / 2
+    first_y = (y0 + y1) / 2 - (rows * pitch - space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            d = first_d + column * pitch
+            y = first_y + row * pitch
+            side.box(layer, d, y, d + size, y + size)
+
+
+def stack(side, d0, y0, d1, y1, top="met4"):
+    """met1 up to `top` over one rectangle."""
+    levels = [("via1", "met2", 0.15, 0.17, 0.085), ("via2", "met3", 0.2, 0.2, 0.085),
+              ("via3", "met4", 0.2, 0.2, 0.09)]
+    side.box("met1", d0, y0, d1, y1)
+    for via, metal, size, space, margin in levels:
+        cuts(side, via, d0, y0, d1, y1, size, space, margin)
+        side.box(metal, d0, y0, d1, y1)
+        if metal == top:
+            break
+
+
+# DEVICES
+
+def nfet(side, start, fingers, gate_reach):
+    """Fingers along x from distance `start`; even strips go down to y < 0, odd strips up.
+
+    The gate bar runs under the device and its li goes on to `gate_reach`.
+    """
+    width = (fingers + 1) * STRIP + fingers * GATE
+    end = start + width
+    side.box("diff", start, 0, end, FINGER)
+    side.box("nsdm", start - 0.125, -0.125, end + 0.125, FINGER + 0.125)
+
+    # gates and gate bar
+    for finger in range(fingers):
+        gate = start + STRIP + finger * (STRIP + GATE)
+        side.box("poly", gate, -0.2, gate + GATE, FINGER + 0.13)
+    first, last = start + STRIP, end - STRIP
+    side.box("poly", first, -0.55, last, -0.2)
+    side.box("npc", first - 0.1, -0.56, last + 0.1, -0.19)
+    cuts(side, "licon", first, -0.46, last, -0.29, 0.17, 0.17, 0.08)
+    reach = max(gate_reach, end) if gate_reach > start else min(gate_reach, start)
+    side.box("li", min(first, reach), -0.54, max(last, reach), -0.21)
+
+    # source and drain strips
+    licons = int((FINGER - 0.12 + 0.17) / 0.34)
+    licon_start = (FINGER - (licons * 0.34 - 0.17)) / 2
+    licon_end = FINGER - licon_start
+    for strip in range(fingers + 1):
+        left = start + strip * (STRIP + GATE)
+        middle = left + STRIP / 2
+        for index in range(licons):
+            y = licon_start + index * 0.34
+            side.box("licon", middle - 0.085, y, middle + 0.085, y + 0.17)
+        side.box("li", middle - 0.085, licon_start - 0.08, middle + 0.085, licon_end + 0.08)
+        cuts(side, "mcon", middle - 0.085, licon_start - 0.08, middle + 0.085, licon_end + 0.08,
+             0.17, 0.19, 0.0)
+        if strip % 2 == 0:
+            side.box("met1", middle - 0.115, COM_BUS[1], middle + 0.115, licon_end + 0.05)
+        else:
+            side.box("met1", middle - 0.115, licon_start - 0.05, middle + 0.115, ARM_BUS[0])
+    return end
+
+
+def resistor(side, start, middle, width, length, vertical=False, toward=1):
+    """res_high_po from `start` along its length (x, or y going `toward`); returns the head centres."""
+    def along(layer, u0, u1, v0, v1):
+        if vertical:
+            side.along(layer, start + toward * u0, start + toward * u1, v0, v1, True)
+        else:
+            side.along(layer, start + u0, start + u1, v0, v1, False)
+
+    head = 2.1
+    body = (head, head + length)
+    half = width / 2
+    along("poly", 0, length + 2 * head, middle - half, middle + half)
+    along("polyres", body[0], body[1], middle - half, middle + half)
+    along("psdm", body[0] - 2.21, body[1] + 2.21, middle - half - 0.11, middle + half + 0.11)
+    along("npc", body[0] - 2.195, body[1] + 2.195, middle - half - 0.095, middle + half + 0.095)
+    rpm_half = max(half + 0.29, 0.64)
+    along("rpm", body[0] - 2.2, body[1] + 2.2, middle - rpm_half, middle + rpm_half)
+
+    contacts = max(1, int((width + 0.1) / 0.71))
+    mcon_columns = max(1, int((width - 0.1 - 0.06 + 0.19) / 0.36))
+    centres = []
+    for end, outward in ((body[0], -1), (body[1], 1)):
+        inner, outer = end + outward * 0.02, end + outward * 2.02
+        for index in range(contacts):
+            v = middle - (contacts * 0.71 - 0.52) / 2 + index * 0.71
+            along("licon", inner, outer, v, v + 0.19)
+        along("li", end - outward * 0.06, end + outward * head, middle - half, middle + half)
+        along("met1", end - outward * 0.035, end + outward * 2.07, middle - half + 0.05,
+              middle + half - 0.05)
+        low, high = sorted((inner, outer))
+        for row in range(5):
+            u = (low + high) / 2 - (5 * 0.36 - 0.19) / 2 + row * 0.36
+            for column in range(mcon_columns):
+                v = middle - (mcon_columns * 0.36 - 0.19) / 2 + column * 0.36
+                along("mcon", u, u + 0.17, v, v + 0.17)
+        centre = end + outward * head / 2
+        centres.append(start + toward * centre if vertical else start + centre)
+    return centres
+
+
+def tap(side, d0, y0, d1, y1):
+    side.box("tap", d0, y0, d1, y1)
+    side.box("psdm", d0 - 0.125, y0 - 0.125, d1 + 0.125, y1 + 0.125)
+    cuts(side, "licon", d0, y0, d1, y1, 0.17, 0.17, 0.12)
+    side.box("li", d0 + 0.04, y0 + 0.04, d1 - 0.04, y1 - 0.04)
+    cuts(side, "mcon", d0 + 0.04, y0 + 0.04, d1 - 0.04, y1 - 0.04, 0.17, 0.19, 0.0)
+
+
+def mim(core, name, x, y):
+    side = MIM_SIDE.get(name, 0)
+    half = side / 2 if side else STACK / 2
+    core.box("met4", x - half, y - half, x + half, y + half)
+    if side:
+        core.box("capm", x - half, y - half, x + half, y + half)
+        plain = Side(core, 0, 1)
+        cuts(plain, "via3", x - half, y - half, x + half, y + half, 0.2, 0.2, 0.2)
+    core.pin("met4", name, x, y)
+
+
+def slot(core, x, width, height):
+    """met3 bottom plate of one MIM slot, tied to the VSS rail below it."""
+    core.box("met3", x - width / 2, VSS_RAIL[0], x + width / 2, SLOT_BASE + height)
+    plain = Side(core, 0, 1)
+    for d in (x - width / 2 + 0.5, x + width / 2 - 1.5):
+        stack(plain, d, VSS_RAIL[0], d + 1.0, VSS_RAIL[1], top="met3")
+
+
+# SPDT
+
+def half_spdt(core, axis, sign, arm, sel_near, sel_far):
+    """One arm of an SPDT: series and shunt devices, gate and bias resistors, VSS ties."""
+    side = Side(core, axis, sign)
+    series_end = SERIES_START + (SERIES_FINGERS + 1) * STRIP + SERIES_FINGERS * GATE
+    shunt_start = series_end + SHUNT_GAP
+    shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
+    gate_drop = series_end + SHUNT_GAP / 2
+    shunt_drop = shunt_end + 0.7
+    strap = (shunt_end + 1.4, shunt_end + 2.0)
+
+    # series device, drains up to the arm bus, sources down to COM
+    nfet(side, SERIES_START, SERIES_FINGERS, gate_drop + 0.15)
+    side.box("met1", 0, COM_BUS[0], series_end, COM_BUS[1])
+
+    # shunt device, drains up to the arm bus, sources down to VSS
+    nfet(side, shunt_start, SHUNT_FINGERS, shunt_drop + 0.15)
+    side.box("met1", shunt_start, COM_BUS[0], strap[1], COM_BUS[1])
+    side.box("met1", SERIES_START + 0.1, ARM_BUS[0], shunt_end, ARM_BUS[1])
+
+    # arm up to met4, then to the centre of its MIM slot
+    centre = SERIES_START + (series_end - SERIES_START) / 2
+    stack(side, centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, ARM_BUS[1])
+    side.box("met4", centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, SLOT_BASE + ARM_SLOT / 2)
+    slot(core, axis + sign * centre, ARM_SLOT, ARM_SLOT)
+    mim(core, arm, axis + sign * centre, SLOT_BASE + ARM_SLOT / 2)
+
+    # gate drops in li to the gate resistors
+    side.box("li", gate_drop - 0.15, GATE_ROW, gate_drop + 0.15, -0.21)
+    side.box("li", shunt_drop - 0.15, SHUNT_GATE_ROW, shunt_drop + 0.15, -0.21)
+
+    # series gate resistor, 0.35 x 9.08
+    gate_length = 9.08 + 4.2
+    near, _ = resistor(side, gate_drop + 0.5 - gate_length, GATE_ROW, 0.35, 9.08)
+    side.box("met1", near - 0.25, sel_near[0], near + 0.25, GATE_ROW + 0.125)
+    cuts(side, "via1", near - 0.25, sel_near[0], near + 0.25, sel_near[1], 0.15, 0.17, 0.085)
+
+    # shunt gate resistor, 0.35 x 9.08
+    near, _ = resistor(side, shunt_drop + 0.5 - gate_length, SHUNT_GATE_ROW, 0.35, 9.08)
+    side.box("met1", near - 0.25, sel_far[0], near + 0.25, SHUNT_GATE_ROW + 0.125)
+    cuts(side, "via1", near - 0.25, sel_far[0], near + 0.25, sel_far[1], 0.15, 0.17, 0.085)
+
+    # arm bias resistor, 0.35 x 19.13, arm bus to the VSS rail
+    inner, outer = resistor(side, 1.5, BIAS_ROW, 0.35, 19.13)
+    side.box("met1", inner - 0.25, ARM_BUS[1] - 0.1, inner + 0.25, BIAS_ROW)
+    side.box("met1", outer - 0.25, BIAS_ROW, outer + 0.25, VSS_RAIL[0] + 0.1)
+
+    # substrate ties on the VSS strap and along the VSS bus
+    tap(side, strap[0] + 0.095, -1.0, strap[0] + 0.505, FINGER)
+    side.box("met1", strap[0], VSS_BUS[0], strap[1], VSS_RAIL[1])
+    return strap[1]
+
+
+def spdt(core, axis, com, arms, sel_bus, sel_b_bus, rpad, a_sign):
+    """arms = (A node, B node); the A arm is drawn on the a_sign side of the axis."""
+    # each side's series gate resistor goes to its own select line, the shunt one to the other
+    for sign, arm, near, far in ((a_sign, arms[0], sel_bus, sel_b_bus),
+                                 (-a_sign, arms[1], sel_b_bus, sel_bus)):
+        edge = half_spdt(core, axis, sign, arm, near, far)
+
+    # substrate ties along the VSS bus and between the series devices, so that every
+    # n-diffusion is near a tap
+    centre = Side(core, axis, 1)
+    tap(centre, 1.1 - edge, VSS_BUS[0] + 0.195, edge - 1.1, VSS_BUS[1] - 0.195)
+    tap(centre, -0.205, 0, 0.205, FINGER)
+    centre.box("met1", -0.3, 0, 0.3, VSS_RAIL[1])
+
+    # COM pad, 2.85 wide, from the COM bus down to the VSS bus
+    length = round((rpad - 137) / 115, 3)
+    top, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
+    centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
+    stack(centre, -STACK / 2, COM_BUS[0], STACK / 2, COM_BUS[1])
+    core.pin("met4", com, axis, sum(COM_BUS) / 2)
+    return edge
+
+
+# FINE BITS
+
+def draw():
+    core = Core()
+    axis = 0.0
+    first = axis
+    for bit in range(4):
+        name = f"B{bit}"
+        com_in = "IN" if bit == 0 else f"{name}_IN"
+        com_out = "OUT" if bit == 3 else f"{name}_OUT"
+        sel = (f"SEL{bit}", f"SEL_B{bit}")
+        sections = 1 if bit == 0 else 2
+        out_axis = axis + SPDT_PITCH + (MID_SPAN if sections == 2 else 0)
+
+        spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), SEL_BUS, SEL_B_BUS, RPAD[bit], -1)
+        edge = spdt(core, out_axis, com_out, (f"{name}_DE", f"{name}_RE"), SEL_BUS, SEL_B_BUS,
+                    RPAD[bit], 1)
+
+        # mid slots side by side, delay arm first
+        if sections == 2:
+            middle = (axis + out_axis) / 2
+            for offset, node in ((-MID_SLOT / 2 - 1, "DM"), (MID_SLOT / 2 + 1, "RM")):
+                slot(core, middle + offset, MID_SLOT, MID_SLOT)
+                mim(core, f"{name}_{node}", middle + offset, SLOT_BASE + MID_SLOT / 2)
+
+        # select lines of the bit
+        left, right = axis - edge, out_axis + edge
+        for bus, label in zip((SEL_BUS, SEL_B_BUS), sel):
+            core.box("met2", left, bus[0], right, bus[1])
+            core.pin("met2", label, left + 0.5, sum(bus) / 2, half=0.15)
+        last = out_axis
+        axis = out_axis + SPDT_PITCH
+
+    # VSS bus and rail over the whole core
+    left, right = first - edge, last + edge
+    core.box("met1", left, VSS_BUS[0], right, VSS_BUS[1])
+    core.box("met1", left, VSS_RAIL[0], right, VSS_RAIL[1])
+    core.pin("met1", "VSS", left + 0.5, sum(VSS_BUS) / 2)
+    return core
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: ttd_fine_core.py OUT.gds")
+    draw().write(sys.argv[1])
