@@ -1,6 +1,7 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF  ?= signoff
 BUILD    ?= build
 CORNER   ?= tt
@@ -11,10 +12,11 @@ CONFIG     := signoff/khudel.toml
 CTRL_RTL   := rtl/ttd_ctrl.sv
 CTRL_TB    := tests/tb_ttd_ctrl.sv
 STIMULUS   := benches/function_stimulus.inc
+CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 
-.PHONY: all setup test test-measure test-ctrl states bits bits-corners signoff clean
+.PHONY: all setup test test-measure test-ctrl states bits bits-corners signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp
+all: $(BUILD)/ttd_ctrl.vvp $(CORE_GDS)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -34,6 +36,15 @@ $(BUILD)/tb_ttd_ctrl.vvp: $(CTRL_TB) $(CTRL_RTL) | $(BUILD)
 
 $(STIMULUS): khudel/stimulus.py
 	$(PYTHON) -m khudel.stimulus $@
+
+# DRAWN CORE
+# PYTHON_EXE is the interpreter that has the klayout module.
+$(CORE_GDS): layout/ttd_fine_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/ttd_fine_core.py $@
+
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/core_png.py $< doc/ttd_fine_core.png
 
 # TESTS
 test: test-measure test-ctrl

@@ -233,6 +233,13 @@ def mismatch_figures(sweeps):
             for bit in range(MISMATCH_BITS)}
 
 
+def core_figures(sweeps):
+    """The fine steps of the drawn core and the largest of them."""
+    figures = mismatch_figures(sweeps)
+    figures["core_step_error_ps"] = max(figures.values())
+    return figures
+
+
 # TRANSIENT PHASORS
 
 def check_time(time, label, freq):

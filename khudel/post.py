@@ -8,7 +8,7 @@ from pathlib import Path
 from khudel import measure
 from khudel.measure import MeasureError
 
-BENCHES = ("states", "mismatch", "p1db", "function")
+BENCHES = ("states", "mismatch", "core", "p1db", "function")
 
 
 class Parser(argparse.ArgumentParser):
@@ -114,6 +114,10 @@ def figures_of(arguments):
     if arguments.bench == "mismatch":
         codes = [0] + [1 << bit for bit in range(measure.MISMATCH_BITS)]
         return measure.mismatch_figures(load_sweeps(folder, codes))
+
+    if arguments.bench == "core":
+        codes = [0] + [1 << bit for bit in range(measure.MISMATCH_BITS)]
+        return measure.core_figures(load_sweeps(folder, codes))
 
     if arguments.bench == "p1db":
         return measure.p1db_figures(p1db_levels(folder), freq, arguments.window * measure.NS)

@@ -34,6 +34,7 @@ SHUNT_FINGERS = 8
 SERIES_START = 1.0  # room for the substrate tie on the axis
 SHUNT_GAP = 2.0
 STACK = 1.0  # width of the via stacks and met4 arm routes
+TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
 SPDT_PITCH = 54.0
@@ -219,23 +220,27 @@ def tap(side, d0, y0, d1, y1):
     cuts(side, "mcon", d0 + 0.04, y0 + 0.04, d1 - 0.04, y1 - 0.04, 0.17, 0.19, 0.0)
 
 
-def mim(core, name, x, y):
+def mim(core, name, x, y, outward):
+    """MIM centred in its slot with the pin on its top plate; a met3 tab on the `outward`
+    side of the arm route ties the bottom plate down to the VSS rail."""
     side = MIM_SIDE.get(name, 0)
     half = side / 2 if side else STACK / 2
     core.box("met4", x - half, y - half, x + half, y + half)
-    if side:
-        core.box("capm", x - half, y - half, x + half, y + half)
-        plain = Side(core, 0, 1)
-        cuts(plain, "via3", x - half, y - half, x + half, y + half, 0.2, 0.2, 0.2)
     core.pin("met4", name, x, y)
+    if not side:
+        return
 
-
-def slot(core, x, width, height):
-    """met3 bottom plate of one MIM slot, tied to the VSS rail below it."""
-    core.box("met3", x - width / 2, VSS_RAIL[0], x + width / 2, SLOT_BASE + height)
+    # the bottom plate hugs the MIM, because met4 fringing onto a wider plate loads the node
     plain = Side(core, 0, 1)
-    for d in (x - width / 2 + 0.5, x + width / 2 - 1.5):
-        stack(plain, d, VSS_RAIL[0], d + 1.0, VSS_RAIL[1], top="met3")
+    core.box("capm", x - half, y - half, x + half, y + half)
+    cuts(plain, "via3", x - half, y - half, x + half, y + half, 0.2, 0.2, 0.2)
+    margin = half + 0.2
+    core.box("met3", x - margin, y - margin, x + margin, y + margin)
+    # Magic wants other met3 1.34 um from the MIM, so the tab steps out with the MIM's size
+    tab = x + outward * (half + TAB_CLEARANCE + STACK / 2)
+    core.box("met3", x, y - STACK / 2, tab + outward * STACK / 2, y + STACK / 2)
+    core.box("met3", tab - STACK / 2, VSS_RAIL[0], tab + STACK / 2, y)
+    stack(plain, tab - STACK / 2, VSS_RAIL[0], tab + STACK / 2, VSS_RAIL[1], top="met3")
 
 
 # SPDT
@@ -263,8 +268,7 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     centre = SERIES_START + (series_end - SERIES_START) / 2
     stack(side, centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, ARM_BUS[1])
     side.box("met4", centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, SLOT_BASE + ARM_SLOT / 2)
-    slot(core, axis + sign * centre, ARM_SLOT, ARM_SLOT)
-    mim(core, arm, axis + sign * centre, SLOT_BASE + ARM_SLOT / 2)
+    mim(core, arm, axis + sign * centre, SLOT_BASE + ARM_SLOT / 2, sign)
 
     # gate drops in li to the gate resistors
     side.box("li", gate_drop - 0.15, GATE_ROW, gate_drop + 0.15, -0.21)
@@ -336,9 +340,9 @@ def draw():
         # mid slots side by side, delay arm first
         if sections == 2:
             middle = (axis + out_axis) / 2
-            for offset, node in ((-MID_SLOT / 2 - 1, "DM"), (MID_SLOT / 2 + 1, "RM")):
-                slot(core, middle + offset, MID_SLOT, MID_SLOT)
-                mim(core, f"{name}_{node}", middle + offset, SLOT_BASE + MID_SLOT / 2)
+            for sign, node in ((-1, "DM"), (1, "RM")):
+                mim(core, f"{name}_{node}", middle + sign * (MID_SLOT / 2 + 1),
+                    SLOT_BASE + MID_SLOT / 2, sign)
 
         # select lines of the bit
         left, right = axis - edge, out_axis + edge

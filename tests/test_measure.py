@@ -231,6 +231,61 @@ class MismatchTest(unittest.TestCase):
         self.assertAlmostEqual(figures["step_error_b3_ps"], 0.12345, places=5)
 
 
+# CORE BENCH
+
+class CoreTest(unittest.TestCase):
+    codes = (0, 1, 2, 4, 8)
+
+    def test_known_steps(self):
+        errors = {1: (0.3, -0.6), 2: (0.1, 0.1), 4: (-0.2, 0.05), 8: (0.4, 0.4)}
+        figures = measure.core_figures(ideal_line(codes=self.codes, errors=errors))
+        self.assertEqual(list(figures), [f"step_error_b{bit}_ps" for bit in range(4)]
+                         + ["core_step_error_ps"])
+        for bit, value in enumerate((0.6, 0.1, 0.2, 0.4)):
+            self.assertAlmostEqual(figures[f"step_error_b{bit}_ps"], value, places=9)
+        self.assertAlmostEqual(figures["core_step_error_ps"], 0.6, places=9)
+
+    def test_worst_bit_first_or_last(self):
+        for errors, worst in (({1: (-1.5, 0.0), 8: (0.0, 0.7)}, 1.5),
+                              ({1: (0.0, 0.7), 8: (-1.5, 0.0)}, 1.5),
+                              ({2: (0.2, 0.2), 4: (0.9, -0.9)}, 0.9)):
+            figures = measure.core_figures(ideal_line(codes=self.codes, errors=errors))
+            self.assertAlmostEqual(figures["core_step_error_ps"], worst, places=9)
+
+    def test_reference_error_moves_every_step(self):
+        figures = measure.core_figures(ideal_line(codes=self.codes, errors={0: (2.0, 2.0)}))
+        for bit in range(4):
+            self.assertAlmostEqual(figures[f"step_error_b{bit}_ps"], 2.0, places=9)
+
+    def test_flipped_phase_sign_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            measure.core_figures(ideal_line(codes=self.codes, sign=-1))
+
+    def test_cli_and_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweeps(folder, ideal_line(codes=self.codes, errors={4: (0.0, -1.25)}))
+            status, figures, error = run_post("core", folder)
+            self.assertEqual(status, 0, error)
+            self.assertAlmostEqual(figures["core_step_error_ps"], 1.25, places=5)
+            self.assertAlmostEqual(figures["step_error_b2_ps"], 1.25, places=5)
+
+            (Path(folder) / "sp_08.dat").unlink()
+            status, figures, error = run_post("core", folder)
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("sp_08.dat", error)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweeps(folder, ideal_line(codes=self.codes))
+            path = Path(folder) / "sp_02.dat"
+            lines = path.read_text().splitlines()
+            lines[20] = lines[20].replace("e", "x", 1)
+            path.write_text("\n".join(lines) + "\n")
+            status, figures, error = run_post("core", folder)
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("sp_02.dat", error)
+
+
 # READING AND CHECKING INPUTS
 
 class InputTest(unittest.TestCase):
