@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 # MIM SIDES
-# Square cap_mim_m3_1 side in um at each coil terminal, equal to circuits/ttd_fine_core.spice.
+# Square cap_mim_m3_1 side in um at each coil terminal, equal to the schematic of ttd_fine_core.
 # 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
 MIM_SIDE = {
     "B0_DS": 5.69, "B0_DE": 5.69, "B0_RS": 2.1, "B0_RE": 2.1,

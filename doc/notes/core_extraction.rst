@@ -1,0 +1,75 @@
+Extracted wiring of the drawn core
+==================================
+
+The drawn ttd_fine_core lost the schematic's estimated wire loads (10 fF at each switch node, 5 fF at each mid
+node) and is judged through its Magic C-only extraction. The first extraction gave 1.034 ps of b3 step error
+at tt against the 1 ps of core_step_error, while the same bench on the schematic gave 0.209 ps (bench
+``core`` at tt, extracted and schematic).
+
+Cause
+-----
+
+Nearly all of the shift sits on b3's delay-arm mid node. B3_DM carried 29.6 fF of wiring and B3_RM, which has
+no MIM, 0.4 fF. Magic counts the met4 top plate over met3 as wiring at 0.084 fF/um2 (its default met4 to met3
+overlap), on top of the MIM device itself, although the capm plate lies between the two. Under the 16.85 um
+MIM of B3_DM this is 24 fF, about 4% of the MIM. The rest came from met4 fringing onto the met3 bottom plates,
+which were first drawn as whole 12 um and 26 um slots.
+
+Fix
+---
+
+Each bottom plate now hugs its MIM (0.2 um of met3 around capm), and a met3 tab beside the arm route ties it to
+the VSS rail. B3_DM fell to 27.3 fF and b3's step error to 0.988 ps, so the row is met at tt with 0.012 ps to
+spare. No MIM was resized. The MIM overlap that Magic counts stays in every extraction, and b3's sizing must
+allow for it.
+
+Extracted wiring
+----------------
+
+Wiring at the RF nodes of b2 and b3 (extraction of the drawn core, build of ``make all``). The total includes
+31.7 fF from each arm end to its COM node across the series device's interleaved drain and source strips,
+3.2 fF to the series gate and 0.6 fF to the shunt gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic estimate, fF
+     - Extracted to VSS, fF
+     - Extracted in total, fF
+   * - B2_DS, B2_DE
+     - 10
+     - 13.0
+     - 48.5
+   * - B2_RS, B2_RE
+     - 10
+     - 12.9
+     - 48.3
+   * - B2_DM
+     - 5
+     - 13.2
+     - 13.2
+   * - B2_RM
+     - 5
+     - 0.5
+     - 0.5
+   * - B3_DS, B3_DE
+     - 10
+     - 12.0
+     - 47.5
+   * - B3_RS, B3_RE
+     - 10
+     - 13.1
+     - 48.5
+   * - B3_DM
+     - 5
+     - 27.3
+     - 27.3
+   * - B3_RM
+     - 5
+     - 0.2
+     - 0.2
+   * - B2_IN to OUT (COM nodes)
+     - 10
+     - 6.0
+     - 78.3
