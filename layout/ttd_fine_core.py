@@ -134,7 +134,7 @@ def stack(side, d0, y0, d1, y1, top="met4"):
 def nfet(side, start, fingers, gate_reach):
     """Fingers along x from distance `start`; even strips go down to y < 0, odd strips up.
 
-    The gate bar runs under the device and its li goes on to `gate_reach`.
+    The gate bar runs under the device and its li goes on outward to `gate_reach`.
     """
     width = (fingers + 1) * STRIP + fingers * GATE
     end = start + width
@@ -149,8 +149,7 @@ def nfet(side, start, fingers, gate_reach):
     side.box("poly", first, -0.55, last, -0.2)
     side.box("npc", first - 0.1, -0.56, last + 0.1, -0.19)
     cuts(side, "licon", first, -0.46, last, -0.29, 0.17, 0.17, 0.08)
-    reach = max(gate_reach, end) if gate_reach > start else min(gate_reach, start)
-    side.box("li", min(first, reach), -0.54, max(last, reach), -0.21)
+    side.box("li", first, -0.54, gate_reach, -0.21)
 
     # source and drain strips
     licons = int((FINGER - 0.12 + 0.17) / 0.34)
@@ -275,7 +274,7 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     side.box("li", shunt_drop - 0.15, SHUNT_GATE_ROW, shunt_drop + 0.15, -0.21)
 
     # series gate resistor, 0.35 x 9.08
-    gate_length = 9.08 + 4.2
+    gate_length = 9.08 + 2 * 2.1  # body and two contact heads
     near, _ = resistor(side, gate_drop + 0.5 - gate_length, GATE_ROW, 0.35, 9.08)
     side.box("met1", near - 0.25, sel_near[0], near + 0.25, GATE_ROW + 0.125)
     cuts(side, "via1", near - 0.25, sel_near[0], near + 0.25, sel_near[1], 0.15, 0.17, 0.085)
@@ -296,11 +295,11 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     return strap[1]
 
 
-def spdt(core, axis, com, arms, sel_bus, sel_b_bus, rpad, a_sign):
+def spdt(core, axis, com, arms, rpad, a_sign):
     """arms = (A node, B node); the A arm is drawn on the a_sign side of the axis."""
     # each side's series gate resistor goes to its own select line, the shunt one to the other
-    for sign, arm, near, far in ((a_sign, arms[0], sel_bus, sel_b_bus),
-                                 (-a_sign, arms[1], sel_b_bus, sel_bus)):
+    for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
+                                 (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
         edge = half_spdt(core, axis, sign, arm, near, far)
 
     # substrate ties along the VSS bus and between the series devices, so that every
@@ -312,7 +311,7 @@ def spdt(core, axis, com, arms, sel_bus, sel_b_bus, rpad, a_sign):
 
     # COM pad, 2.85 wide, from the COM bus down to the VSS bus
     length = round((rpad - 137) / 115, 3)
-    top, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
+    _, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
     centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
     stack(centre, -STACK / 2, COM_BUS[0], STACK / 2, COM_BUS[1])
     core.pin("met4", com, axis, sum(COM_BUS) / 2)
@@ -333,9 +332,8 @@ def draw():
         sections = 1 if bit == 0 else 2
         out_axis = axis + SPDT_PITCH + (MID_SPAN if sections == 2 else 0)
 
-        spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), SEL_BUS, SEL_B_BUS, RPAD[bit], -1)
-        edge = spdt(core, out_axis, com_out, (f"{name}_DE", f"{name}_RE"), SEL_BUS, SEL_B_BUS,
-                    RPAD[bit], 1)
+        spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), RPAD[bit], -1)
+        edge = spdt(core, out_axis, com_out, (f"{name}_DE", f"{name}_RE"), RPAD[bit], 1)
 
         # mid slots side by side, delay arm first
         if sections == 2:
