@@ -12,8 +12,8 @@ Cause
 Nearly all of the shift sits on b3's delay-arm mid node. B3_DM carried 29.6 fF of wiring and B3_RM, which has
 no MIM, 0.4 fF. Magic counts the met4 top plate over met3 as wiring at 0.084 fF/um2 (its default met4 to met3
 overlap), on top of the MIM device itself, although the capm plate lies between the two. Under the 16.85 um
-MIM of B3_DM this is 24 fF, about 4% of the MIM. The rest came from met4 fringing onto the met3 bottom plates,
-which were first drawn as whole 12 um and 26 um slots.
+MIM of B3_DM this is 24 fF, about 4% of the MIM. The other 5.6 fF was met4 fringing onto the met3 bottom
+plate, which was first drawn as the whole 26 um slot.
 
 Fix
 ---
@@ -26,7 +26,7 @@ allow for it.
 Extracted wiring
 ----------------
 
-Wiring at the RF nodes of b2 and b3 (extraction of the drawn core, build of ``make all``). The total includes
+Wiring at the RF nodes of b2 and b3, from the extraction of the GDS that ``make all`` builds. The total includes
 31.7 fF from each arm end to its COM node across the series device's interleaved drain and source strips,
 3.2 fF to the series gate and 0.6 fF to the shunt gate.
 
