@@ -12,7 +12,7 @@ Cause
 Nearly all of the shift sits on b3's delay-arm mid node. B3_DM carried 29.6 fF of wiring and B3_RM, which has
 no MIM, 0.4 fF. Magic counts the met4 top plate over met3 as wiring at 0.084 fF/um2 (its default met4 to met3
 overlap), on top of the MIM device itself, although the capm plate lies between the two. Under the 16.85 um
-MIM of B3_DM this is 24 fF, about 4% of the MIM. The other 5.6 fF was met4 fringing onto the met3 bottom
+MIM of B3_DM this is 24 fF, about 4% of the MIM. The other 5.8 fF was met4 fringing onto the met3 bottom
 plate, which was first drawn as the whole 26 um slot.
 
 Fix
