@@ -21,12 +21,12 @@ xlr2 RM RE ttd_coil lc=0.7661n
 
 * B2 COILS
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.5974n
-xlout OUT LOUT ttd_coil lc=0.5974n
-xld1 DS DM ttd_coil lc=1.0171n
-xld2 DM DE ttd_coil lc=1.0171n
-xlr1 RS RM ttd_coil lc=0.7254n
-xlr2 RM RE ttd_coil lc=0.7254n
+xlin LIN IN ttd_coil lc=0.6225n
+xlout OUT LOUT ttd_coil lc=0.6225n
+xld1 DS DM ttd_coil lc=1.0535n
+xld2 DM DE ttd_coil lc=1.0535n
+xlr1 RS RM ttd_coil lc=0.7256n
+xlr2 RM RE ttd_coil lc=0.7256n
 .ends ttd_fine_coils_b2
 
 * B3 COILS

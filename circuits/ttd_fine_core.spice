@@ -46,12 +46,12 @@ cw_rm RM VSS 5f
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.38 l=11.38
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 cw_in IN VSS 10f
 cw_out OUT VSS 10f
 cw_ds DS VSS 10f
