@@ -3,7 +3,8 @@
 * cw_* are estimated wire loads for the schematic, 10 fF at switch nodes and 5 fF at mid nodes.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm: its 0.18 ps of step ripple at tt is inside the 0.2 ps flatness budget
+* one pi-section per arm, flat to 0.18 ps alone (bits, tt) but 0.42 ps in the line (states, tt),
+* where its 4 GHz end meets the reflections of b4 and b1
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
@@ -22,7 +23,7 @@ cw_re RE VSS 10f
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, since one leaves 0.22 ps of step ripple
+* two pi-sections per arm, flat to 0.04 ps alone and 0.06 ps in the line (bits and states, tt)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
@@ -43,6 +44,9 @@ cw_rm RM VSS 5f
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
+* Leaned arms: the arms differ by 240 fF of MIM and 1.31 nH of coil, against 266 fF and 1.17 nH when both
+* were matched, so in the line the step error is 0.90 ps and not 1.03 ps at slow_cold (mismatch, 3 sigma).
+* Each state reflects -30.3 dB at tt and -25.4 dB at fast_hot, flat to 0.05 ps (bits).
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
@@ -63,8 +67,10 @@ cw_rm RM VSS 5f
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
+* matched arms: every lean toward the corner breaks the step's flatness there or the neighbours' steps
+* in the line (the fine_step_b3 attempt records), so b3 is 1.94 ps off at slow_cold (mismatch, 3 sigma)
 * the reference mid node needs no MIM of its own
-* 344 Ohm pads trade a little loss for match at the cap corners
+* 344 Ohm pads trade a little loss for match at the cap corners (-24.6 dB at slow_cold, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
