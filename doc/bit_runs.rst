@@ -29,9 +29,9 @@ Bits
      - 0.03
      - 2.43
    * - b2, 12.5 ps
-     - -31.1 / -28.0 / -25.7
-     - +0.01 / -0.01
-     - 0.03
+     - -30.3 / -28.4 / -25.4
+     - +0.04 / -0.01
+     - 0.05
      - 2.16
    * - b3, 25 ps
      - -27.9 / -24.6 / -26.4
@@ -66,27 +66,27 @@ Cascade against the line
      - slow_cold, cascade / line
      - fast_hot, cascade / line
    * - RMS delay error, ps
-     - 0.438 / 0.435
-     - 7.64 / 7.59
-     - 7.50 / 7.51
+     - 0.430 / 0.427
+     - 7.56 / 7.51
+     - 7.52 / 7.59
    * - Loss spread, dB
-     - 0.32 / 0.31
-     - 0.41 / 0.39
-     - 0.38 / 0.38
+     - 0.34 / 0.32
+     - 0.41 / 0.40
+     - 0.40 / 0.39
    * - Input return loss, dB
-     - 24.9 / 24.9
+     - 24.8 / 24.9
      - 22.2 / 22.2
-     - 25.8 / 25.9
+     - 25.6 / 25.7
    * - Output return loss, dB
-     - 23.7 / 23.7
-     - 22.4 / 22.4
+     - 24.0 / 23.9
+     - 22.6 / 22.5
      - 22.7 / 22.8
    * - Reference loss at 4 GHz, dB
      - 14.7 / 14.7
      - 14.3 / 14.4
      - 15.6 / 15.7
 
-The cascade holds every figure of the line to within 0.05 ps and 0.12 dB. What the cascade leaves out is
+The cascade holds every figure of the line to within 0.07 ps and 0.12 dB. What the cascade leaves out is
 each bit's own driver and the DC bias of its switches in the line, and that stays well inside the 0.3 ps
 budget for the difference between the line and the cascade of its bits. The line figures
 are from the states bench at each corner.

@@ -2,7 +2,8 @@ MIM corner analysis
 ===================
 
 This note holds the closed form behind the two rows that the cap corners break, rms_delay_error and
-fine_step_b3, and the record of each attempt on them. Figures are from the schematic.
+fine_step_b3. Each attempt on them has a record of its own (the fine_step_b3 and rms_delay_error attempt
+records, 1 to 3). Figures are from the schematic.
 
 Closed form
 -----------
@@ -38,45 +39,87 @@ differs by a whole coarse step. The part of a step that comes from a coil differ
 :math:`\omega t / 2`, which is -28 dB at 4 GHz for 3.1 ps. b3 (25 ps) would need about 14 ps of it to hold 1 ps,
 a reflection near -15 dB, which breaks the match that the line's ripple and return loss depend on (R1, R12).
 
-Attempt 1: matched arms
------------------------
+In band
+-------
 
-Every arm matched, as in the present circuits. The coarse bits and b3 follow the closed form:
+Call :math:`t_L = (L_1 - L_2) / 2R` and :math:`t_C = R (C_1 - C_2) / 2` the coil and capacitor shares of a
+step, so the step is :math:`t_L + t_C`. A corner that moves every capacitance by :math:`\varepsilon` moves the
+step by
+
+.. math::
+
+   \varepsilon \, t_C = \frac{\varepsilon}{2} (t_L + t_C) - \frac{\varepsilon}{2} (t_L - t_C)
+
+which is the :math:`\varepsilon / 2` law less :math:`(\varepsilon / 2)(t_L - t_C)`. To first order both terms are
+constant over the band, so the lean does not alternate with frequency. The two states of the bit then differ in
+S11 by about :math:`j \omega (t_L - t_C)`, and split evenly each state reflects about
+:math:`\omega |t_L - t_C| / 2`.
+
+The runs show where the first order stops. A leaned bit is flat at tt only because the dispersion of its
+high-impedance arm cancels that of its low-impedance arm, and the cap corner moves both impedance levels the
+same way. The step then tilts across the band by an amount that grows with the lean: b3 leaned to -19.6 dB a
+state follows the corner by 1.32 ps at 2 GHz and 2.26 ps at 4 GHz at slow_cold, against 1.69 and 2.07 ps when
+matched (``bits``). b2 needs a much smaller lean and keeps its tilt under 0.1 ps.
+
+Common scale
+------------
+
+A least-squares fit of the 64 delays (against code 0) to :math:`a \times k \times 3.125` ps gives a at each
+frequency, and one band-wide a over 2 to 4 GHz. The fit was computed with a throwaway script from the states
+runs' S-parameter files, with the project's group-delay code, and is not part of the project.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (run)
-     - tt
-     - slow_cold
-     - fast_hot
-   * - b4 step error, 2 / 4 GHz, ps (``bits``)
-     - -0.25 / -0.19
-     - +2.86 / +3.08
-     - -3.56 / -3.38
-   * - b5 step error, 2 / 4 GHz, ps (``bits``)
-     - -0.07 / +0.11
-     - +5.76 / +6.67
-     - -6.52 / -6.01
-   * - b3 step error, 2 / 4 GHz, ps (``bits``)
-     - +0.01 / +0.02
-     - +1.69 / +2.07
-     - -1.68 / -1.96
-   * - rms_error_ps (``states``)
-     - 0.435
-     - 7.59
-     - 7.51
-   * - step_error_b2_ps, mean + 3 sigma (``mismatch``, 30 seeds)
-     - 0.211
-     - 1.026
-     - 0.886
-   * - step_error_b3_ps, mean + 3 sigma (``mismatch``, 30 seeds)
-     - 0.269
-     - 2.05
-     - 1.57
+   * - Design (``states``)
+     - a over the band, slow_cold
+     - band-wide a, slow_cold / fast_hot
+     - error left, ps, tt / slow_cold / fast_hot
+   * - first line, every arm matched
+     - 1.060 to 1.067
+     - 1.063 / 0.936
+     - 0.36 / 0.53 / 0.38
+   * - b2 leaned, b3 matched (kept)
+     - 1.060 to 1.066
+     - 1.063 / 0.936
+     - 0.33 / 0.46 / 0.42
 
-The whole line agrees with the closed form: :math:`\delta` of about 6.6 % gives 7.5 ps. rms_delay_error,
-fine_step_b2 and fine_step_b3 stay pending with these figures. The levers left for the next attempts are a
-delay arm that stores less electric energy per picosecond while its match is kept, and a reference arm with a
-larger capacitive share. cap_mim_m3_1 is the only capacitor that the specification allows, so MOS
-capacitance, which moves the other way at these corners, is not used.
+With 0.46 to 0.53 ps left over, 3 ps RMS allows a common scale of 2.6 %, or 5.1 ps at code 63, against 11.6 to
+12.9 ps at slow_cold. Each picosecond of :math:`t_L - t_C` summed over the bits of code 63 removes
+:math:`\varepsilon / 2` (0.063) of a picosecond, so the remaining 7.3 ps would need 110 to 120 ps of
+:math:`t_L - t_C`. That is a difference in S11 of about :math:`\omega \times 115` ps between code 0 and code 63,
+2.9 at 4 GHz, far beyond 1. rms_delay_error is therefore out of reach untrimmed with cap_mim_m3_1 as the only
+capacitor.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Design
+     - Worst cap corner, ps
+   * - fine_step_b3, attempt 1
+     - matched arms (first line)
+     - 2.05 (slow_cold)
+   * - fine_step_b3, attempt 2
+     - b3 leaned to -19.6 dB a state
+     - 2.12 (slow_cold)
+   * - fine_step_b3, attempt 3
+     - b3 leaned to -15 dB a state
+     - 2.32 (fast_hot)
+   * - rms_delay_error, attempt 1
+     - matched arms (first line)
+     - 7.59 (slow_cold)
+   * - rms_delay_error, attempt 2
+     - fine bits leaned
+     - 7.59 (fast_hot), kept design
+   * - rms_delay_error, attempt 3
+     - coarse delay arms leaned by 12 %
+     - 8.15 (fast_hot)
+
+The kept circuit has b2 leaned and b3 matched: fine_step_b2 0.140 / 0.897 / 0.861 ps and fine_step_b3
+0.229 / 1.94 / 1.63 ps at tt / slow_cold / fast_hot (``mismatch``, mean + 3 sigma of 30 seeds). The levers that
+remain are outside the specification (MOS capacitance, which moves the other way at these corners) or a
+one-time scale trim, which never changes the untrimmed figure.

@@ -1,0 +1,66 @@
+rms_delay_error, attempt 3: the coarse bits leaned
+==================================================
+
+Design change
+-------------
+
+Run on the coarse bits of the first line (ttd_bit_coarse as committed with the first line, unchanged since),
+with the fine bits of the present circuit (b2 leaned, b3 matched). In b4 and b5 every delay-arm coil was
+raised by 12 % and every mid MIM of the delay arm lowered by 12 % in capacitance, which lifts the arm's
+impedance by about 12 % and moves part of the step from the capacitors to the coils. The coils were then
+trimmed by -0.86 % (b4) and -1.5 % (b5) to bring the mean step back to nominal at tt. The reference arms
+were not changed. A lean of 12 % takes each coarse bit to about -20 dB of match and the line's return loss to
+about 18 dB at tt, and b5's step ripple at tt past its 0.6 ps budget, so the lean was taken no further. The
+circuit was restored after the runs. Figures are from the schematic.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rms_error_ps (``states``)
+     - 0.811
+     - 7.90
+     - 8.15
+   * - rl_in_db / rl_out_db (``states``)
+     - 18.5 / 19.1
+     - 19.1 / 21.4
+     - 17.6 / 16.9
+   * - il_variation_db (``states``)
+     - 0.46
+     - 0.47
+     - 0.47
+   * - il_ref_4ghz_db (``states``)
+     - 14.7
+     - 14.4
+     - 15.7
+   * - band-wide a (``states``)
+     - 1.000
+     - 1.066
+     - 0.935
+   * - error left after the band-wide a, ps (``states``)
+     - 0.79
+     - 0.51
+     - 1.13
+   * - b4 match, dB / step error at 2 and 4 GHz, ps (``bits``)
+     - -20.6 / +0.08, -0.09
+     - -22.6 / +3.45, +3.45
+     - -17.9 / -3.39, -3.63
+   * - b5 match, dB / step error at 2 and 4 GHz, ps (``bits``)
+     - -20.2 / -0.65, +0.87
+     - -24.2 / +6.09, +6.92
+     - -17.3 / -7.90, -4.93
+
+Why it falls short
+------------------
+
+The common scale did not fall: a is 1.066 at slow_cold against 1.063 for the matched coarse bits. Leaning a long
+arm uniformly lifts its impedance over all its sections, so its reflections ripple the delay by as much as
+the lean saves, and the ripple changes with the corner (b5 is flat to 1.5 ps at tt and 3.0 ps at fast_hot).
+The closed form asks for 110 to 120 ps of tL - tC over code 63, and a 12 % lean of b4 and b5 is about 20 ps
+of it even where it works.
