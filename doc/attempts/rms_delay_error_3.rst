@@ -56,11 +56,40 @@ Figures
      - -24.2 / +6.09, +6.92
      - -17.3 / -7.90, -4.93
 
+A half lean was run the same way (coils +6 %, mid MIM -6 %, coils trimmed by -0.4 % on b4 and -0.7 % on b5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``states``)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rms_error_ps
+     - 0.670
+     - 7.84
+     - 7.42
+   * - rl_in_db / rl_out_db
+     - 21.7 / 22.3
+     - 21.5 / 23.0
+     - 20.8 / 19.5
+   * - il_variation_db
+     - 0.37
+     - 0.41
+     - 0.38
+   * - band-wide a / error left, ps
+     - 1.002 / 0.43
+     - 1.067 / 0.35
+     - 0.938 / 0.68
+
 Why it falls short
 ------------------
 
-The common scale did not fall: a is 1.066 at slow_cold against 1.063 for the matched coarse bits. Leaning a long
-arm uniformly lifts its impedance over all its sections, so its reflections ripple the delay by as much as
-the lean saves, and the ripple changes with the corner (b5 is flat to 1.5 ps at tt and 3.0 ps at fast_hot).
-The closed form asks for 110 to 120 ps of tL - tC over code 63, and a 12 % lean of b4 and b5 is about 20 ps
-of it even where it works.
+The common scale did not fall. From tt to the cap corners a moves by +0.066 and -0.065 with the 12 % lean and
+by +0.065 and -0.064 with the 6 % lean, against +0.064 and -0.063 for the matched coarse bits of the kept
+design. The coarse arms are 1 to 2 rad long in band, where the low-frequency sum of the closed form no longer
+holds: the delay of an arm that is off 50 Ohm also depends on how far off it is, and the cap corner moves a
+leaned arm back toward 50 Ohm, which lengthens it by about as much as the smaller capacitor share saves. The
+lean also ripples the step (b5 is flat to 1.5 ps at tt and 3.0 ps at fast_hot with the 12 % lean). The closed
+form asks for 110 to 120 ps of tL - tC over code 63, and a 12 % lean of b4 and b5 is about 20 ps of it even where
+the first order holds.
