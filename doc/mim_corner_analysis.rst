@@ -61,6 +61,17 @@ same way. The step then tilts across the band by an amount that grows with the l
 state follows the corner by 1.32 ps at 2 GHz and 2.26 ps at 4 GHz at slow_cold, against 1.69 and 2.07 ps when
 matched (``bits``). b2 needs a much smaller lean and keeps its tilt under 0.1 ps.
 
+A uniform line shows why. An arm of impedance :math:`z R` with :math:`z = 1 + g` and electrical length
+:math:`\theta = \omega \tau` has a group delay of
+:math:`\tau \zeta / (\cos^2\theta + \zeta^2 \sin^2\theta)` with :math:`\zeta = (z + 1/z) / 2`, and to first order
+in :math:`\varepsilon` and g the cap corner moves it by :math:`(\varepsilon / 2) \tau (1 - g \cos 2\theta)`. The
+lean's share therefore falls as :math:`\cos 2\theta` across the band, vanishes at :math:`\theta = \pi / 4` and
+reverses beyond. b3's two states are 49 and 75 ps long between its ports (``bits``, tt), so at 4 GHz its arms
+with their switches sit well past :math:`\pi / 4`. This is an estimate from a uniform line, not from the lumped
+arms, but it agrees in sign with every lean that was run: a lean of b3's reference arm alone by 3.3 ps moved
+the slow_cold step by 0.23 ps less at 2 GHz and by 0.35 ps more at 4 GHz (``bits``, before the flatness was
+refitted).
+
 Common scale
 ------------
 
