@@ -70,8 +70,7 @@ reverses beyond. b3's two states are 49 and 75 ps long between its ports (``bits
 with their switches sit well past :math:`\pi / 4`. This is an estimate from a uniform line, not from the lumped
 arms, but it agrees in sign with every lean that was run: a lean of b3's reference arm alone by 3.3 ps moved
 the slow_cold step by 0.23 ps less at 2 GHz and by 0.35 ps more at 4 GHz (b3 alone between the ports of the
-bits bench, a design run that was not kept, before the flatness was
-refitted).
+bits bench, a design run that was not kept, before the flatness was refitted).
 
 Common scale
 ------------
