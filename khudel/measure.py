@@ -371,9 +371,18 @@ def nearest_turn(delay, target, period):
     return delay + period * round((target - delay) / period)
 
 
+def longest_run(flags, step):
+    """Length of the longest run of true flags, each flag standing for `step` of time."""
+    longest = count = 0
+    for flag in flags:
+        count = count + 1 if flag else 0
+        longest = max(longest, count)
+    return longest * step
+
+
 def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQUENCE,
                      freq=3e9, measure=40 * NS, settle_fit=2 * NS, settle_tolerance=1 * PS,
-                     edge=0.5 * NS):
+                     edge=0.5 * NS, dropout_db=3.0, dropout_periods=1, dropout_steps=8):
     label = "function"
     check_time(time, label, freq)
     if list(sequence[:1]) != [0]:
@@ -407,12 +416,14 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
     reference = None
     delays = []
     settle = 0.0
+    dropout = 0.0
     for number, (code, first, stop) in enumerate(windows):
         end = time[stop - 1]
         if end - time[first] < measure_periods * period:
             raise MeasureError(f"code {code} is held {(end - time[first]) / NS:.1f} ns, shorter "
                                f"than the {measure / NS:g} ns measurement")
         phase = relative_phase(end, measure_periods)
+        settled_level = abs(output_fit.phasor(end, measure_periods))
         if reference is None:
             reference = phase
         nominal = code * STEP_PS * PS
@@ -438,6 +449,13 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
         settled = stops[0] if late is None else late + period / 4
         settle = max(settle, settled - change)
 
+        # dropout: short fits of the output level against the settled level of the new code
+        floor = settled_level * 10 ** (-dropout_db / 20)
+        spacing = period / dropout_steps
+        stops = np.arange(change, end + 1e-15, spacing)
+        levels = np.array([abs(output_fit.phasor(stop, dropout_periods)) for stop in stops])
+        dropout = max(dropout, longest_run(levels <= floor, spacing))
+
     errors = [abs(delay / PS - code * STEP_PS) for (code, _, _), delay in zip(windows[1:], delays[1:])]
     worst = max(errors)
     figures = {"worst_error_ps": worst, "worst_error_fs_pct": 100 * worst / FULL_RANGE_PS}
@@ -449,4 +467,5 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
         else:
             figures[f"delay_code{code}_ps"] = delay / PS
     figures["settle_ns"] = settle / NS
+    figures["dropout_ns"] = dropout / NS
     return figures

@@ -509,8 +509,13 @@ SUPPLY = 1.8
 
 
 def function_transient(codes=(0, 1, 2, 4, 8, 16, 32, 63, 0), delays=None, hold=50 * NS,
-                       line=150 * PS, settle=0.2 * NS, step=5 * PS, skew=None, drift=None):
-    """Time, src, out and bits of a line whose delay moves exponentially to each new code."""
+                       line=150 * PS, settle=0.2 * NS, step=5 * PS, skew=None, drift=None,
+                       dips=None):
+    """Time, src, out and bits of a line whose delay moves exponentially to each new code.
+
+    dips maps the number of a code change to (start after the change, length, amplitude
+    ratio) of a drop in the output level.
+    """
     delays = delays or {}
     time = np.arange(0, hold * len(codes), step)
     changes = hold * np.arange(1, len(codes))
@@ -527,7 +532,11 @@ def function_transient(codes=(0, 1, 2, 4, 8, 16, 32, 63, 0), delays=None, hold=5
 
     omega = 2 * np.pi * 3e9
     source = np.cos(omega * time + 0.7)
-    output = 0.2 * np.cos(omega * (time - delay) + 0.7) + 0.01
+    level = np.full(time.shape, 0.2)
+    for number, (start, length, ratio) in (dips or {}).items():
+        inside = (time >= changes[number - 1] + start) & (time < changes[number - 1] + start + length)
+        level[inside] *= ratio
+    output = level * np.cos(omega * (time - delay) + 0.7) + 0.01
 
     bits = []
     window = np.minimum(np.searchsorted(changes, time, side="right"), len(codes) - 1)
@@ -555,7 +564,7 @@ class FunctionTest(unittest.TestCase):
         self.assertAlmostEqual(figures["delay_return_ps"], 0.0, places=3)
         names = [f"delay_code{code}_ps" for code in (1, 2, 4, 8, 16, 32, 63)]
         self.assertEqual(list(figures), ["worst_error_ps", "worst_error_fs_pct"] + names
-                         + ["delay_return_ps", "settle_ns"])
+                         + ["delay_return_ps", "settle_ns", "dropout_ns"])
 
     def test_short_line_with_full_range(self):
         # 150 ps of line plus 196.875 ps passes a whole period, so the raw phase wraps
@@ -591,6 +600,49 @@ class FunctionTest(unittest.TestCase):
         # 196.875 ps falls to 1 ps after ln(196.875) time constants, plus the fit span
         self.assertGreater(slow, math.log(196.875))
         self.assertLess(slow, math.log(196.875) + 2.5)
+
+    def test_no_dropout_without_a_notch(self):
+        # A delay that moves by most of a period within one fit span also reads as a loss of
+        # level, so the line here settles in 0.5 ns and not 0.2 ns.
+        self.assertEqual(function_figures(settle=0.5 * NS)["dropout_ns"], 0.0)
+
+    def test_dropout_known_length(self):
+        # a 20 dB notch of 5 ns, 1 ns after the change to code 8
+        figures = function_figures(dips={4: (1 * NS, 5 * NS, 0.1)})
+        self.assertGreater(figures["dropout_ns"], 4.9)
+        self.assertLess(figures["dropout_ns"], 5.3)
+        self.assertLess(figures["worst_error_ps"], 1e-3)
+
+    def test_dropout_threshold_is_3db(self):
+        shallow = function_figures(settle=0.5 * NS, dips={3: (0, 4 * NS, 10 ** (-2.5 / 20))})
+        self.assertEqual(shallow["dropout_ns"], 0.0)
+        deep = function_figures(settle=0.5 * NS, dips={3: (0, 4 * NS, 10 ** (-3.5 / 20))})
+        self.assertGreater(deep["dropout_ns"], 3.6)
+        self.assertLess(deep["dropout_ns"], 4.2)
+
+    def test_dropout_takes_the_longest_in_either_order(self):
+        first = function_figures(dips={2: (0, 2 * NS, 0.05), 7: (0.5 * NS, 6 * NS, 0.05)})
+        second = function_figures(dips={2: (0.5 * NS, 6 * NS, 0.05), 7: (0, 2 * NS, 0.05)})
+        for figures in (first, second):
+            self.assertGreater(figures["dropout_ns"], 5.8)
+            self.assertLess(figures["dropout_ns"], 6.4)
+
+    def test_dropout_takes_the_longest_run_within_a_change(self):
+        figures = function_figures(dips={5: (0, 1 * NS, 0.05)})
+        self.assertLess(figures["dropout_ns"], 1.4)
+        split = function_transient(dips={5: (0, 1 * NS, 0.05)})
+        time, source, output, bits = split
+        # a second notch of 3 ns, 5 ns after the same change
+        later = (time >= 5 * 50 * NS + 5 * NS) & (time < 5 * 50 * NS + 8 * NS)
+        output = np.where(later, 0.01 + 0.05 * (output - 0.01), output)
+        figures = measure.function_figures(time, source, output, bits, SUPPLY / 2)
+        self.assertGreater(figures["dropout_ns"], 2.8)
+        self.assertLess(figures["dropout_ns"], 3.4)
+
+    def test_dropout_longest_run(self):
+        self.assertEqual(measure.longest_run([], 1.0), 0)
+        self.assertEqual(measure.longest_run([True, True, False, True], 0.5), 1.0)
+        self.assertEqual(measure.longest_run([True, False, True, True, True], 0.5), 1.5)
 
     def test_never_settles(self):
         with self.assertRaises(MeasureError) as caught:
@@ -641,6 +693,29 @@ class FunctionTest(unittest.TestCase):
             status, _, error = run_post("function", folder)
             self.assertEqual(status, 1)
             self.assertIn("differ", error)
+
+    def test_missing_or_garbled_output_fails(self):
+        time, source, output, bits = function_transient(codes=(0, 5, 63, 0))
+        levels = {f"d{bit}": level for bit, level in enumerate(bits)}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "function.dat"
+            write_transient(path, time, src=source, **levels)
+            status, figures, error = run_post("function", folder, "--codes", "0,5,63,0")
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("vector out is missing", error)
+
+            write_transient(path, time, src=source, out=output, **levels)
+            lines = path.read_text().splitlines()
+            lines[2000] = lines[2000][:30]
+            path.write_text("\n".join(lines) + "\n")
+            status, figures, error = run_post("function", folder, "--codes", "0,5,63,0")
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("garbled", error)
+
+            path.unlink()
+            status, figures, error = run_post("function", folder, "--codes", "0,5,63,0")
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("missing", error)
 
 
 if __name__ == "__main__":
