@@ -12,22 +12,22 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
 
 * DELAY ARM, 5 SECTIONS
-xlde1 ds m1 ttd_coil lc=0.8032n
-xld1 m1 m2 ttd_coil lc=0.7668n
-xld2 m2 m3 ttd_coil lc=0.7668n
-xld3 m3 m4 ttd_coil lc=0.7668n
-xlde2 m4 de ttd_coil lc=0.8032n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.93 l=1.93
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.93 l=1.93
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
+xlde1 ds m1 ttd_coil lc=0.8343n
+xld1 m1 m2 ttd_coil lc=0.7615n
+xld2 m2 m3 ttd_coil lc=0.7615n
+xld3 m3 m4 ttd_coil lc=0.7615n
+xlde2 m4 de ttd_coil lc=0.8343n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
 
 * REFERENCE ARM AND LOSS PAD
 xlr1 rs r1 ttd_coil lc=0.4875n
 xlr2 r1 r1p ttd_coil lc=0.4689n
-rpad_ser r1p r2 sky130_fd_pr__res_generic_m5 w=4 l=275
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20
 xlr3 r2 re ttd_coil lc=0.4875n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
@@ -48,6 +48,7 @@ cw_m2 m2 VSS 5f
 cw_m3 m3 VSS 5f
 cw_m4 m4 VSS 5f
 cw_r1 r1 VSS 5f
+cw_r1p r1p VSS 5f
 cw_r2 r2 VSS 5f
 .ends ttd_bit_b4
 
@@ -60,32 +61,32 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
 
 * DELAY ARM, 10 SECTIONS
-xlde1 ds m1 ttd_coil lc=0.8969n
-xld1 m1 m2 ttd_coil lc=0.5852n
-xld2 m2 m3 ttd_coil lc=0.5852n
-xld3 m3 m4 ttd_coil lc=0.5852n
-xld4 m4 m5 ttd_coil lc=0.5852n
-xld5 m5 m6 ttd_coil lc=0.5852n
-xld6 m6 m7 ttd_coil lc=0.5852n
-xld7 m7 m8 ttd_coil lc=0.5852n
-xld8 m8 m9 ttd_coil lc=0.5852n
-xlde2 m9 de ttd_coil lc=0.8969n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xlde1 ds m1 ttd_coil lc=0.9227n
+xld1 m1 m2 ttd_coil lc=0.5828n
+xld2 m2 m3 ttd_coil lc=0.5828n
+xld3 m3 m4 ttd_coil lc=0.5828n
+xld4 m4 m5 ttd_coil lc=0.5828n
+xld5 m5 m6 ttd_coil lc=0.5828n
+xld6 m6 m7 ttd_coil lc=0.5828n
+xld7 m7 m8 ttd_coil lc=0.5828n
+xld8 m8 m9 ttd_coil lc=0.5828n
+xlde2 m9 de ttd_coil lc=0.9227n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
 
 * REFERENCE ARM AND LOSS PAD
 xlr1 rs r1 ttd_coil lc=0.4945n
 xlr2 r1 r1p ttd_coil lc=0.5463n
-rpad_ser r1p r2 sky130_fd_pr__res_generic_m5 w=4 l=652
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85
 xlr3 r2 re ttd_coil lc=0.4945n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -109,5 +110,6 @@ cw_m7 m7 VSS 5f
 cw_m8 m8 VSS 5f
 cw_m9 m9 VSS 5f
 cw_r1 r1 VSS 5f
+cw_r1p r1p VSS 5f
 cw_r2 r2 VSS 5f
 .ends ttd_bit_b5
