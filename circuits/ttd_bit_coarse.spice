@@ -12,13 +12,13 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
 
 * DELAY ARM, 5 SECTIONS
-xlde1 ds m1 ttd_coil lc=0.8343n
-xld1 m1 m2 ttd_coil lc=0.7615n
-xld2 m2 m3 ttd_coil lc=0.7615n
-xld3 m3 m4 ttd_coil lc=0.7615n
-xlde2 m4 de ttd_coil lc=0.8343n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+xlde1 ds m1 ttd_coil lc=0.8188n
+xld1 m1 m2 ttd_coil lc=0.7642n
+xld2 m2 m3 ttd_coil lc=0.7642n
+xld3 m3 m4 ttd_coil lc=0.7642n
+xlde2 m4 de ttd_coil lc=0.8188n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90
 xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
 xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
 xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
@@ -61,27 +61,27 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
 
 * DELAY ARM, 10 SECTIONS
-xlde1 ds m1 ttd_coil lc=0.9227n
-xld1 m1 m2 ttd_coil lc=0.5828n
-xld2 m2 m3 ttd_coil lc=0.5828n
-xld3 m3 m4 ttd_coil lc=0.5828n
-xld4 m4 m5 ttd_coil lc=0.5828n
-xld5 m5 m6 ttd_coil lc=0.5828n
-xld6 m6 m7 ttd_coil lc=0.5828n
-xld7 m7 m8 ttd_coil lc=0.5828n
-xld8 m8 m9 ttd_coil lc=0.5828n
-xlde2 m9 de ttd_coil lc=0.9227n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
-xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xlde1 ds m1 ttd_coil lc=0.9098n
+xld1 m1 m2 ttd_coil lc=0.5840n
+xld2 m2 m3 ttd_coil lc=0.5840n
+xld3 m3 m4 ttd_coil lc=0.5840n
+xld4 m4 m5 ttd_coil lc=0.5840n
+xld5 m5 m6 ttd_coil lc=0.5840n
+xld6 m6 m7 ttd_coil lc=0.5840n
+xld7 m7 m8 ttd_coil lc=0.5840n
+xld8 m8 m9 ttd_coil lc=0.5840n
+xlde2 m9 de ttd_coil lc=0.9098n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
 
 * REFERENCE ARM AND LOSS PAD
 xlr1 rs r1 ttd_coil lc=0.4945n
