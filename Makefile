@@ -12,7 +12,7 @@ CTRL_RTL   := rtl/ttd_ctrl.sv
 CTRL_TB    := tests/tb_ttd_ctrl.sv
 STIMULUS   := benches/function_stimulus.inc
 
-.PHONY: all setup test test-measure test-ctrl states bits bits-corners signoff clean
+.PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff clean
 
 all: $(BUILD)/ttd_ctrl.vvp
 
@@ -61,6 +61,36 @@ bits: setup
 
 bits-corners: setup
 	for corner in tt slow_cold fast_hot; do $(MAKE) --no-print-directory bits CORNER=$$corner || exit 1; done
+
+# CROSSINGS
+# The shortest bench of each block once at each crossing, outside CI. Every run's
+# table and figures go to build/crossings/summary.md, and a missed row or a failed
+# run makes the target fail after all runs are done.
+CROSSINGS_CONFIG  := signoff/crossings/khudel_crossings.toml
+CROSSINGS         := ss_cold_cap_low ff_hot_cap_high ff_hot_low_vdd ss_hot_low_vdd
+CROSSING_BENCHES  ?= states bits idd p1db
+CROSSINGS_SUMMARY := $(BUILD)/crossings/summary.md
+
+crossings: setup all
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    run=$(BUILD)/crossings/$$bench.$$corner; \
+	    echo "$$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $$run -j 2 \
+	      > $$run.log 2>&1 || { status=1; echo "  failed, see $$run.log"; }; \
+	    { echo "## $$bench at $$corner"; echo; \
+	      cat $$run/spec/table.md 2>/dev/null || echo "no table"; echo; echo '```'; \
+	      cat $$run/spec/$$bench/$$corner/post.log 2>/dev/null \
+	        || grep -E '^[a-z0-9_]+ += ' $$run/spec/$$bench/$$corner/run.log \
+	        || echo "no figures"; \
+	      echo '```'; echo; } >> $(CROSSINGS_SUMMARY); \
+	  done; \
+	done; \
+	cat $(CROSSINGS_SUMMARY); \
+	exit $$status
 
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
