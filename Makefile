@@ -68,7 +68,7 @@ bits-corners: setup
 # run makes the target fail after all runs are done.
 CROSSINGS_CONFIG  := signoff/crossings/khudel_crossings.toml
 CROSSINGS         := ss_cold_cap_low ff_hot_cap_high ff_hot_low_vdd ss_hot_low_vdd
-CROSSING_BENCHES  ?= states bits idd p1db
+CROSSING_BENCHES  ?= states bits idd driver p1db
 CROSSINGS_SUMMARY := $(BUILD)/crossings/summary.md
 
 crossings: setup all
