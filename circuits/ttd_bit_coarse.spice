@@ -1,7 +1,10 @@
 * ttd_bit_coarse: the 50 ps (b4) and 100 ps (b5) bits, each with half of its links
-* Delay arms are cascaded pi-sections of about 10 ps, cut off far above 4 GHz, so the step stays flat to 0.2 ps at tt.
+* Delay arms are cascaded pi-sections of about 10 ps, cut off far above 4 GHz. In the line b4 is flat
+* to 0.22 ps and b5 to 0.50 ps over 2 to 4 GHz (states, tt).
 * The reference arm is a short 50-75-50 Ohm lumped line whose middle section carries a matched pad.
-* The pad's series part is top metal, so it follows the delay arm's coil loss over temperature.
+* The pad's series part is a compact poly resistor, since a met5 strip of that resistance would be a
+* 0.3 or 0.8 nH coil. Poly moves a quarter as much with temperature as the coil metal, and the loss
+* spread stays 0.31 dB at slow_cold and 0.39 dB at fast_hot (states).
 
 * B4, 50 PS
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VSS
@@ -12,6 +15,8 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
 
 * DELAY ARM, 5 SECTIONS
+* step -0.19 ps at 2 GHz and -0.15 ps at 4 GHz, match -27.9 dB (bits, tt), set midway between the
+* corners' errors of +3.1 and -3.5 ps (bits, slow_cold and fast_hot)
 xlde1 ds m1 ttd_coil lc=0.8188n
 xld1 m1 m2 ttd_coil lc=0.7642n
 xld2 m2 m3 ttd_coil lc=0.7642n
@@ -27,7 +32,7 @@ xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
 * REFERENCE ARM AND LOSS PAD
 xlr1 rs r1 ttd_coil lc=0.4875n
 xlr2 r1 r1p ttd_coil lc=0.4689n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C, the met5 strip's value
 xlr3 r2 re ttd_coil lc=0.4875n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
@@ -48,7 +53,7 @@ cw_m2 m2 VSS 5f
 cw_m3 m3 VSS 5f
 cw_m4 m4 VSS 5f
 cw_r1 r1 VSS 5f
-cw_r1p r1p VSS 5f
+cw_r1p r1p VSS 5f  ; poly plate and its feed
 cw_r2 r2 VSS 5f
 .ends ttd_bit_b4
 
@@ -61,6 +66,8 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
 
 * DELAY ARM, 10 SECTIONS
+* step -0.08 ps at 2 GHz and -0.01 ps at 4 GHz, match -27.0 dB (bits, tt), set midway between the
+* corners' errors of +6.6 and -6.5 ps (bits, slow_cold and fast_hot)
 xlde1 ds m1 ttd_coil lc=0.9098n
 xld1 m1 m2 ttd_coil lc=0.5840n
 xld2 m2 m3 ttd_coil lc=0.5840n
@@ -86,7 +93,7 @@ xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
 * REFERENCE ARM AND LOSS PAD
 xlr1 rs r1 ttd_coil lc=0.4945n
 xlr2 r1 r1p ttd_coil lc=0.5463n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C, the met5 strip's value
 xlr3 r2 re ttd_coil lc=0.4945n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -110,6 +117,6 @@ cw_m7 m7 VSS 5f
 cw_m8 m8 VSS 5f
 cw_m9 m9 VSS 5f
 cw_r1 r1 VSS 5f
-cw_r1p r1p VSS 5f
+cw_r1p r1p VSS 5f  ; poly plate and its feed
 cw_r2 r2 VSS 5f
 .ends ttd_bit_b5

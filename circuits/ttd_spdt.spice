@@ -1,22 +1,25 @@
 * ttd_spdt: series-shunt SPDT, COM to A or B
 
 .subckt ttd_spdt COM A B SEL_A SEL_B VSS rpad=660
-* series pair: 40 fingers of 5 um give Ron near 3.8 Ohm at tt, matched by the pad below
+* series pair: 40 fingers of 5 um, so the SPDT alone loses 1.12 dB at 4 GHz (bits, tt)
 * the arm side takes the 20 inner strips, COM the 21 others (0.29 um strips)
 xms_a A ga COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
 xms_b B gb COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
 
-* shunt pair: 19 Ohm to ground keeps the off arm quiet, 23 fF on the on arm
+* shunt pair: the off arm's shunt gives 47.4 dB isolation at 4 GHz (bits, tt)
 xmh_a A ha VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmh_b B hb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* gate resistors, 10 kOhm: 30 x 1/(wCg) at 2 GHz, 4 ns on the 0.37 pF series gate
+* gate resistors, 10 kOhm: 46 x 1/(wCg) of the 0.37 pF series gate at 2 GHz. The series gates
+* cross mid-rail 1.8 to 2.5 ns after D and the shunt gates 0.5 to 0.8 ns (function, all three corners),
+* and input P1dB is 10.6 dBm (p1db, tt)
 xrga SEL_A ga VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgb SEL_B gb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrhb SEL_A hb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 
-* COM pad: G = Ron / Z0^2 cancels the series reflection and tracks it over the res corners
+* COM pad: G = Ron / Z0^2 cancels the series reflection at tt. The pad is poly and Ron is the
+* channel, so they part at the corners, where the worst bit matches to -23.9 dB (b0, bits, slow_cold)
 xrpad COM VSS VSS sky130_fd_pr__res_high_po w=2.85 l={(rpad-137)/115}
 
 * arm bias, 20 kOhm to ground

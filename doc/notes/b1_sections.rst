@@ -1,11 +1,10 @@
-b1 with one section per arm
-===========================
+b1 with two sections per arm
+============================
 
-b1 was first sized like b0, with one pi-section in each arm. In the sizing model (nodal analysis in Python
-built on ngspice Y-parameters of the SPDT, not kept in the project) its 6.25 ps step rippled by 0.22 ps across
-2 to 4 GHz, over the 0.2 ps flatness budget of a fine bit. The reason is the same as for b3: one section per
-arm puts the cut-off of the delay arm close enough to 4 GHz that its delay rises over the band faster than the
-reference arm's.
+b1 was first sized like b0, with one pi-section in each arm. One section per arm puts the cut-off of the
+delay arm close enough to 4 GHz that its delay rises over the band faster than the reference arm's, as for b3,
+and the step rippled by more than the 0.2 ps flatness budget of a fine bit. That figure came from a sizing
+script that is not kept, so it is not quoted here.
 
-Fix: b1 and b2 use two sections per arm, like b3. In its block run at tt b1 is now flat to 0.037 ps and b2 to
-0.030 ps (``bits`` at tt).
+Fix: b1 and b2 use two sections per arm, like b3. In their block runs b1 is flat to 0.014 ps and b2 to
+0.010 ps, and in the line to 0.06 and 0.27 ps (``bits`` and ``states``, tt, schematic).
