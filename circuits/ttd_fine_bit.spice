@@ -11,8 +11,8 @@ xlr RS RE ttd_coil lc=1.3594n
 
 * B1 COILS
 .subckt ttd_fine_coils_b1 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.4767n
-xlout OUT LOUT ttd_coil lc=0.4767n
+xlin LIN IN ttd_coil lc=0.5394n
+xlout OUT LOUT ttd_coil lc=0.5394n
 xld1 DS DM ttd_coil lc=0.9022n
 xld2 DM DE ttd_coil lc=0.9022n
 xlr1 RS RM ttd_coil lc=0.7661n
@@ -21,8 +21,8 @@ xlr2 RM RE ttd_coil lc=0.7661n
 
 * B2 COILS
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.6225n
-xlout OUT LOUT ttd_coil lc=0.6225n
+xlin LIN IN ttd_coil lc=0.7166n
+xlout OUT LOUT ttd_coil lc=0.7166n
 xld1 DS DM ttd_coil lc=1.0535n
 xld2 DM DE ttd_coil lc=1.0535n
 xlr1 RS RM ttd_coil lc=0.7256n
@@ -31,8 +31,8 @@ xlr2 RM RE ttd_coil lc=0.7256n
 
 * B3 COILS
 .subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.3305n
-xlout OUT LOUT ttd_coil lc=0.3305n
+xlin LIN IN ttd_coil lc=0.3884n
+xlout OUT LOUT ttd_coil lc=0.3884n
 xld1 DS DM ttd_coil lc=1.4282n
 xld2 DM DE ttd_coil lc=1.4282n
 xlr1 RS RM ttd_coil lc=0.85n

@@ -8,8 +8,8 @@
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
 * delay arm ends, 68 fF
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 * reference arm ends, 10 fF
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
@@ -20,12 +20,12 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.97 l=9.97
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
@@ -35,12 +35,12 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.24 l=1.24
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.53 l=11.53
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
@@ -51,11 +51,11 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.76 l=3.76
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.76 l=3.76
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.03 l=16.03
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 .ends ttd_fine_b3
 
 * CORE
