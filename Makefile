@@ -13,10 +13,11 @@ CTRL_RTL   := rtl/ttd_ctrl.sv
 CTRL_TB    := tests/tb_ttd_ctrl.sv
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
+CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp $(CORE_GDS)
+all: $(BUILD)/ttd_ctrl.vvp $(CORE_GDS) $(CORE_PEX)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -42,6 +43,12 @@ $(STIMULUS): khudel/stimulus.py
 $(CORE_GDS): layout/ttd_fine_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ttd_fine_core.py $@
+
+# Magic's C-only extraction with each finger group joined into one device, so that the
+# whole-line transients stay within their time limit
+$(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py layout/extract.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
+	$(SIGNOFF) extract layout/extract.toml ttd_fine_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ttd_fine_core.spice $@
 
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py $< doc/ttd_fine_core.png
