@@ -52,7 +52,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.03 l=16.03
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.17 l=16.17
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
