@@ -134,3 +134,46 @@ The kept circuit has b2 leaned and b3 matched: fine_step_b2 0.140 / 0.897 / 0.86
 0.229 / 1.94 / 1.63 ps at tt / slow_cold / fast_hot (``mismatch``, mean + 3 sigma of 30 seeds). The levers that
 remain are outside the specification (MOS capacitance, which moves the other way at these corners) or a
 one-time scale trim, which never changes the untrimmed figure.
+
+The kept design on the extracted core
+-------------------------------------
+
+The records above are from the schematic. The kept design was then trimmed on the extracted core (see the note
+on the core's extracted wiring) and run on the whole line with the core's extraction, fingers joined. The
+common scale is fitted as in the first record, with a throwaway script around the project's group-delay code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run, extracted core)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rms_error_ps (``states``)
+     - 0.622
+     - 7.19
+     - 7.87
+   * - band-wide a
+     - 0.998
+     - 1.062
+     - 0.935
+   * - error left after the band-wide a, ps
+     - 0.40
+     - 0.62
+     - 0.58
+   * - code 63 error over the band, ps
+     - -1.46 to +0.01
+     - +11.2 to +12.4
+     - -13.9 to -12.3
+   * - fine_step_b2, mean + 3 sigma (``mismatch``, 30 seeds), ps
+     - 0.126
+     - 0.884
+     - 0.844
+   * - fine_step_b3, the same, ps
+     - 0.218
+     - 1.73
+     - 1.65
+
+The extraction moves the cap-corner share of each step a little, because part of every node's capacitance is now
+wiring, which Magic's C-only extraction holds fixed at the cap corners. It does not change the conclusion:
+rms_delay_error and fine_step_b3 stay pending with these figures.
