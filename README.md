@@ -19,46 +19,62 @@ links in the line.
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit resistors and MIM capacitors, lumped coils of
-Q = 12, estimated wire loads), simulated by ngspice 45 through `signoff sim signoff/khudel.toml BENCH
---corner CORNER`, and the bench is named in the last column. The fine-step figures are mean + 3 sigma of 30
-fixed-seed mismatch samples. The same benches run in `signoff run`.
+Every whole-line figure below comes from transistors, kit resistors and MIM capacitors and lumped coils of
+Q = 12, with the fine core simulated from its drawn layout (Magic's C-only extraction with each finger group
+joined into one device) and the coarse bits, drivers and coils from the schematic with estimated wire loads.
+Each was run by ngspice 45 through `signoff sim signoff/khudel.toml BENCH --corner CORNER`, and the bench is
+named in the last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The same
+benches run in `signoff run`, which judges the static current and the transient error in ps at tt alone.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.435 | 7.59 (missed) | 7.51 (missed) | states |
-| Stretch RMS group-delay error | 1.5 ps max | 0.435 | 7.59 | 7.51 | states |
-| b0 step error, 3.125 ps | 1 ps max | 0.357 | 0.819 | 0.315 | mismatch |
-| b1 step error, 6.25 ps | 1 ps max | 0.052 | 0.453 | 0.458 | mismatch |
-| b2 step error, 12.5 ps | 1 ps max | 0.211 | 1.026 (missed) | 0.886 | mismatch |
-| b3 step error, 25 ps | 1 ps max | 0.269 | 2.05 (missed) | 1.57 (missed) | mismatch |
-| Insertion-loss spread, 64 codes | 2 dB max | 0.31 | 0.39 | 0.38 | states |
-| Input return loss | 10 dB min | 24.9 | 22.2 | 25.9 | states |
-| Output return loss | 10 dB min | 23.7 | 22.4 | 22.8 | states |
-| Reference-state loss at 4 GHz | 18 dB max | 14.7 | 14.4 | 15.7 | states |
-| Input P1dB at 3 GHz, code 63 | 0 dBm min | 10.6 | 11.3 | 9.7 | p1db |
-| Static control current | 1 uA max | 0.0015 | | | idd |
-| Transient delay error at 3 GHz, stepped codes | 3 ps max | 0.181 | | | function |
-| The same, in % of full range | 10 % max | 0.092 | 6.47 | 6.65 | function |
+| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.622 | 7.19 (missed) | 7.87 (missed) | states |
+| Stretch RMS group-delay error | 1.5 ps max | 0.622 | 7.19 | 7.87 | states |
+| b0 step error, 3.125 ps | 1 ps max | 0.229 | 0.628 | 0.327 | mismatch |
+| b1 step error, 6.25 ps | 1 ps max | 0.094 | 0.364 | 0.480 | mismatch |
+| b2 step error, 12.5 ps | 1 ps max | 0.126 | 0.884 | 0.844 | mismatch |
+| b3 step error, 25 ps | 1 ps max | 0.218 | 1.73 (missed) | 1.65 (missed) | mismatch |
+| Insertion-loss spread, 64 codes | 2 dB max | 0.34 | 0.33 | 0.41 | states |
+| Input return loss | 10 dB min | 23.1 | 21.5 | 23.0 | states |
+| Output return loss | 10 dB min | 24.7 | 23.0 | 23.0 | states |
+| Reference-state loss at 4 GHz | 18 dB max | 14.1 | 13.8 | 15.2 | states |
+| Input P1dB at 3 GHz, code 63 | 0 dBm min | 10.5 | 11.1 | 9.6 | p1db |
+| Static control current, uA (drivers only) | 1 uA max at tt | 0.00006 | 0.00005 | 0.00041 | idd |
+| Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.326 | 12.4 | 13.1 | function |
+| The same, in % of full range | 10 % max | 0.166 | 6.31 | 6.65 | function |
+| Fine step error through the core alone | 1 ps max at tt | 0.279 | | | core |
 | Model against transistors, every code at 3 GHz | 1 ps max | not built | | | model |
 
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
-b3 follow the corner. That case, its closed form and each attempt on it are in doc/mim_corner_analysis.rst.
-The rows that are missed, and every part not built yet, stand in signoff/pending.
+b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
+row are in doc/attempts/. The idd bench holds the six drivers without the control register's cells yet. The rows
+that are missed, and every part not built yet, stand in signoff/pending.
 
 A cascade of the six bit runs (scikit-rf) predicts the whole line before the bits are joined. At tt it
-predicts 0.438 ps RMS error and 24.9 dB input return loss, against 0.435 ps and 24.9 dB from the line (bench
-bits against bench states).
+predicts 0.638 ps RMS error and 23.0 dB input return loss, against 0.622 ps and 23.1 dB from the line (bench
+bits against bench states, extracted core). Absolute delay is not a row, and the kit's switch model leaves it
+uncertain by about 2.5 ps at zero bias (see the zero-bias note).
+
+## Drawn core
+
+ttd_fine_core (the four fine bits, their eight SPDTs and MIM capacitors) is drawn by one klayout.db script,
+layout/ttd_fine_core.py, into build/layout/ttd_fine_core.gds. It measures 599.5 x 44.7 um (26,787 um2). Its
+own configuration, signoff/khudel_core.toml, checks KLayout and Magic DRC, LVS against the schematic, the C-only
+extraction, core_step_error through the core with its coils between 50 Ohm ports, and a planted layout slip (a
+route that loads b0's delay arm by about 57 fF, which passes LVS) that the core's row catches at 1.77 ps.
+
+![ttd_fine_core](doc/ttd_fine_core.png)
 
 ## Running it
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with NumPy and
-scikit-rf, the SKY130 kit under `$PDK_ROOT`, and `signoff`, which judges every row. Only `SIGNOFF PASS` on the
+scikit-rf, the SKY130 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE`,
+Magic and netgen (through `signoff extract`), and `signoff`, which judges every row. Only `SIGNOFF PASS` on the
 last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
 Two commands do all the set-up on a fresh machine (they install the Python packages and build the control
-register from source):
+register and draw and extract the fine core from source):
 
 ```
 make states     # the 64-code sweep at tt, then the table of its rows
@@ -72,9 +88,11 @@ Other targets:
 | `make bits CORNER=tt` | each bit as a two-port (S11, S22, step at 2 and 4 GHz, flatness, reference loss), SPDT loss and isolation at 4 GHz, and the line predicted from them; each bit's step against frequency (steps.csv) and Touchstone files go to build/bits/CORNER |
 | `make bits-corners` | the same at tt, slow_cold and fast_hot |
 | `make signoff` | `signoff run signoff/khudel.toml`, every bench at every corner |
+| `make crossings` | states, bits, idd, driver and p1db once at each of the four crossings (outside CI); the table goes to build/crossings/summary.md, and the target fails while any row is missed there |
+| `make layout-png` | the picture of the drawn core in doc/ |
 
-`.ci/run` installs the Python packages, builds, runs `make test` and then `signoff run` on every
-configuration in signoff/.
+`.ci/run` installs the Python packages, builds (the control register, the drawn core and its extraction),
+runs `make test` and then `signoff run` on every configuration in signoff/ (the whole line and the drawn core).
 
 ## Ports
 
@@ -101,7 +119,8 @@ registers read code 0, which is the reference state. The function bench loads ea
 | SDI and LE change | on the falling SCLK edge, half a period before the rising edge |
 | Shift edges for one code | 6, LE low |
 | Latch edge | the 7th rising edge, LE high |
-| RF delay within 1 ps of its final value after D changes | 15.8 ns at tt, 20.3 ns at slow_cold, 14.6 ns at fast_hot (function bench, settle_ns) |
+| RF delay within 1 ps of its final value after D changes | 6.8 ns at tt, 6.0 ns at slow_cold, 7.4 ns at fast_hot (function bench, settle_ns, extracted core) |
+| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.5 ns at tt, 3.4 ns at slow_cold, 3.8 ns at fast_hot (function bench, dropout_ns, extracted core) |
 
 ## Files
 
@@ -109,8 +128,9 @@ registers read code 0, which is the reference state. The function bench loads ea
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ttd_spdt, ttd_driver, ttd_coil, ttd_fine_core, ttd_fine_bit, ttd_bit_coarse, ttd_line |
 | rtl/ | ttd_ctrl in SystemVerilog |
-| benches/ | ngspice decks of the sign-off benches; line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; function_stimulus.inc is generated by `python3 -m khudel.stimulus` |
+| layout/ | the klayout.db script of the drawn core, the finger join of its extraction and its extraction-only configuration, the PNG generator |
+| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; driver.sp and switch_mode.sp run in the crossings configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; function_stimulus.inc is generated by `python3 -m khudel.stimulus` |
 | khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py) |
-| tests/ | tests of the measurement code and the ttd_ctrl testbench; their own inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | the plan review table, the MIM corner analysis and the design notes |
+| tests/ | tests of the measurement code and the ttd_ctrl testbench; their own inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings configuration (signoff/crossings/, outside CI) |
+| doc/ | the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes |
