@@ -48,7 +48,9 @@ CROSSING_BENCHES=function``. The configuration also holds the switch_mode bench 
 Results
 -------
 
-Every figure is from the schematic.
+The figures below come from the whole line with the fine core simulated from its extraction (fingers joined)
+and the rest from the schematic. The drivers' own figures come from the driver bench alone, which holds no part
+of the core.
 
 .. list-table:: Line and drivers (``states``, ``p1db``, ``function``, ``idd``, ``driver``)
    :header-rows: 1
@@ -61,53 +63,53 @@ Every figure is from the schematic.
      - ss_hot_low_vdd
    * - RMS group-delay error, ps
      - 3 max
-     - 8.77 (missed)
-     - 8.15 (missed)
-     - 7.51 (missed)
-     - 7.53 (missed)
+     - 9.47 (missed)
+     - 8.00 (missed)
+     - 7.77 (missed)
+     - 7.33 (missed)
    * - Insertion-loss spread, dB
      - 2 max
      - 0.60
-     - 1.05
-     - 0.38
-     - 1.08
+     - 1.07
+     - 0.41
+     - 1.09
    * - Input return loss, dB
      - 10 min
-     - 20.6
-     - 21.9
-     - 26.1
-     - 22.5
+     - 18.7
+     - 23.3
+     - 23.1
+     - 21.1
    * - Output return loss, dB
      - 10 min
-     - 20.0
-     - 22.0
-     - 23.2
-     - 24.6
+     - 19.7
+     - 22.2
+     - 23.3
+     - 24.5
    * - Reference-state loss at 4 GHz, dB
      - 18 max
-     - 15.37
-     - 15.30
-     - 16.33
-     - 17.43
+     - 14.52
+     - 14.82
+     - 15.79
+     - 16.64
    * - Input P1dB at 3 GHz, code 63, dBm
      - 0 min
-     - 10.8
-     - 10.4
-     - 9.5
-     - 10.1
+     - 10.6
+     - 10.3
+     - 9.4
+     - 10.0
    * - Transient delay error, % of full range
      - 10 max
-     - 7.09
-     - 7.45
-     - 6.57
-     - 6.60
+     - 6.99
+     - 7.11
+     - 6.59
+     - 6.40
    * - settle_ns / dropout_ns
      -
-     - 4.83 / 2.50
-     - 9.08 / 4.79
-     - 6.75 / 3.21
-     - 8.08 / 3.96
-   * - Static control current, uA
+     - 4.83 / 2.63
+     - 9.42 / 4.92
+     - 7.08 / 3.38
+     - 8.42 / 4.17
+   * - Static control current, uA (drivers)
      - 1 max at tt
      - 0.000049
      - 0.00041
@@ -135,25 +137,25 @@ Every figure is from the schematic.
      - ff_hot_low_vdd
      - ss_hot_low_vdd
    * - b0
-     - -25.5
+     - -21.8
      - -23.1
-     - -25.5
-     - -21.1
+     - -26.3
+     - -18.2
    * - b1
-     - -26.4
-     - -28.3
-     - -27.0
-     - -25.3
+     - -27.9
+     - -27.6
+     - -29.6
+     - -23.6
    * - b2
-     - -28.3
-     - -24.1
-     - -25.6
-     - -23.2
-   * - b3
-     - -23.8
-     - -24.7
-     - -27.0
+     - -26.1
+     - -23.6
+     - -25.1
      - -22.1
+   * - b3
+     - -24.3
+     - -24.8
+     - -25.9
+     - -22.0
    * - b4
      - -24.3
      - -23.6
@@ -162,9 +164,9 @@ Every figure is from the schematic.
    * - b5
      - -21.5
      - -21.7
-     - -24.0
+     - -24.1
      - -22.3
-   * - SPDT loss / isolation at 4 GHz
+   * - SPDT loss / isolation at 4 GHz (schematic)
      - 1.25 / 47.3
      - 1.07 / 47.1
      - 1.22 / 46.5
@@ -175,12 +177,12 @@ Misses
 
 - The RMS group-delay error misses 3 ps at every crossing, as at slow_cold and fast_hot, because every matched
   arm follows half of the MIM and junction capacitance change (see the MIM corner analysis note). The worst is
-  ss_cold_cap_low at 8.77 ps, above both locked corners (7.62 and 7.49 ps). The delay error of the function
-  run is beyond 3 ps for the same reason. That row is judged at tt alone, and its percentage row is met.
-- The reference loss is met everywhere. Its worst point is ss_hot_low_vdd at 17.43 dB, 0.57 dB under the
-  limit.
+  ss_cold_cap_low at 9.47 ps, above both locked corners (7.19 and 7.87 ps). It stands in the pending list with
+  rms_delay_error. The delay error of the function run is beyond 3 ps for the same reason. That row is judged
+  at tt alone, and its percentage row is met.
+- The reference loss is met everywhere. Its worst point is ss_hot_low_vdd at 16.64 dB, 1.36 dB under the limit.
 - Every other row of the specification is met at every crossing.
-- The plan budgets each bit's match at -24 dB at every crossing. b0, b2, b3, b4 and b5 miss it at one or more
-  crossings, down to -21.1 dB (b0 at ss_hot_low_vdd), while the line keeps 20 dB of return loss or more. The
-  loss spread rises to about 1.1 dB where high resistors meet fast or hot devices, against 0.3 to 0.4 dB at the
+- The plan budgets each bit's match at -24 dB at every crossing. Every bit misses it at one or more crossings,
+  down to -18.2 dB (b0 at ss_hot_low_vdd), while the line keeps 18.7 dB of return loss or more. The loss
+  spread rises to about 1.1 dB where high resistors meet fast or hot devices, against 0.3 to 0.4 dB at the
   locked corners.
