@@ -2,12 +2,14 @@
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm, flat to 0.18 ps alone (bits, tt) but 0.42 ps in the line (states, tt),
-* where its 4 GHz end meets the reflections of b4 and b1
+* one pi-section per arm, flat to 0.14 ps alone (bits, tt) but 0.34 ps in the line (states, tt),
+* where its 4 GHz end meets the reflections of b4 and b1; match -23.3 dB at tt (bits), because each
+* off arm end couples 32 fF to COM across the series strips in the drawn core
+* MIM sides trimmed on the extracted core, steps at tt from the extracted core
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
-* delay arm ends, 68 fF
+* delay arm ends, 66 fF
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 * reference arm ends, 10 fF
@@ -16,7 +18,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, flat to 0.04 ps alone and 0.06 ps in the line (bits and states, tt)
+* two pi-sections per arm, flat to 0.03 ps alone and in the line (bits and states, tt)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
@@ -29,9 +31,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* Leaned arms: the arms differ by 240 fF of MIM and 1.31 nH of coil, against 266 fF and 1.17 nH when both
-* were matched, so in the line the step error is 0.90 ps and not 1.03 ps at slow_cold (mismatch, 3 sigma).
-* Each state reflects -30.3 dB at tt and -25.4 dB at fast_hot, flat to 0.05 ps (bits).
+* Leaned arms: a smaller MIM difference and a larger coil difference than matched arms would have, so the
+* step moves less with the cap corner: 0.88 ps at slow_cold and 0.84 ps at fast_hot (mismatch, 3 sigma).
+* Each state reflects -29.9 dB at tt and -25.0 dB at slow_cold, flat to 0.04 ps (bits).
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
@@ -45,9 +47,10 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 
 * B3 SHARE, 25 PS
 * matched arms: every lean toward the corner breaks the step's flatness there or the neighbours' steps
-* in the line (the fine_step_b3 attempt records), so b3 is 1.94 ps off at slow_cold (mismatch, 3 sigma)
+* in the line (the fine_step_b3 attempt records), so b3 is 1.73 ps off at slow_cold and 1.65 ps at
+* fast_hot (mismatch, 3 sigma); the mid MIM centres it between the two
 * the reference mid node needs no MIM of its own
-* 344 Ohm pads trade a little loss for match at the cap corners (-24.6 dB at slow_cold, bits)
+* 344 Ohm pads trade a little loss for match at the cap corners (-25.0 dB at slow_cold, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
