@@ -223,10 +223,11 @@ def states_figures(sweeps):
 
 
 MISMATCH_BITS = 4
+FINE_CODES = [0] + [1 << bit for bit in range(MISMATCH_BITS)]
 
 
 def mismatch_figures(sweeps):
-    codes = [0] + [1 << bit for bit in range(MISMATCH_BITS)]
+    codes = FINE_CODES
     band = check_sweeps(sweeps, codes)
     errors = delay_errors(sweeps, codes, band)
     return {f"step_error_b{bit}_ps": float(np.max(np.abs(errors[1 << bit])))

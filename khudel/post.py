@@ -112,12 +112,10 @@ def figures_of(arguments):
         return measure.states_figures(load_sweeps(folder, range(measure.CODES)))
 
     if arguments.bench == "mismatch":
-        codes = [0] + [1 << bit for bit in range(measure.MISMATCH_BITS)]
-        return measure.mismatch_figures(load_sweeps(folder, codes))
+        return measure.mismatch_figures(load_sweeps(folder, measure.FINE_CODES))
 
     if arguments.bench == "core":
-        codes = [0] + [1 << bit for bit in range(measure.MISMATCH_BITS)]
-        return measure.core_figures(load_sweeps(folder, codes))
+        return measure.core_figures(load_sweeps(folder, measure.FINE_CODES))
 
     if arguments.bench == "p1db":
         return measure.p1db_figures(p1db_levels(folder), freq, arguments.window * measure.NS)
