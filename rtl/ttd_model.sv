@@ -1,31 +1,4 @@
-// Real-number model of the KHUDEL delay line for chip-level simulation.
-//
-// Each bit k and state s is a two-port known by its S-parameters at three frequencies,
-// 3 GHz - 25 MHz, 3 GHz and 3 GHz + 25 MHz, taken from block runs at the corner being
-// modelled. A code selects one state of each bit. The six two-ports are cascaded in the
-// line's order b4 b0 b1 b2 b3 b5 as scattering transfer matrices
-//
-//     [b1]       [a2]          1    [ -det S   S11 ]
-//     [a1] = T . [b2],   T = ----- .[               ]
-//                               S21  [ -S22      1  ]
-//
-// so the reflections between bits are part of the result. Back from the cascade,
-// S21 = 1 / T22. Then
-//
-//     delay_ps = -(arg S21(f+) - arg S21(f-)) / (2 pi (f+ - f-))      (group delay)
-//     gain_db  = 20 log10 |S21(3 GHz)|
-//
-// with the phase difference taken as arg(S21(f+) . conj S21(f-)), which does not wrap for
-// any delay below 1 / (f+ - f-) = 20 ns.
-//
-// The parameter file is text, written by the model bench:
-//
-//     khudel_model 1
-//     frequencies_hz F0 F1 F2
-//     BIT STATE INDEX RE11 IM11 RE21 IM21 RE12 IM12 RE22 IM22      (36 lines, any order)
-//
-// with INDEX 0, 1, 2 for F0 < F1 < F2. A file that is missing, short, garbled, repeats or
-// lacks an entry, or holds an S21 of zero stops the simulation with $fatal.
+// Real-number model of the delay line, cascading each bit's two-port at the corner being modelled.
 `timescale 1ns/1ps
 
 module ttd_model #(
@@ -72,6 +45,11 @@ module ttd_model #(
     endtask
 
     // READING THE PARAMETER FILE
+    // Text written by the model bench, with the index 0, 1, 2 for f-, f0, f+:
+    //     khudel_model 1
+    //     frequencies_hz F0 F1 F2
+    //     BIT STATE INDEX RE11 IM11 RE21 IM21 RE12 IM12 RE22 IM22   (36 lines, any order)
+    // A missing, short, garbled or repeated entry, or an S21 of zero, stops the simulation.
     initial begin : read_parameters
         integer fd, n, version, bit_index, state, index, entry;
         reg [8*32-1:0] tag;
@@ -125,7 +103,8 @@ module ttd_model #(
     end
 
     // S21 OF THE LINE AT ONE FREQUENCY
-    // T of the cascade is the product of the bits' T in line order, from RF_IN.
+    // Scattering transfer matrices, [b1 a1]' = T [a2 b2]', multiply in line order from RF_IN:
+    //     T = (1 / S21) [ -det S  S11 ; -S22  1 ],   and S21 of the cascade = 1 / T22
     task automatic line_s21(input logic [5:0] c, input int index, output real re, output real im);
         real t11r, t11i, t12r, t12i, t21r, t21i, t22r, t22i;   // cascade so far
         real u11r, u11i, u12r, u12i, u21r, u21i, u22r, u22i;   // this bit
@@ -172,7 +151,8 @@ module ttd_model #(
             line_s21(code, 0, lo_re, lo_im);
             line_s21(code, 1, mid_re, mid_im);
             line_s21(code, 2, hi_re, hi_im);
-            // S21(f+) . conj S21(f-)
+            // group delay -d(arg S21)/d(omega) over f+ - f-, from arg(S21(f+) conj S21(f-)),
+            // which does not wrap below 20 ns
             cmul(hi_re, hi_im, lo_re, -lo_im, dr, di);
             delay_ps = -$atan2(di, dr) / (2.0 * PI * (freq_hz[2] - freq_hz[0])) * 1.0e12;
             gain_db = 10.0 * $log10(mid_re * mid_re + mid_im * mid_im);
