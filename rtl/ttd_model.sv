@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module ttd_model #(
-    parameter string PARAM_FILE = "ttd_model.par"
+    parameter PARAM_FILE = "ttd_model.par"   // untyped: Icarus 13 cannot bind a parameter to a string-typed one
 ) (
     input  logic [5:0] code,
     output real        delay_ps,
