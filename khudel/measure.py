@@ -477,3 +477,61 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
     figures["settle_ns"] = settle / NS
     figures["dropout_ns"] = dropout / NS
     return figures
+
+
+# MODEL AGREEMENT
+
+MODEL_FREQ_HZ = (2.975e9, 3.0e9, 3.025e9)
+
+
+def check_model_grid(freq, label):
+    freq = np.asarray(freq, dtype=float)
+    step = MODEL_FREQ_HZ[1] - MODEL_FREQ_HZ[0]
+    if freq.shape != (len(MODEL_FREQ_HZ),) or np.max(np.abs(freq - MODEL_FREQ_HZ)) > GRID_TOLERANCE * step:
+        points = ", ".join(f"{value / 1e9:.4f}" for value in np.ravel(freq))
+        raise MeasureError(f"{label}: frequencies {points} GHz are not 2.975, 3.0 and 3.025 GHz")
+
+
+def centre_delay(sweep, label):
+    """Group delay in ps at 3 GHz, from the phase of S21 at 3 GHz +- 25 MHz."""
+    check_model_grid(sweep.freq, label)
+    return float(group_delay(sweep.freq, sweep.s21)[1] / PS)
+
+
+def model_figures(model, line):
+    """The model's delay and gain in every code against the line's, at 3 GHz.
+
+    model holds (delay_ps, gain_db) and line a three-point Sweep for each code.
+    """
+    codes = range(CODES)
+    for name, table in (("model", model), ("line", line)):
+        missing = [code for code in codes if code not in table]
+        if missing:
+            raise MeasureError(f"the {name} has no code {missing[0]}")
+
+    line_delay = {code: centre_delay(line[code], f"line code {code}") for code in codes}
+    line_gain = {code: -float(loss_db(line[code].s21[1])) for code in codes}
+    # a passive line delays, so a code 0 delay at or below zero is a flipped phase sign
+    for name, delay in (("line", line_delay[0]), ("model", model[0][0])):
+        if not delay > 0:
+            raise MeasureError(f"the {name}'s code 0 delay is {delay:.3f} ps, not positive "
+                               "(flipped phase sign or a wrong S21)")
+    for code in codes:
+        if not all(math.isfinite(value) for value in model[code]):
+            raise MeasureError(f"the model's code {code} is not a number")
+
+    delay_error = {code: abs(model[code][0] - line_delay[code]) for code in codes}
+    gain_error = {code: abs(model[code][1] - line_gain[code]) for code in codes}
+    worst_delay = max(codes, key=delay_error.get)
+    worst_gain = max(codes, key=gain_error.get)
+    return {
+        "worst_delay_error_ps": delay_error[worst_delay],
+        "worst_delay_code": worst_delay,
+        "worst_gain_error_db": gain_error[worst_gain],
+        "worst_gain_code": worst_gain,
+        "model_delay_code0_ps": model[0][0],
+        "line_delay_code0_ps": line_delay[0],
+        "model_delay_code63_ps": model[CODES - 1][0],
+        "line_delay_code63_ps": line_delay[CODES - 1],
+        "line_gain_code0_db": line_gain[0],
+    }
