@@ -80,6 +80,14 @@ bits: setup
 bits-corners: setup
 	for corner in tt slow_cold fast_hot; do $(MAKE) --no-print-directory bits CORNER=$$corner || exit 1; done
 
+# MODEL
+# model: the real-number model against the whole line at one corner, and its figures
+.PHONY: model
+
+model: setup all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	cat $(BUILD)/signoff/khudel.sim.model/spec/model/$(CORNER)/command.log
+
 # CROSSINGS
 # The shortest bench of each block once at each crossing, outside CI. Every run's
 # table and figures go to build/crossings/summary.md, and a missed row or a failed
