@@ -154,6 +154,10 @@ def main(argv=None):
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         folder.mkdir(parents=True, exist_ok=True)
+        # outputs of an earlier run in the same folder must never stand in for this one's
+        for pattern in ("bit*_*.dat", "line_*.dat", PARAMETER_FILE, "model_*.log", "model_codes.vvp"):
+            for path in folder.glob(pattern):
+                path.unlink()
         includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), *CIRCUITS]
         for path in includes:
             if not Path(path).is_file():
