@@ -10,7 +10,6 @@ IVERILOG_FLAGS := -g2012 -Wall
 
 CONFIG     := signoff/khudel.toml
 CTRL_RTL   := rtl/ttd_ctrl.sv
-CTRL_TB    := tests/tb_ttd_ctrl.sv
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
@@ -31,9 +30,6 @@ $(BUILD)/setup.stamp: requirements.txt | $(BUILD)
 # (d_cosim, simulation="ivlng") takes the first top-level module as the device.
 $(BUILD)/ttd_ctrl.vvp: $(CTRL_RTL) | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s ttd_ctrl -o $@ $(CTRL_RTL)
-
-$(BUILD)/tb_ttd_ctrl.vvp: $(CTRL_TB) $(CTRL_RTL) | $(BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_ttd_ctrl -o $@ $(CTRL_TB) $(CTRL_RTL)
 
 $(STIMULUS): khudel/stimulus.py
 	$(PYTHON) -m khudel.stimulus $@
@@ -59,8 +55,9 @@ test: test-measure test-ctrl
 test-measure: setup
 	$(PYTHON) -m unittest discover -s tests -v
 
-test-ctrl: $(BUILD)/tb_ttd_ctrl.vvp
-	$(VVP) -n $<
+# The same bench as ctrl_bench, failing here on any failed check
+test-ctrl:
+	$(PYTHON) -m khudel.ctrl_bench --out $(BUILD)/ctrl_bench --strict
 
 # SIMULATIONS
 # states: the 64-code sweep, with the table of its rows
