@@ -16,7 +16,7 @@ CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp $(CORE_GDS) $(CORE_PEX)
+all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -33,6 +33,34 @@ $(BUILD)/ttd_ctrl.vvp: $(CTRL_RTL) | $(BUILD)
 
 $(STIMULUS): khudel/stimulus.py
 	$(PYTHON) -m khudel.stimulus $@
+
+# CONTROL REGISTER AT TRANSISTOR LEVEL
+# The idd bench holds ttd_ctrl as yosys maps it on sky130_fd_sc_hd (tt Liberty), written as
+# SPICE on the kit's cell subcircuits. The kit's .subckt pin order differs from the Liberty
+# order, so cells_spice writes each instance in its .subckt order.
+HD_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_LIB   := $(HD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_JSON  := $(BUILD)/synth/ttd_ctrl.json
+CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
+CTRL_PINS  := SCLK SDI LE RST_N SDO D0 D1 D2 D3 D4 D5
+IDD_STIMULUS := benches/idd_stimulus.inc
+
+$(CTRL_JSON): $(CTRL_RTL)
+	mkdir -p $(dir $@)
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(CTRL_RTL) --top ttd_ctrl; \
+	  synth -top ttd_ctrl -flatten; \
+	  dfflibmap -liberty $(CTRL_LIB); \
+	  abc -liberty $(CTRL_LIB) -dont_use *lpflow* -dont_use *probe*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  tee -o $(BUILD)/synth/stat.txt stat -liberty $(CTRL_LIB); \
+	  write_json $@"
+
+$(CTRL_SPICE): $(CTRL_JSON) khudel/cells_spice.py
+	$(PYTHON) -m khudel.cells_spice $< $(HD_CELLS)/spice/sky130_fd_sc_hd.spice $@ --pins "$(CTRL_PINS)"
+
+$(IDD_STIMULUS): khudel/stimulus.py
+	$(PYTHON) -m khudel.stimulus $@ --codes 0,63,21,42 --idle 10 --source-ohms 1000
 
 # DRAWN CORE
 # PYTHON_EXE is the interpreter that has the klayout module.

@@ -111,17 +111,18 @@ def format_level(level):
     return "{vdd}" if level else "0"
 
 
-def source_lines(name, points, per_line=4):
+def source_lines(name, points, resistance, per_line=4):
     pairs = [f"{format_time(time)} {format_level(level)}" for time, level in points]
     lines = [f"V{name} {name}_src 0 PWL("]
     for start in range(0, len(pairs), per_line):
         lines.append("+ " + "  ".join(pairs[start:start + per_line]))
     lines.append("+ )")
-    lines.append(f"R{name} {name}_src {name} {SOURCE_RESISTANCE:g}")
+    lines.append(f"R{name} {name}_src {name} {resistance:g}")
     return lines
 
 
-def render(codes, idle_periods=0, command="python3 -m khudel.stimulus"):
+def render(codes, idle_periods=0, command="python3 -m khudel.stimulus",
+           resistance=SOURCE_RESISTANCE):
     check_codes(codes)
     signals = [
         ("rst_n", reset_steps()),
@@ -137,7 +138,7 @@ def render(codes, idle_periods=0, command="python3 -m khudel.stimulus"):
     ]
     for name, steps in signals:
         lines.append("")
-        lines.extend(source_lines(name, pwl_points(steps)))
+        lines.extend(source_lines(name, pwl_points(steps), resistance))
     return "\n".join(lines) + "\n"
 
 
@@ -155,13 +156,17 @@ def main(argv=None):
                         help="codes to load in order (default: %(default)s)")
     parser.add_argument("--idle", type=int, default=0, metavar="PERIODS",
                         help="quiet SCLK periods after each load (default: 0)")
+    parser.add_argument("--source-ohms", type=float, default=SOURCE_RESISTANCE, metavar="OHMS",
+                        help="source resistance of every pin (default: %(default)g)")
     options = parser.parse_args(arguments)
     if options.idle < 0:
         parser.error("--idle must not be negative")
+    if not options.source_ohms > 0:
+        parser.error("--source-ohms must be positive")
 
     command = shlex.join(["python3", "-m", "khudel.stimulus"] + arguments)
     try:
-        text = render(options.codes, options.idle, command)
+        text = render(options.codes, options.idle, command, options.source_ohms)
     except ValueError as error:
         parser.error(str(error))
     with open(options.output, "w") as handle:
