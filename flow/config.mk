@@ -7,7 +7,7 @@ export SDC_FILE           = $(CTRL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# Repair and report at both ends of the control supply and temperature range
+# The kit's slowest and fastest Liberty around the 1.62 to 1.98 V control supply
 LIBERTY_DIR            = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

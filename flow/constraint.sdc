@@ -18,7 +18,7 @@ set_input_transition 0.5 [get_ports {SDI LE RST_N}]
 # the next rising edge. D has no receiving clock and gets the same budget, so a
 # new code reaches the drivers within the latch cycle.
 set_output_delay [expr {$period / 2}] -clock sclk [get_ports {SDO D[*]}]
-set_load 0.02 [get_ports {SDO D[*]}]
+set_load 0.02 [get_ports {SDO D[*]}]    ;# one driver input, about 20 fF of gate
 
 # DERATE
 set_timing_derate -early 0.95
