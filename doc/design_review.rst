@@ -76,8 +76,9 @@ say whether they come from the schematic or the extracted core.
    * - R10
      - Reset of the holding register alone leaves SDO unknown.
      - Minor
-     - RST_N clears both registers.
-     - reset checks in the ttd_ctrl testbench (``make test-ctrl``)
+     - RST_N clears both registers. The planted fault reset_holding_only makes reset clear D alone, and
+       ctrl_bench catches it with 3 unknown outputs.
+     - ``ctrl_bench`` (logic_reset), fault reset_holding_only
    * - R11
      - A phase-based delay past half a 3 GHz period wraps.
      - Minor
@@ -118,7 +119,8 @@ say whether they come from the schematic or the extracted core.
      - Serious
      - Defined: MSB first, six shift edges, then LE high across a seventh rising edge that copies the word
        without shifting. Shifting is blocked while LE is high. The README gives the timing.
-     - ttd_ctrl testbench (directed and random loads, LE held for two edges), ``function`` at tt
+     - ``ctrl_bench`` (every code in order and in shuffled orders, LE held for three edges, a daisy chain,
+       each load checked on D and on the model's delay), ``function`` at tt
    * - D1
      - SEL lags SEL_B by 4.4 ns and the 3 GHz output drops more than 10 dB for 6 to 9 ns at every multi-bit
        change.
@@ -139,8 +141,11 @@ say whether they come from the schematic or the extracted core.
    * - D3
      - The register's leakage is in no figure, and the drivers draw 0.22 uA at fast_hot.
      - Minor
-     - The new drivers draw 0.00006, 0.00005 and 0.00041 uA at tt, slow_cold and fast_hot. The register's
-       synthesised netlist is not in the idd bench yet, so static_current_register stays pending.
+     - The new drivers draw 0.00006, 0.00005 and 0.00041 uA at tt, slow_cold and fast_hot. The idd bench now
+       holds the register's synthesised sky130_fd_sc_hd netlist at transistor level with the drivers, loading
+       each code serially, and gives 0.0016, 0.0012 and 0.0065 uA (extracted core). The kit's cell
+       subcircuits carry no junction areas, so the hot figure understates the register (note on the control
+       register).
      - ``idd`` at three corners
    * - D4
      - Sizing comments state what the runs contradict.
