@@ -10,6 +10,7 @@ IVERILOG_FLAGS := -g2012 -Wall
 
 CONFIG     := signoff/khudel.toml
 CTRL_RTL   := rtl/ttd_ctrl.sv
+CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
@@ -41,7 +42,6 @@ $(STIMULUS): khudel/stimulus.py
 HD_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL_LIB   := $(HD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_JSON  := $(BUILD)/synth/ttd_ctrl.json
-CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
 CTRL_PINS  := SCLK SDI LE RST_N SDO D0 D1 D2 D3 D4 D5
 IDD_STIMULUS := benches/idd_stimulus.inc
 
