@@ -10,14 +10,14 @@ IVERILOG_FLAGS := -g2012 -Wall
 
 CONFIG     := signoff/khudel.toml
 CTRL_RTL   := rtl/ttd_ctrl.sv
-CTRL_TB    := tests/tb_ttd_ctrl.sv
+CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp $(CORE_GDS) $(CORE_PEX)
+all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -32,11 +32,35 @@ $(BUILD)/setup.stamp: requirements.txt | $(BUILD)
 $(BUILD)/ttd_ctrl.vvp: $(CTRL_RTL) | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s ttd_ctrl -o $@ $(CTRL_RTL)
 
-$(BUILD)/tb_ttd_ctrl.vvp: $(CTRL_TB) $(CTRL_RTL) | $(BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_ttd_ctrl -o $@ $(CTRL_TB) $(CTRL_RTL)
-
 $(STIMULUS): khudel/stimulus.py
 	$(PYTHON) -m khudel.stimulus $@
+
+# CONTROL REGISTER AT TRANSISTOR LEVEL
+# The idd bench holds ttd_ctrl as yosys maps it on sky130_fd_sc_hd (tt Liberty), written as
+# SPICE on the kit's cell subcircuits. The kit's .subckt pin order differs from the Liberty
+# order, so cells_spice writes each instance in its .subckt order.
+HD_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_LIB   := $(HD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_JSON  := $(BUILD)/synth/ttd_ctrl.json
+CTRL_PINS  := SCLK SDI LE RST_N SDO D0 D1 D2 D3 D4 D5
+IDD_STIMULUS := benches/idd_stimulus.inc
+
+$(CTRL_JSON): $(CTRL_RTL)
+	mkdir -p $(dir $@)
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(CTRL_RTL) --top ttd_ctrl; \
+	  synth -top ttd_ctrl -flatten; \
+	  dfflibmap -liberty $(CTRL_LIB); \
+	  abc -liberty $(CTRL_LIB) -dont_use *lpflow* -dont_use *probe*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  tee -o $(BUILD)/synth/stat.txt stat -liberty $(CTRL_LIB); \
+	  write_json $@"
+
+$(CTRL_SPICE): $(CTRL_JSON) khudel/cells_spice.py
+	$(PYTHON) -m khudel.cells_spice $< $(HD_CELLS)/spice/sky130_fd_sc_hd.spice $@ --pins "$(CTRL_PINS)"
+
+$(IDD_STIMULUS): khudel/stimulus.py
+	$(PYTHON) -m khudel.stimulus $@ --codes 0,63,21,42 --idle 10 --source-ohms 1000
 
 # DRAWN CORE
 # PYTHON_EXE is the interpreter that has the klayout module.
@@ -59,8 +83,9 @@ test: test-measure test-ctrl
 test-measure: setup
 	$(PYTHON) -m unittest discover -s tests -v
 
-test-ctrl: $(BUILD)/tb_ttd_ctrl.vvp
-	$(VVP) -n $<
+# The same bench as ctrl_bench, failing here on any failed check
+test-ctrl:
+	$(PYTHON) -m khudel.ctrl_bench --out $(BUILD)/ctrl_bench --strict
 
 # SIMULATIONS
 # states: the 64-code sweep, with the table of its rows
