@@ -199,6 +199,20 @@ def delay_errors(sweeps, codes, band):
     return errors
 
 
+def band_errors(sweeps, codes=range(CODES)):
+    """Frequencies of the band and each code's delay error in ps over them."""
+    band = check_sweeps(sweeps, codes)
+    return sweeps[0].freq[band], delay_errors(sweeps, codes, band)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def states_figures(sweeps):
     codes = range(CODES)
     band = check_sweeps(sweeps, codes)
@@ -307,8 +321,11 @@ def whole_periods(span, freq):
 
 # INPUT COMPRESSION
 
-def p1db_figures(levels, freq=3e9, window=2 * NS):
-    """levels: list of (label, time, src, out), ascending input power."""
+def p1db_curve(levels, freq=3e9, window=2 * NS):
+    """Available input power in dBm and gain in dB of each level.
+
+    levels: list of (label, time, src, out), ascending input power.
+    """
     if len(levels) < 3:
         raise MeasureError(f"{len(levels)} power levels, at least 3 are needed")
     periods = whole_periods(window, freq)
@@ -330,7 +347,11 @@ def p1db_figures(levels, freq=3e9, window=2 * NS):
 
     if np.any(np.diff(power_in) <= 0):
         raise MeasureError("input power does not rise from one level to the next")
+    return power_in, gain
 
+
+def p1db_figures(levels, freq=3e9, window=2 * NS):
+    power_in, gain = p1db_curve(levels, freq, window)
     small_signal = gain[0]
     target = small_signal - 1
     figures = {"ip1db_dbm": power_in[-1], "gain_ss_db": small_signal, "p1db_compressed": 0}

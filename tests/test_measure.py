@@ -199,6 +199,30 @@ class StatesTest(unittest.TestCase):
             figures = measure.states_figures(ideal_line(loss=loss))
             self.assertAlmostEqual(figures["il_ref_4ghz_db"], 8 + slope, places=9)
 
+    def test_band_errors_known_line(self):
+        freq, errors = measure.band_errors(ideal_line(errors={9: (0.4, -1.2)}))
+        self.assertAlmostEqual(freq[0], 2e9, delta=1)
+        self.assertAlmostEqual(freq[-1], 4e9, delta=1)
+        self.assertEqual(sorted(errors), list(range(64)))
+        self.assertAlmostEqual(errors[9][0], 0.4, places=9)
+        self.assertAlmostEqual(errors[9][-1], -1.2, places=9)
+        self.assertAlmostEqual(float(np.max(np.abs(errors[8]))), 0.0, places=9)
+
+    def test_band_errors_fail_on_flipped_sign_or_missing_code(self):
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            measure.band_errors(ideal_line(sign=-1))
+        with self.assertRaisesRegex(MeasureError, "no sweep for code 63"):
+            measure.band_errors(ideal_line(codes=range(63)))
+
+    def test_worst_signed_in_either_order(self):
+        self.assertEqual(measure.worst_signed([0.1, -0.5, 0.3]), -0.5)
+        self.assertEqual(measure.worst_signed([0.3, 0.5, -0.1]), 0.5)
+        self.assertEqual(measure.worst_signed([-0.5, 0.3, 0.1]), -0.5)
+        with self.assertRaises(MeasureError):
+            measure.worst_signed([])
+        with self.assertRaises(MeasureError):
+            measure.worst_signed([0.1, float("nan")])
+
 
 # MISMATCH BENCH
 
@@ -527,6 +551,24 @@ class CompressionTest(unittest.TestCase):
     def test_needs_three_levels(self):
         with self.assertRaises(MeasureError):
             measure.p1db_figures(compressor_levels([0.0, 1.0], lambda v: v))
+
+    def test_curve_known_powers_and_gain(self):
+        cubic = 0.4
+        powers = [-20.0, -10.0, 0.0, 6.0]
+        power_in, gain = measure.p1db_curve(compressor_levels(powers, lambda v: v - cubic * v ** 3))
+        for expected, found in zip(powers, power_in):
+            self.assertAlmostEqual(found, expected, delta=0.01)
+        for power, found in zip(powers, gain):
+            amplitude = math.sqrt(1e-3 * 10 ** (power / 10) * 100)
+            expected = 20 * math.log10(0.3 * (1 - 0.75 * cubic * amplitude ** 2))
+            self.assertAlmostEqual(found, expected, delta=0.01)
+        self.assertTrue(all(np.diff(gain) < 0))
+
+    def test_curve_needs_three_rising_levels(self):
+        with self.assertRaises(MeasureError):
+            measure.p1db_curve(compressor_levels([0.0, 1.0], lambda v: v))
+        with self.assertRaises(MeasureError):
+            measure.p1db_curve(compressor_levels([0.0, -1.0, 1.0], lambda v: v))
 
     def test_coarse_step_rejected(self):
         time = np.arange(0, 4 * NS, 50 * PS)
