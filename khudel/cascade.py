@@ -13,7 +13,11 @@ LINE_ORDER = (4, 0, 1, 2, 3, 5)
 
 
 def bit_network(folder, bit, state):
-    path = folder / f"bit{bit}_{state}.dat"
+    return two_port(folder / f"bit{bit}_{state}.dat", f"b{bit}_{state}")
+
+
+def two_port(path, name):
+    """The four S-parameters of one wrdata file as a network."""
     columns = measure.read_columns(path)
     names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
     measure.require(columns, ("frequency",) + names, str(path), complex_names=names)
@@ -23,8 +27,7 @@ def bit_network(folder, bit, state):
     s[:, 1, 0] = columns["s_2_1"]
     s[:, 0, 1] = columns["s_1_2"]
     s[:, 1, 1] = columns["s_2_2"]
-    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s,
-                        name=f"b{bit}_{state}")
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, name=name)
 
 
 def line_sweeps(bits):
