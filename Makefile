@@ -113,6 +113,25 @@ crossings: setup all
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
 
+# PLOTS AND TOUCHSTONE
+# plots: the datasheet's PNGs in doc/ from fresh states runs at the three corners and a
+# p1db run at tt. touchstone: khudel_code_NN.s2p of every code from a states run at CORNER.
+.PHONY: plots touchstone
+
+PLOTS_RUNS := $(BUILD)/plots
+PLOT_BENCHES := states_tt states_slow_cold states_fast_hot p1db_tt
+TOUCHSTONE_RUN = $(BUILD)/touchstone/states_$(CORNER)
+
+plots: setup all
+	for run in $(PLOT_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $${run%%_*} --corner $${run#*_} --out $(PLOTS_RUNS)/$$run -j 2 || exit 1; \
+	done
+	$(PYTHON) -m khudel.plots $(PLOTS_RUNS) doc
+
+touchstone: setup all
+	$(SIGNOFF) sim $(CONFIG) states --corner $(CORNER) --out $(TOUCHSTONE_RUN) -j 2
+	$(PYTHON) -m khudel.touchstone $(TOUCHSTONE_RUN)/spec/states/$(CORNER) $(BUILD)/touchstone/$(CORNER) --corner $(CORNER)
+
 clean:
 	rm -rf $(BUILD)
 
