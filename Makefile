@@ -122,9 +122,14 @@ PLOTS_RUNS := $(BUILD)/plots
 PLOT_BENCHES := states_tt states_slow_cold states_fast_hot p1db_tt
 TOUCHSTONE_RUN = $(BUILD)/touchstone/states_$(CORNER)
 
+# signoff sim also exits non-zero for a missed row (rms_delay_error at slow_cold and
+# fast_hot), so a run counts once its values.csv holds figures at its corner.
 plots: setup all
 	for run in $(PLOT_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $${run%%_*} --corner $${run#*_} --out $(PLOTS_RUNS)/$$run -j 2 || exit 1; \
+	  corner=$${run#*_}; \
+	  $(SIGNOFF) sim $(CONFIG) $${run%%_*} --corner $$corner --out $(PLOTS_RUNS)/$$run -j 2; \
+	  grep -q "^[a-z0-9_]*,$$corner,[^,]*,[^,]*,configured" $(PLOTS_RUNS)/$$run/spec/values.csv \
+	    || { echo "$$run gave no figures"; exit 1; }; \
 	done
 	$(PYTHON) -m khudel.plots $(PLOTS_RUNS) doc
 

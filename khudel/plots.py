@@ -161,7 +161,7 @@ def plot_p1db(runs, out):
     axes.set_title("Compression at 3 GHz, code 63")
     lines = axes.get_legend_handles_labels()
     gain_lines = gain_axes.get_legend_handles_labels()
-    axes.legend(lines[0] + gain_lines[0], lines[1] + gain_lines[1], loc="upper left", fontsize=8)
+    axes.legend(lines[0] + gain_lines[0], lines[1] + gain_lines[1], loc="center left", fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, out / "p1db.png", "make plots, p1db bench, extracted core, tt")
 
