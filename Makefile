@@ -113,10 +113,11 @@ crossings: setup all
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
 
-# PLOTS AND TOUCHSTONE
+# PLOTS, TOUCHSTONE AND DATASHEET TABLE
 # plots: the datasheet's PNGs in doc/ from fresh states runs at the three corners and a
 # p1db run at tt. touchstone: khudel_code_NN.s2p of every code from a states run at CORNER.
-.PHONY: plots touchstone
+# datasheet-table: the table of locked rows in doc/datasheet.md from the last signoff run.
+.PHONY: plots touchstone datasheet-table
 
 PLOTS_RUNS := $(BUILD)/plots
 PLOT_BENCHES := states_tt states_slow_cold states_fast_hot p1db_tt
@@ -136,6 +137,11 @@ plots: setup all
 touchstone: setup all
 	$(SIGNOFF) sim $(CONFIG) states --corner $(CORNER) --out $(TOUCHSTONE_RUN) -j 2
 	$(PYTHON) -m khudel.touchstone $(TOUCHSTONE_RUN)/spec/states/$(CORNER) $(BUILD)/touchstone/$(CORNER) --corner $(CORNER)
+
+DATASHEET_RUN ?= the spec check of signoff run signoff/khudel.toml at revision $(shell git rev-parse --short HEAD)
+
+datasheet-table:
+	$(PYTHON) -m khudel.datasheet $(BUILD)/signoff/khudel/spec/values.csv --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,159 @@
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from khudel.measure import MeasureError
+
+BEGIN = "<!-- BEGIN make datasheet-table -->"
+END = "<!-- END make datasheet-table -->"
+
+# Command benches whose figures come from no transistor netlist
+BENCH_SOURCE = {"model": "model", "ctrl_bench": "RTL", "ctrl_flow": "flow"}
+NETLIST_SOURCE = {"configured": "extracted core", "schematic": "schematic"}
+
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file is missing") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise MeasureError(f"{path}: cannot be read ({exc})") from None
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    rows = limits.get("spec", [])
+    if not corners or not rows:
+        raise MeasureError(f"{path}: no corners or no spec rows")
+    for row in rows:
+        if "name" not in row or "figure" not in row or ("max" in row) == ("min" in row):
+            raise MeasureError(f"{path}: spec row {row.get('name', '?')} needs a name, a figure "
+                               "and one of max or min")
+    return corners, rows
+
+
+def read_values(path):
+    """Values of every row by (row, corner), with the netlist each came from."""
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise MeasureError(f"{path}: header must name row, where, value and netlist")
+            for number, record in enumerate(reader, start=2):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: line {number} holds no number") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+                corner = (record["where"] or "").split(",")[0].strip()
+                if not corner:
+                    raise MeasureError(f"{path}: line {number} names no corner")
+                values.setdefault((record["row"], corner), []).append((value, record["netlist"]))
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file is missing (run signoff run first)") from None
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def worst(row, values):
+    """The value that the row judges among several at one corner: the largest for a max row."""
+    numbers = [value for value, _ in values]
+    return max(numbers) if "max" in row else min(numbers)
+
+
+def missed(row, value):
+    return value > row["max"] if "max" in row else value < row["min"]
+
+
+def format_value(value):
+    if value != 0 and abs(value) < 0.001:
+        return f"{value:.1e}"
+    return f"{value:#.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def table_rows(corners, rows, values):
+    lines = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        judged = row.get("corners", corners)
+        found = [corner for corner in judged if (row["name"], corner) in values]
+        if found and len(found) < len(judged):
+            absent = [corner for corner in judged if corner not in found]
+            raise MeasureError(f"row {row['name']} has no value at {', '.join(absent)}")
+
+        cells = []
+        netlists = set()
+        for corner in corners:
+            if corner not in judged:
+                cells.append("")
+            elif not found:
+                cells.append("to come")
+            else:
+                at_corner = values[(row["name"], corner)]
+                value = worst(row, at_corner)
+                netlists.update(netlist for _, netlist in at_corner)
+                cells.append(format_value(value) + (" (missed)" if missed(row, value) else ""))
+
+        if bench in BENCH_SOURCE:
+            source = BENCH_SOURCE[bench]
+        elif netlists:
+            source = " and ".join(sorted(NETLIST_SOURCE.get(netlist, netlist) for netlist in netlists))
+        else:
+            source = ""
+        bound = f"{row['max']:g} max" if "max" in row else f"{row['min']:g} min"
+        if len(judged) < len(corners):
+            bound += f" at {', '.join(judged)}"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        unit = row.get("unit", "")
+        about = row.get("about", "").replace("|", "/")
+        lines.append(f"| {name} | {about} | {bound} | {unit} | " + " | ".join(cells)
+                     + f" | {source} | {bench} |")
+    return lines
+
+
+def table(corners, rows, values, run):
+    header = (f"| Row | What | Limit | Unit | {' | '.join(corners)} | Source | Bench |\n"
+              f"|---|---|---|---|{'---|' * len(corners)}---|---|")
+    note = f"Generated by make datasheet-table from {run}."
+    return "\n".join([note, "", header] + table_rows(corners, rows, values))
+
+
+def replace_block(text, block, label):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise MeasureError(f"{label}: needs exactly one {BEGIN} and one {END} after it")
+    start = text.index(BEGIN) + len(BEGIN)
+    return text[:start] + "\n" + block + "\n" + text[text.index(END):]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m khudel.datasheet",
+                                     description="The datasheet's table of locked rows from a signoff run.")
+    parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("--limits", default="signoff/khudel.limits.toml")
+    parser.add_argument("--run", required=True, help="what made the values, for the table's note")
+    parser.add_argument("--datasheet", default="doc/datasheet.md",
+                        help="file whose marked block is replaced")
+    arguments = parser.parse_args(argv)
+    try:
+        corners, rows = read_limits(arguments.limits)
+        block = table(corners, rows, read_values(arguments.values), arguments.run)
+        path = Path(arguments.datasheet)
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise MeasureError(f"{path}: file is missing") from None
+        path.write_text(replace_block(text, block, str(path)))
+    except MeasureError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    print(f"wrote the table of {len(rows)} rows into {arguments.datasheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
