@@ -58,7 +58,7 @@ def save(figure, path, source):
 
 # GROUP DELAY
 
-def plot_group_delay(runs, out):
+def plot_group_delay(runs):
     sweeps = states_sweeps(runs, "tt")
     figure, axes = new_figure()
     colours = plt.get_cmap("viridis")
@@ -73,14 +73,13 @@ def plot_group_delay(runs, out):
     axes.set_ylabel("group delay, ps")
     axes.set_title("Group delay of all 64 codes at tt")
     axes.grid(alpha=0.3)
-    save(figure, out / "group_delay.png",
-         "make plots, states bench, extracted core, tt. Absolute delay is uncertain by "
-         "+-2.5 ps at zero bias (switch zero-bias note).")
+    return figure, "group_delay.png", ("make plots, states bench, extracted core, tt. Absolute delay "
+                                       "is uncertain by +-2.5 ps at zero bias (switch zero-bias note).")
 
 
 # DELAY ERROR
 
-def plot_delay_error(runs, out):
+def plot_delay_error(runs):
     figure, axes = new_figure()
     codes = np.arange(measure.CODES)
     for corner in CORNERS:
@@ -98,14 +97,13 @@ def plot_delay_error(runs, out):
     axes.set_title("Delay error of each code against k x 3.125 ps, worst over 2 to 4 GHz")
     axes.legend(loc="best")
     axes.grid(alpha=0.3)
-    save(figure, out / "delay_error.png",
-         "make plots, states bench, extracted core, tt, slow_cold and fast_hot. "
-         "Each point keeps its sign.")
+    return figure, "delay_error.png", ("make plots, states bench, extracted core, tt, slow_cold and "
+                                       "fast_hot. Each point keeps its sign.")
 
 
 # LOSS AND MATCH
 
-def plot_loss(runs, out):
+def plot_loss(runs):
     sweeps = states_sweeps(runs, "tt")
     freq = sweeps[0].freq / 1e9
     insertion = np.array([measure.loss_db(sweeps[code].s21) for code in range(measure.CODES)])
@@ -132,12 +130,12 @@ def plot_loss(runs, out):
         axes.set_xlabel("frequency, GHz")
         axes.grid(alpha=0.3)
         axes.legend(loc="best", fontsize=8)
-    save(figure, out / "loss.png", "make plots, states bench, extracted core, tt")
+    return figure, "loss.png", "make plots, states bench, extracted core, tt"
 
 
 # COMPRESSION
 
-def plot_p1db(runs, out):
+def plot_p1db(runs):
     levels = post.p1db_levels(run_folder(runs, "p1db", "tt"))
     power_in, gain = measure.p1db_curve(levels)
     figures = measure.p1db_figures(levels)
@@ -163,7 +161,7 @@ def plot_p1db(runs, out):
     gain_lines = gain_axes.get_legend_handles_labels()
     axes.legend(lines[0] + gain_lines[0], lines[1] + gain_lines[1], loc="center left", fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, out / "p1db.png", "make plots, p1db bench, extracted core, tt")
+    return figure, "p1db.png", "make plots, p1db bench, extracted core, tt"
 
 
 PLOTS = (plot_group_delay, plot_delay_error, plot_loss, plot_p1db)
@@ -176,12 +174,20 @@ def main(argv=None):
     parser.add_argument("out", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
+
+    # draw every plot before writing any, so a bad run leaves the committed set whole
+    drawn = []
     try:
         for plot in PLOTS:
-            plot(arguments.runs, out)
+            drawn.append(plot(arguments.runs))
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)
+        for figure, _, _ in drawn:
+            plt.close(figure)
         return 1
+    out.mkdir(parents=True, exist_ok=True)
+    for figure, name, source in drawn:
+        save(figure, out / name, source)
     return 0
 
 
