@@ -51,10 +51,10 @@ Every row is judged at three locked corners:
 | fast_hot | ff | 1.98 | 85 | low |
 
 The other pairings that these ranges allow (slow devices with low passives, fast devices with high passives,
-and both hot at 1.62 V) run once outside CI with the states, p1db, function and idd benches. Every row of those
-benches holds there apart from the RMS delay error, which misses for the same cause as at slow_cold and
-fast_hot (see the Crossings note). The closest other row is the reference-state loss, 16.6 dB against 18 dB
-with slow devices at 85 C and 1.62 V.
+and both hot at 1.62 V) run once outside CI with the states, bits, idd, driver, p1db and function benches.
+Every row of those benches holds there apart from the RMS delay error, which misses for the same cause as at
+slow_cold and fast_hot (see the Crossings note). The closest other row is the reference-state loss, 16.6 dB
+against 18 dB with slow devices at 85 C and 1.62 V (states, extracted core).
 
 ## Serial load
 
@@ -70,7 +70,7 @@ registers read code 0, which is the reference state.
 | Shift edges for one code | 6, LE low |
 | Latch edge | the 7th rising edge, LE high |
 
-After the latch edge the RF path follows D within a few nanoseconds (function bench, extracted core):
+The RF path settles after D changes within these times (function bench, extracted core):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -175,7 +175,7 @@ as source follows the sign of any DC across the switch, so every bench puts 1 mV
 S21 and S12 with +1 mV and -1 mV on the input, code 0 of the schematic line lies between 297.5 and 302.4 ps at
 3 GHz, that is 299.9 +- 2.5 ps at tt (states, tt, schematic, see the note Switch delay at zero bias). We carry
 this +- 2.5 ps on every absolute delay, including the extracted line's 315.9 ps in code 0 above, for which
-the other mode has not been run. Steps and every row are unaffected.
+the other switch mode has not been run. Steps and every row are unaffected.
 
 ## Plots
 
