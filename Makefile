@@ -117,14 +117,14 @@ signoff: setup all
 # plots: the datasheet's PNGs in doc/ from fresh states runs at the three corners and a
 # p1db run at tt. touchstone: khudel_code_NN.s2p of every code from a states run at CORNER.
 # datasheet-table: the table of locked rows in doc/datasheet.md from the last signoff run.
+# signoff sim also exits non-zero for a missed row (rms_delay_error at slow_cold and
+# fast_hot), so a run counts once its values.csv holds figures at its corner.
 .PHONY: plots touchstone datasheet-table
 
 PLOTS_RUNS := $(BUILD)/plots
 PLOT_BENCHES := states_tt states_slow_cold states_fast_hot p1db_tt
 TOUCHSTONE_RUN = $(BUILD)/touchstone/states_$(CORNER)
 
-# signoff sim also exits non-zero for a missed row (rms_delay_error at slow_cold and
-# fast_hot), so a run counts once its values.csv holds figures at its corner.
 plots: setup all
 	for run in $(PLOT_BENCHES); do \
 	  corner=$${run#*_}; \
@@ -135,7 +135,8 @@ plots: setup all
 	$(PYTHON) -m khudel.plots $(PLOTS_RUNS) doc
 
 touchstone: setup all
-	$(SIGNOFF) sim $(CONFIG) states --corner $(CORNER) --out $(TOUCHSTONE_RUN) -j 2
+	-$(SIGNOFF) sim $(CONFIG) states --corner $(CORNER) --out $(TOUCHSTONE_RUN) -j 2
+	grep -q "^[a-z0-9_]*,$(CORNER),[^,]*,[^,]*,configured" $(TOUCHSTONE_RUN)/spec/values.csv
 	$(PYTHON) -m khudel.touchstone $(TOUCHSTONE_RUN)/spec/states/$(CORNER) $(BUILD)/touchstone/$(CORNER) --corner $(CORNER)
 
 DATASHEET_RUN ?= the spec check of signoff run signoff/khudel.toml at revision $(shell git rev-parse --short HEAD)
