@@ -1,10 +1,10 @@
 * ttd_bit_coarse: the 50 ps (b4) and 100 ps (b5) bits, each with half of its links
 * Delay arms are cascaded pi-sections of about 10 ps, cut off far above 4 GHz. In the line b4 is flat
-* to 0.22 ps and b5 to 0.50 ps over 2 to 4 GHz (states, tt).
+* to 0.24 ps and b5 to 0.56 ps over 2 to 4 GHz (states, tt).
 * The reference arm is a short 50-75-50 Ohm lumped line whose middle section carries a matched pad.
 * The pad's series part is a compact poly resistor, since a met5 strip of that resistance would be a
 * 0.3 or 0.8 nH coil. Poly moves a quarter as much with temperature as the coil metal, and the loss
-* spread stays 0.31 dB at slow_cold and 0.39 dB at fast_hot (states).
+* spread stays 0.33 dB at slow_cold and 0.41 dB at fast_hot (states, extracted core).
 
 * B4, 50 PS
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VSS

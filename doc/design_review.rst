@@ -35,8 +35,10 @@ say whether they come from the schematic or the extracted core.
    * - R3
      - A model that adds per-bit steps misses the 1 ps agreement through bit interaction.
      - Serious
-     - Open. The model is not built yet. It will cascade each bit's two-port per state.
-     - model_agreement, pending
+     - Fixed. rtl/ttd_model.sv cascades each bit's S11, S21, S12 and S22 per state at 2.975, 3.0 and
+       3.025 GHz as transfer matrices, from block runs at the same corner. Worst error 0.046, 0.018 and
+       0.095 ps at tt, slow_cold and fast_hot (model bench, extracted core).
+     - model_agreement; planted route coil
    * - R4
      - Matched coarse arms follow half of the MIM and junction change, about 6.5 ps on b5 at the cap corners.
      - Serious
