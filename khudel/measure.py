@@ -100,6 +100,13 @@ def read_columns(path):
     return columns
 
 
+def check_finite(figures):
+    """Raise unless every figure of a bench is a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not finite")
+
+
 def require(columns, names, label, complex_names=()):
     for name in names:
         if name not in columns:

@@ -171,9 +171,7 @@ def main(argv=None):
 
         run_ngspice(folder, "model_line", deck_text(BENCHES / "model_line.sp", includes))
         figures = measure.model_figures(model, read_line(folder))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is not finite")
+        measure.check_finite(figures)
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -139,9 +139,7 @@ def main(argv=None):
     try:
         arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
         figures = figures_of(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is not finite")
+        measure.check_finite(figures)
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -399,6 +399,18 @@ class InputTest(unittest.TestCase):
         self.assertFails("code 63", measure.states_figures, sweeps)
 
 
+class FiniteTest(unittest.TestCase):
+    def test_finite_figures_pass(self):
+        measure.check_finite({"a": 1.0, "b": -2.5, "c": 0})
+
+    def test_nan_or_infinity_fails(self):
+        for bad in (math.nan, math.inf, -math.inf):
+            with self.assertRaises(MeasureError):
+                measure.check_finite({"a": 1.0, "b": bad})
+            with self.assertRaises(MeasureError):
+                measure.check_finite({"b": bad, "a": 1.0})
+
+
 class CommandTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
