@@ -24,7 +24,10 @@ Q = 12, with the fine core simulated from its drawn layout (Magic's C-only extra
 joined into one device) and the coarse bits, drivers and coils from the schematic with estimated wire loads.
 Each was run by ngspice 45 through `signoff sim signoff/khudel.toml BENCH --corner CORNER`, and the bench is
 named in the last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The same
-benches run in `signoff run`, which judges the static current and the transient error in ps at tt alone.
+benches run in `signoff run`, which judges the static current and the transient error in ps at tt alone. The
+model row compares the real-number model with the whole line at each corner, and the logic rows come from the
+control register's RTL bench and its OpenROAD flow, on which no corner bears. The datasheet (doc/datasheet.md)
+holds the same table with its plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -39,16 +42,25 @@ benches run in `signoff run`, which judges the static current and the transient 
 | Output return loss | 10 dB min | 24.7 | 23.0 | 23.0 | states |
 | Reference-state loss at 4 GHz | 18 dB max | 14.1 | 13.8 | 15.2 | states |
 | Input P1dB at 3 GHz, code 63 | 0 dBm min | 10.5 | 11.1 | 9.6 | p1db |
-| Static control current, uA (drivers only) | 1 uA max at tt | 0.00006 | 0.00005 | 0.00041 | idd |
+| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0016 | 0.0012 | 0.0065 | idd |
 | Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.326 | 12.4 | 13.1 | function |
 | The same, in % of full range | 10 % max | 0.166 | 6.31 | 6.65 | function |
 | Fine step error through the core alone | 1 ps max at tt | 0.279 | | | core |
-| Model against transistors, every code at 3 GHz | 1 ps max | not built | | | model |
+| Model against transistors, every code at 3 GHz, ps | 1 ps max | 0.046 | 0.018 | 0.095 | model |
+| Failed checks of the register around the model | 0 | 0 | | | ctrl_bench |
+| Outputs unknown after reset | 0 | 0 | | | ctrl_bench |
+| Routing and DRC violations of the register | 0 | 0 | | | ctrl_flow |
+| Worst setup slack, slow and fast Liberty, 5 % derate, ns | 0 min | 6.694 | | | ctrl_flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate, ns | 0 min | 0.406 | | | ctrl_flow |
 
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
 b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
-row are in doc/attempts/. The idd bench holds the six drivers without the control register's cells yet. The rows
-that are missed, and every part not built yet, stand in signoff/pending.
+row are in doc/attempts/. The rows that are missed stand in signoff/pending.
+
+The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, at transistor level on the kit's
+cell subcircuits, with the six drivers. Those subcircuits carry no junction areas, so the register's junction
+leakage is missing and the hot figure is low (the kit's Liberty gives 0.29 uA for the same cells at ff, 100 C
+and 1.95 V). The row is judged at tt, where both stay below 0.002 uA.
 
 A cascade of the six bit runs (scikit-rf) predicts the whole line before the bits are joined. At tt it
 predicts 0.638 ps RMS error and 23.0 dB input return loss, against 0.622 ps and 23.1 dB from the line (bench
@@ -65,11 +77,24 @@ route that loads b0's delay arm by about 57 fF, which passes LVS) that the core'
 
 ![ttd_fine_core](doc/ttd_fine_core.png)
 
+## Planted faults
+
+Each is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
+failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/arm_load.patch | a route that loads b0's delay arm by about 57 fF and passes LVS | core_step_error, 1.77 ps (core, tt) |
+| tests/faults/b4_select_crossed.patch | SEL and SEL_B crossed at b4's input SPDT | reference_loss, 53.3 / 52.8 / 54.2 dB (states) |
+| tests/faults/route_coil.patch | a 0.2 nH route coil between the fine chain and b5 that no block run holds | model_agreement, 2.22 / 2.24 / 2.47 ps (model) |
+| tests/faults/reset_holding_only.patch | reset clears the holding register alone | logic_reset, 3 unknown outputs (ctrl_bench) |
+
 ## Running it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with NumPy and
-scikit-rf, the SKY130 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by `$PYTHON_EXE`,
-Magic and netgen (through `signoff extract`), and `signoff`, which judges every row. Only `SIGNOFF PASS` on the
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with NumPy, scikit-rf,
+matplotlib and Pillow, the SKY130 kit under `$PDK_ROOT`, KLayout's Python module in the interpreter named by
+`$PYTHON_EXE`, Magic and netgen (through `signoff extract`), yosys with read_slang, the stock OpenROAD flow
+under `$FLOW_HOME`, and `signoff`, which judges every row. Only `SIGNOFF PASS` on the
 last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -78,7 +103,7 @@ register and draw and extract the fine core from source):
 
 ```
 make states     # the 64-code sweep at tt, then the table of its rows
-make test       # the measurement and cascade tests, and the ttd_ctrl testbench
+make test       # the measurement, cascade and model tests, and the ttd_ctrl bench around the model
 ```
 
 Other targets:
@@ -90,8 +115,13 @@ Other targets:
 | `make signoff` | `signoff run signoff/khudel.toml`, every bench at every corner |
 | `make crossings` | states, bits, idd, driver and p1db once at each of the four crossings (outside CI); the table goes to build/crossings/summary.md, and the target fails while any row is missed there |
 | `make layout-png` | the picture of the drawn core in doc/ |
+| `make model CORNER=tt` | the model bench at one corner: block runs of the six bits, the model over 64 codes in Icarus, the whole line at 3 GHz |
+| `make plots` | the datasheet's PNGs in doc/, from states at tt, slow_cold and fast_hot and p1db at tt |
+| `make touchstone CORNER=tt` | khudel_code_NN.s2p of every code from a states run, into build/touchstone/CORNER |
+| `make datasheet-table` | the datasheet's table of locked rows from the values of the last `signoff run` |
 
-`.ci/run` installs the Python packages, builds (the control register, the drawn core and its extraction),
+`.ci/run` installs the Python packages, builds (the control register and its gate netlist, the drawn core and
+its extraction),
 runs `make test` and then `signoff run` on every configuration in signoff/ (the whole line and the drawn core).
 
 ## Ports
@@ -113,6 +143,10 @@ and the seventh rising edge copies the shift register into D[5:0] without shifti
 while LE is high, so LE may stay high for more than one edge and D keeps the same word. After RST_N both
 registers read code 0, which is the reference state. The function bench loads each code this way.
 
+SDO is the last bit of the shift register and changes just after each rising edge, so the next register in a
+chain takes it on the following rising edge. A chain of N registers takes 6N shift edges, the far register's
+code first, and then one shared latch edge.
+
 | Parameter | Value |
 |---|---|
 | SCLK period | 20 ns (50 MHz) |
@@ -127,10 +161,11 @@ registers read code 0, which is the reference state. The function bench loads ea
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ttd_spdt, ttd_driver, ttd_coil, ttd_fine_core, ttd_fine_bit, ttd_bit_coarse, ttd_line |
-| rtl/ | ttd_ctrl in SystemVerilog |
+| rtl/ | ttd_ctrl and the real-number model ttd_model in SystemVerilog |
+| flow/ | the OpenROAD flow script, configuration and constraints of ttd_ctrl |
 | layout/ | the klayout.db script of the drawn core, the finger join of its extraction and its extraction-only configuration, the PNG generator |
-| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; driver.sp and switch_mode.sp run in the crossings configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; function_stimulus.inc is generated by `python3 -m khudel.stimulus` |
-| khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py) |
-| tests/ | tests of the measurement code and the ttd_ctrl testbench; their own inputs in tests/cases/, planted faults in tests/faults/ |
+| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; driver.sp and switch_mode.sp run in the crossings configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; model_bits.sp, model_line.sp and model_codes.sv are the model bench's decks and its Icarus driver; function_stimulus.inc and idd_stimulus.inc are generated by `python3 -m khudel.stimulus` |
+| khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py), the model bench (model.py), the register's bench and flow figures (ctrl_bench.py, flow_figures.py), its gate netlist as SPICE (cells_spice.py), the plots, Touchstone files and datasheet table (plots.py, touchstone.py, datasheet.py) |
+| tests/ | tests of the measurement code and the model, and the ttd_ctrl testbench; their own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings configuration (signoff/crossings/, outside CI) |
-| doc/ | the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes |
+| doc/ | the datasheet and its plots, the notes on the model and the control register, the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes |
