@@ -81,9 +81,8 @@ def table_rows(corners, rows, values):
     for row in rows:
         bench = row["figure"].split(".")[0]
         judged = row.get("corners", corners)
-        found = [corner for corner in judged if (row["name"], corner) in values]
-        if found and len(found) < len(judged):
-            absent = [corner for corner in judged if corner not in found]
+        absent = [corner for corner in judged if (row["name"], corner) not in values]
+        if absent:
             raise MeasureError(f"row {row['name']} has no value at {', '.join(absent)}")
 
         cells = []
@@ -91,8 +90,6 @@ def table_rows(corners, rows, values):
         for corner in corners:
             if corner not in judged:
                 cells.append("")
-            elif not found:
-                cells.append("to come")
             else:
                 at_corner = values[(row["name"], corner)]
                 value = worst(row, at_corner)
