@@ -74,35 +74,38 @@ Register at transistor level
 ----------------------------
 
 ``make all`` maps ttd_ctrl with yosys on sky130_fd_sc_hd at the tt Liberty (12 dfrtp_1 and 12 mux2_1) and
-writes it as SPICE on the kit's cell subcircuits (khudel/cells_spice.py). The kit's .subckt pin order differs
+writes it as SPICE instances of the kit's cells (khudel/cells_spice.py). The kit's .subckt pin order differs
 from the Liberty order, so each instance is written in its .subckt order. The idd bench holds this register
 with the six drivers on one supply. It loads codes 0, 63, 21 and 42 through 1 kOhm sources with 0.5 ns edges
 (benches/idd_stimulus.inc, written by khudel.stimulus), stops SCLK for 200 ns after each latch, and averages
 the supply current from 100 to 200 ns after the latch edge. Every D pin must sit within 10% of the supply of
 its bit at the end of each hold, or the bench prints no figure. signoff drops a deck's own include of the kit
-cell library and supplies the cells that the deck uses.
+cell library and supplies the cells that the deck uses. The two cells are listed in the sign-off configuration
+with C-only parasitics, so they come from Magic's extraction of the kit's layout, with the junction areas and
+perimeters that the kit's cell subcircuits lack.
 
-.. list-table:: idd (static_ua, extracted core, drivers and the register's kit cells)
+.. list-table:: idd (static_ua, extracted core, drivers and the register's cells extracted from the kit's layout)
    :header-rows: 1
 
    * - Corner
      - static_ua, register and drivers
      - drivers alone, before the register was added
    * - tt
-     - 0.0016
+     - 0.0020
      - 0.00006
    * - slow_cold
-     - 0.0012
+     - 0.0017
      - 0.00005
    * - fast_hot
-     - 0.0065
+     - 0.0074
      - 0.00041
 
-Note that these figures understate the register's leakage at the hot corner. The kit's cell subcircuits carry no
-junction areas or perimeters, so the junction leakage of the register is missing from them, while its Liberty
-gives 0.1 nA for the 24 cells at tt and 0.29 uA at ff, 100 C, 1.95 V. ngspice's gmin also adds about 0.44 nA at
-tt (the same run with gmin at 1e-15 gives 0.0012 uA). The specification judges the static current at tt, where
-both the run and the Liberty figure stay below 0.002 uA against 1 uA. The routed block adds 33 buffers and
+With the kit's cell subcircuits, which carry no junction areas, the same runs gave 0.0016, 0.0012 and
+0.0065 uA, so the junctions add little. The kit's Liberty gives 0.1 nA for the 24 cells at tt but 0.29 uA at
+ff, 100 C, 1.95 V, far above the ngspice figure at fast_hot (85 C, 1.98 V). We have not reconciled the two, and
+a chip budget should take the Liberty figure hot. ngspice's gmin adds about 0.44 nA at tt (a run of the kit's
+cell subcircuits with gmin at 1e-15 gave 0.0012 uA against 0.0016 uA). The specification judges the static
+current at tt, where both the run and the Liberty figure stay below 0.002 uA against 1 uA. The routed block adds 33 buffers and
 clock-tree cells, which are not in the idd run.
 
 Planted fault

@@ -145,9 +145,9 @@ say whether they come from the schematic or the extracted core.
      - Minor
      - The new drivers draw 0.00006, 0.00005 and 0.00041 uA at tt, slow_cold and fast_hot. The idd bench now
        holds the register's synthesised sky130_fd_sc_hd netlist at transistor level with the drivers, loading
-       each code serially, and gives 0.0016, 0.0012 and 0.0065 uA (extracted core). The kit's cell
-       subcircuits carry no junction areas, so the hot figure understates the register (note on the control
-       register).
+       each code serially, with its cells extracted from the kit's layout, and gives 0.0020, 0.0017 and
+       0.0074 uA (extracted core). The kit's Liberty gives 0.29 uA for the cells at ff and 100 C, not
+       reconciled with ngspice (note on the control register).
      - ``idd`` at three corners
    * - D4
      - Sizing comments state what the runs contradict.

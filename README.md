@@ -42,7 +42,7 @@ holds the same table with its plots.
 | Output return loss | 10 dB min | 24.7 | 23.0 | 23.0 | states |
 | Reference-state loss at 4 GHz | 18 dB max | 14.1 | 13.8 | 15.2 | states |
 | Input P1dB at 3 GHz, code 63 | 0 dBm min | 10.5 | 11.1 | 9.6 | p1db |
-| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0016 | 0.0012 | 0.0065 | idd |
+| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0020 | 0.0017 | 0.0074 | idd |
 | Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.326 | 12.4 | 13.1 | function |
 | The same, in % of full range | 10 % max | 0.166 | 6.31 | 6.65 | function |
 | Fine step error through the core alone | 1 ps max at tt | 0.279 | | | core |
@@ -57,10 +57,11 @@ The cap corners move every matched arm by about half of the MIM and junction cha
 b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
 row are in doc/attempts/. The rows that are missed stand in signoff/pending.
 
-The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, at transistor level on the kit's
-cell subcircuits, with the six drivers. Those subcircuits carry no junction areas, so the register's junction
-leakage is missing and the hot figure is low (the kit's Liberty gives 0.29 uA for the same cells at ff, 100 C
-and 1.95 V). The row is judged at tt, where both stay below 0.002 uA.
+The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, with its cells extracted by
+Magic from the kit's layout (junctions and wiring capacitance), and the six drivers. The kit's Liberty gives a
+far higher leakage for the same cells hot (0.29 uA at ff, 100 C and 1.95 V, against 0.0074 uA from ngspice at
+fast_hot, 85 C and 1.98 V), and the two were not reconciled. The row is judged at tt, where both stay below
+0.002 uA.
 
 A cascade of the six bit runs (scikit-rf) predicts the whole line before the bits are joined. At tt it
 predicts 0.638 ps RMS error and 23.0 dB input return loss, against 0.622 ps and 23.1 dB from the line (bench
