@@ -11,7 +11,7 @@ BEGIN = "<!-- BEGIN make datasheet-table -->"
 END = "<!-- END make datasheet-table -->"
 
 # Command benches whose figures come from no transistor netlist
-BENCH_SOURCE = {"model": "model", "ctrl_bench": "RTL", "ctrl_flow": "flow"}
+BENCH_SOURCE = {"model": "model against the extracted core", "ctrl_bench": "RTL", "ctrl_flow": "flow"}
 NETLIST_SOURCE = {"configured": "extracted core", "schematic": "schematic"}
 
 
@@ -70,8 +70,11 @@ def missed(row, value):
     return value > row["max"] if "max" in row else value < row["min"]
 
 
-def format_value(value):
-    if value != 0 and abs(value) < 0.001:
+def format_value(value, count=False):
+    """Three significant digits, or a whole number for a count (a row without a unit)."""
+    if count and value.is_integer():
+        return f"{int(value)}"
+    if abs(value) < 0.001:
         return f"{value:.1e}"
     return f"{value:#.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
@@ -94,7 +97,8 @@ def table_rows(corners, rows, values):
                 at_corner = values[(row["name"], corner)]
                 value = worst(row, at_corner)
                 netlists.update(netlist for _, netlist in at_corner)
-                cells.append(format_value(value) + (" (missed)" if missed(row, value) else ""))
+                text = format_value(value, count=not row.get("unit"))
+                cells.append(text + (" (missed)" if missed(row, value) else ""))
 
         if bench in BENCH_SOURCE:
             source = BENCH_SOURCE[bench]
