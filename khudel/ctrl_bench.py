@@ -1,19 +1,18 @@
 import argparse
-import cmath
 import math
 import os
 import re
 import subprocess
 import sys
 
-STEP_PS = 3.125
-BITS = 6
-FREQUENCIES_HZ = (2.975e9, 3.0e9, 3.025e9)
+import numpy as np
+
+from khudel import measure, model
 
 # IDEAL LINE
 # Six matched bits, bit k in state 1 longer by 3.125 ps x 2^k, so that the model's delay of
 # code k is the base plus k steps exactly. Unequal state-0 delays keep the bits apart.
-STATE0_PS = tuple(40.0 + 5.0 * bit for bit in range(BITS))
+STATE0_PS = tuple(40.0 + 5.0 * bit for bit in range(measure.BITS))
 
 SOURCES = ("tests/tb_ttd_ctrl.sv", "rtl/ttd_ctrl.sv", "rtl/ttd_model.sv")
 FIGURES = ("failures", "reset_unknowns")
@@ -24,24 +23,23 @@ class BenchError(Exception):
 
 
 def bit_delay_ps(bit, state):
-    return STATE0_PS[bit] + state * STEP_PS * 2 ** bit
+    return STATE0_PS[bit] + state * measure.STEP_PS * 2 ** bit
 
 
 def base_ps():
-    return sum(bit_delay_ps(bit, 0) for bit in range(BITS))
+    return sum(bit_delay_ps(bit, 0) for bit in range(measure.BITS))
 
 
 def parameter_text():
-    lines = ["khudel_model 1",
-             "frequencies_hz " + " ".join(repr(f) for f in FREQUENCIES_HZ)]
-    for bit in range(BITS):
+    """The model's parameter file for the ideal line, in the model bench's own format."""
+    omega = 2 * math.pi * np.array(measure.MODEL_FREQ_HZ)
+    zero = np.zeros(len(omega), dtype=complex)
+    bits = {}
+    for bit in range(measure.BITS):
         for state in (0, 1):
-            delay = bit_delay_ps(bit, state) * 1e-12
-            for index, frequency in enumerate(FREQUENCIES_HZ):
-                s21 = cmath.exp(-2j * math.pi * frequency * delay)
-                values = (0.0, 0.0, s21.real, s21.imag, s21.real, s21.imag, 0.0, 0.0)
-                lines.append(f"{bit} {state} {index} " + " ".join(repr(v) for v in values))
-    return "\n".join(lines) + "\n"
+            s21 = np.exp(-1j * omega * bit_delay_ps(bit, state) * measure.PS)
+            bits[(bit, state)] = [zero, s21, s21, zero]
+    return model.parameter_text(bits)
 
 
 def read_figures(log):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from khudel import measure
+from khudel import cascade, measure
 from khudel.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +19,6 @@ CIRCUITS = tuple(ROOT / "circuits" / f"{name}.spice" for name in
                  ("ttd_spdt", "ttd_coil", "ttd_driver", "ttd_fine_bit", "ttd_bit_coarse", "ttd_line"))
 
 PARAMETER_FILE = "ttd_model.par"
-S_NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                          r"interrupted due to error|Timestep too small|no such command|"
@@ -64,12 +63,9 @@ def run_ngspice(folder, name, text):
 # PARAMETER FILE
 
 def read_bit(folder, bit, state):
-    path = folder / f"bit{bit}_{state}.dat"
-    columns = measure.read_columns(path)
-    measure.require(columns, ("frequency",) + S_NAMES, str(path), complex_names=S_NAMES)
-    freq = columns["frequency"].real
-    measure.check_model_grid(freq, str(path))
-    return [columns[name] for name in S_NAMES]
+    network = cascade.bit_network(folder, bit, state)
+    measure.check_model_grid(network.f, f"bit {bit} state {state}")
+    return [network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 0, 1], network.s[:, 1, 1]]
 
 
 def parameter_text(bits):
