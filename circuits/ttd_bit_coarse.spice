@@ -15,7 +15,7 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
 
 * DELAY ARM, 5 SECTIONS
-* step -0.19 ps at 2 GHz and -0.15 ps at 4 GHz, match -27.9 dB (bits, tt), set midway between the
+* step -0.19 ps at 2 GHz and -0.15 ps at 4 GHz, match -28.0 dB (bits, tt), set midway between the
 * corners' errors of +3.1 and -3.5 ps (bits, slow_cold and fast_hot)
 xlde1 ds m1 ttd_coil lc=0.8188n
 xld1 m1 m2 ttd_coil lc=0.7642n
@@ -66,7 +66,7 @@ xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
 xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
 
 * DELAY ARM, 10 SECTIONS
-* step -0.08 ps at 2 GHz and -0.01 ps at 4 GHz, match -27.0 dB (bits, tt), set midway between the
+* step -0.08 ps at 2 GHz and -0.06 ps at 4 GHz, match -27.0 dB (bits, tt), set midway between the
 * corners' errors of +6.6 and -6.5 ps (bits, slow_cold and fast_hot)
 xlde1 ds m1 ttd_coil lc=0.9098n
 xld1 m1 m2 ttd_coil lc=0.5840n

@@ -2,8 +2,8 @@
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm, flat to 0.14 ps alone (bits, tt) but 0.34 ps in the line (states, tt),
-* where its 4 GHz end meets the reflections of b4 and b1; match -23.3 dB at tt (bits), because each
+* one pi-section per arm, flat to 0.15 ps alone (bits, tt) but 0.34 ps in the line (states, tt),
+* where its 4 GHz end meets the reflections of b4 and b1; match -23.4 dB at tt (bits), because each
 * off arm end couples 32 fF to COM across the series strips in the drawn core
 * MIM sides trimmed on the extracted core, steps at tt from the extracted core
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
@@ -18,7 +18,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, flat to 0.03 ps alone and in the line (bits and states, tt)
+* two pi-sections per arm, flat to 0.04 ps alone (bits, tt) and 0.03 ps in the line (states, tt)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
@@ -33,7 +33,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * B2 SHARE, 12.5 PS
 * Leaned arms: a smaller MIM difference and a larger coil difference than matched arms would have, so the
 * step moves less with the cap corner: 0.88 ps at slow_cold and 0.84 ps at fast_hot (mismatch, 3 sigma).
-* Each state reflects -29.9 dB at tt and -25.0 dB at slow_cold, flat to 0.04 ps (bits).
+* Each state reflects -30.0 dB at tt and -25.0 dB at slow_cold, flat to 0.05 ps (bits).
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659

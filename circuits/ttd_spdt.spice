@@ -6,7 +6,7 @@
 xms_a A ga COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
 xms_b B gb COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
 
-* shunt pair: the off arm's shunt gives 47.4 dB isolation at 4 GHz (bits, tt)
+* shunt pair: the off arm's shunt gives 47.3 dB isolation at 4 GHz (bits, tt)
 xmh_a A ha VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmh_b B hb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 

@@ -37,7 +37,7 @@ The parameter file is text, written by the model bench at each corner:
    BIT STATE INDEX RE11 IM11 RE21 IM21 RE12 IM12 RE22 IM22     (36 lines, any order)
 
 The model bench (``make model CORNER=...``, bench ``model``) makes it from block runs of the six bits
-(benches/model_bits.sp). Each bit runs alone between 50 Ohm ports with the half links that it owns, its own
+(benches/model_bits.sp, on the fixture benches/bits_fixture.inc that the bits bench uses too). Each bit runs alone between 50 Ohm ports with the half links that it owns, its own
 driver fed from vdd through 1 kOhm, and 1 mV of DC at its input as the line has. The fine bits are one
 instance of the extracted core, each in its own coils. The bench then runs the model over all 64 codes in
 Icarus (benches/model_codes.sv) and the whole line between 50 Ohm ports in all 64 codes at the same three
