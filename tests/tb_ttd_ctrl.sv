@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// Icarus 13 passes a string parameter to the model only as a literal, so the file of
-// ideal line parameters comes in as a macro.
+// The file of ideal line parameters comes in as a macro, which ctrl_bench sets with -D.
 `ifndef LINE_PARAMETERS
 `define LINE_PARAMETERS "ttd_model.par"
 `endif
