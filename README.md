@@ -25,7 +25,7 @@ joined into one device) and the coarse bits, drivers and coils from the schemati
 Each was run by ngspice 45 through `signoff sim signoff/khudel.toml BENCH --corner CORNER`, and the bench is
 named in the last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The same
 benches run in `signoff run`, which judges the static current and the transient error in ps at tt alone. The
-model row compares the real-number model with the whole line at each corner, and the logic rows come from the
+model row compares the real-number model with the whole line (extracted core) at each corner, and the logic rows come from the
 control register's RTL bench and its OpenROAD flow, on which no corner bears. The datasheet (doc/datasheet.md)
 holds the same table with its plots.
 
@@ -81,7 +81,8 @@ route that loads b0's delay arm by about 57 fF, which passes LVS) that the core'
 ## Planted faults
 
 Each is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
-failing one.
+failing one. The figures are those of the patched copy (signoff sim on the patched copy, extracted core; the
+layout slip through the core's own configuration), and `signoff run` prints each as caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
