@@ -1,10 +1,17 @@
 * ttd_spdt: series-shunt SPDT, COM to A or B
 
 .subckt ttd_spdt COM A B SEL_A SEL_B VSS rpad=660
-* series pair: 40 fingers of 5 um, so the SPDT alone loses 1.12 dB at 4 GHz (bits, tt)
-* the arm side takes the 20 inner strips, COM the 21 others (0.29 um strips)
-xms_a A ga COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
-xms_b B gb COM VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18
+* series pair: 40 fingers of 5 um each, drawn as four groups of ten with a substrate tap between
+* groups, so each group is its own instance with its own body network. The arm side takes the
+* 5 inner strips of a group, COM the 6 others (0.29 um strips)
+xms_a1 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a2 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a3 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a4 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b1 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b2 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b3 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b4 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * shunt pair: the off arm's shunt gives 47.3 dB isolation at 4 GHz (bits, tt)
 xmh_a A ha VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9

@@ -1,19 +1,33 @@
-"""Joins the fingers of each drawn MOSFET in Magic's extraction of ttd_fine_core into one nf device.
+"""Joins the fingers of each drawn MOSFET in Magic's extraction of ttd_fine_core into the schematic's instances.
 
-Magic netlists a 40-finger switch as 40 devices. ngspice then runs the whole-line transients about six
-times slower than with one device per finger group, and the function run passes its 30 minute limit.
-Fingers are joined only where drain, gate, source, bulk, model and length are all equal, so the two
-orientations of an interleaved switch stay two devices. Every capacitor and net is kept as extracted.
+Magic netlists a 40-finger switch as 40 devices, and ngspice then runs the whole-line transients about
+six times slower. Fingers are joined where gate, bulk, model, length and the unordered pair of drain and
+source nets are equal, since Magic names either strip of a finger its drain. A joined set of a multiple
+of ten fingers is split again into devices of ten, as the schematic holds each series switch: the
+substrate taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
+net is kept as extracted.
+
+Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, its default met4 to
+met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1
+model already holds that area. That count is taken off the wiring capacitor between the MIM's two nets.
 """
 import re
 import sys
 from collections import OrderedDict
 
 DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$")
+MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$")
+WIRE = re.compile(r"^(C\S+) (\S+) (\S+) (\S+)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+GROUP = 10
+MIM_OVERLAP = 0.08403e-15  # F per um2 of MIM plate
 
 
-def merge(lines):
+def parameters(text):
+    return dict(item.split("=", 1) for item in text.split())
+
+
+def join(lines):
     groups = OrderedDict()
     out = []
     for line in lines:
@@ -21,23 +35,60 @@ def merge(lines):
         if not match:
             out.append(line)
             continue
-        params = dict(item.split("=", 1) for item in match.group(7).split())
+        drain, gate, source, bulk, model = match.group(2, 3, 4, 5, 6)
+        params = parameters(match.group(7))
         if "nf" in params or "m" in params or any(key not in params for key in SUMMED + ("l",)):
             raise ValueError(f"unexpected device line: {line}")
-        key = match.group(2, 3, 4, 5, 6) + (params["l"],)
+        key = (frozenset((drain, source)), gate, bulk, model, params["l"])
         if key not in groups:
-            groups[key] = {"name": match.group(1), "count": 0, "slot": len(out),
-                           **{name: 0.0 for name in SUMMED}}
+            # the first finger's orientation names the joined device's drain
+            groups[key] = {"name": match.group(1), "drain": drain, "source": source, "count": 0,
+                           "slot": len(out), **{name: 0.0 for name in SUMMED}}
             out.append(None)
         group = groups[key]
         group["count"] += 1
-        for name in SUMMED:
-            group[name] += float(params[name])
-    for (drain, gate, source, bulk, model, length), group in groups.items():
-        sizes = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
-        out[group["slot"]] = (f"{group['name']} {drain} {gate} {source} {bulk} {model} l={length} "
-                              f"nf={group['count']} {sizes}")
-    return out, len(groups), sum(group["count"] for group in groups.values())
+        flipped = drain != group["drain"]
+        group["w"] += float(params["w"])
+        group["ad"] += float(params["as" if flipped else "ad"])
+        group["as"] += float(params["ad" if flipped else "as"])
+        group["pd"] += float(params["ps" if flipped else "pd"])
+        group["ps"] += float(params["pd" if flipped else "ps"])
+
+    for (_, gate, bulk, model, length), group in groups.items():
+        count = group["count"]
+        parts = count // GROUP if count % GROUP == 0 else 1
+        fingers = count // parts
+        sizes = " ".join(f"{name}={group[name] / parts:.6g}" for name in SUMMED)
+        out[group["slot"]] = "\n".join(
+            f"{group['name']}{'_' + str(part) if parts > 1 else ''} {group['drain']} {gate} {group['source']} "
+            f"{bulk} {model} l={length} nf={fingers} {sizes}" for part in range(parts))
+    devices = sum(group["count"] // GROUP if group["count"] % GROUP == 0 else 1 for group in groups.values())
+    return out, devices, sum(group["count"] for group in groups.values())
+
+
+def without_mim_overlap(lines):
+    """Takes Magic's met4 over met3 count under every MIM plate off the wiring between its two nets."""
+    overlap = {}
+    for line in lines:
+        match = MIM.match(line)
+        if match:
+            params = parameters(match.group(3))
+            pair = frozenset(match.group(1, 2))
+            overlap[pair] = overlap.get(pair, 0.0) + MIM_OVERLAP * float(params["w"]) * float(params["l"])
+    out, removed = [], 0.0
+    for line in lines:
+        match = WIRE.match(line)
+        pair = match and frozenset(match.group(2, 3))
+        if match and pair in overlap:
+            farads, count = float(match.group(4)), overlap.pop(pair)
+            if farads < count:
+                raise ValueError(f"{line}: less wiring than the MIM overlap of {count:.4g} F")
+            removed += count
+            line = f"{match.group(1)} {match.group(2)} {match.group(3)} {farads - count:.6g}"
+        out.append(line)
+    if overlap:
+        raise ValueError(f"no wiring capacitor beside the MIMs on {sorted(map(sorted, overlap))}")
+    return out, removed
 
 
 def main(source, target):
@@ -45,11 +96,12 @@ def main(source, target):
         lines = handle.read().splitlines()
     if not any(line.startswith(".subckt ttd_fine_core ") for line in lines):
         raise SystemExit(f"{source}: no ttd_fine_core subcircuit")
-    merged, devices, fingers = merge(lines)
-    header = (f"* generated by layout/merge_fingers.py from {source}: "
-              f"{fingers} extracted fingers joined into {devices} devices")
+    joined, devices, fingers = join(lines)
+    joined, removed = without_mim_overlap(joined)
+    header = (f"* generated by layout/merge_fingers.py from {source}: {fingers} extracted fingers joined "
+              f"into {devices} devices, {removed * 1e15:.4g} fF of met4 over met3 under the MIMs taken off")
     with open(target, "w") as handle:
-        handle.write("\n".join([header] + merged) + "\n")
+        handle.write("\n".join([header] + joined) + "\n")
 
 
 if __name__ == "__main__":

@@ -20,15 +20,18 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16),
+    "via4": (71, 44), "met5": (72, 20),
+    "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16), "met5pin": (72, 16),
 }
 
 # DEVICE PITCHES
 STRIP = 0.29  # source and drain strip, as in the schematic's ad and as
 GATE = 0.15
 FINGER = 5.0
-SERIES_FINGERS = 40
+SERIES_GROUPS = 4  # as many instances of the series device in the schematic
+GROUP_FINGERS = 10
 SHUNT_FINGERS = 8
+GROUP_GAP = 2.0  # room for the substrate tap between finger groups
 
 # SPDT FLOORPLAN, distances from the COM axis
 SERIES_START = 1.0  # room for the substrate tie on the axis
@@ -37,7 +40,7 @@ STACK = 1.0  # width of the via stacks and met4 arm routes
 TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
-SPDT_PITCH = 54.0
+SPDT_PITCH = 70.0
 MID_SPAN = 56.0  # room for the two mid slots of a two-section bit
 
 # Y LEVELS
@@ -52,6 +55,18 @@ VSS_BUS = (-13.6, -12.8)
 GATE_ROW = -3.5
 SHUNT_GATE_ROW = -4.5
 RPAD_TOP = -3.3
+GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
+GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
+MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
+
+# The Y levels above are fixed, so they hold only for the finger length and pad sizes drawn here.
+# Longer fingers would run the COM strips into the arm bus, which only LVS would then see.
+assert round(ARM_BUS[0] - FINGER, 3) >= 0.6, "fingers reach the arm bus: raise ARM_BUS and everything above it"
+assert GROUND_VIA[0] > 0 and GROUND_VIA[1] < FINGER, "tap vias must land within the finger row"
+assert VSS_RAIL[1] < MIM_LANDING[1] <= GROUND[1] - 0.31, "MIM landings must sit on the ground strap"
+for node, mim_side in MIM_SIDE.items():
+    slot = MID_SLOT if node.endswith("M") else ARM_SLOT
+    assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > GROUND[1], f"ground strap under {node}"
 
 
 def snap(value):
@@ -127,6 +142,20 @@ def stack(side, d0, y0, d1, y1, top="met4"):
         side.box(metal, d0, y0, d1, y1)
         if metal == top:
             break
+
+
+def ground_tap(side, d):
+    """Substrate tap between finger groups, its met1 column stacked up to the met5 ground strap."""
+    tap(side, d - 0.205, 0, d + 0.205, FINGER)
+    ground_via(side, d, 0, FINGER)
+
+
+def ground_via(side, d, y0, y1):
+    """met1 column at `d` from y0 to y1, up to met4, with one via4 onto the met5 ground strap."""
+    stack(side, d - 0.3, y0, d + 0.3, y1)
+    side.box("met4", d - 0.65, GROUND_VIA[0], d + 0.65, GROUND_VIA[1])
+    middle = sum(GROUND_VIA) / 2
+    side.box("via4", d - 0.4, middle - 0.4, d + 0.4, middle + 0.4)
 
 
 # DEVICES
@@ -238,8 +267,13 @@ def mim(core, name, x, y, outward):
     # Magic wants other met3 1.34 um from the MIM, so the tab steps out with the MIM's size
     tab = x + outward * (half + TAB_CLEARANCE + STACK / 2)
     core.box("met3", x, y - STACK / 2, tab + outward * STACK / 2, y + STACK / 2)
-    core.box("met3", tab - STACK / 2, VSS_RAIL[0], tab + STACK / 2, y)
-    stack(plain, tab - STACK / 2, VSS_RAIL[0], tab + STACK / 2, VSS_RAIL[1], top="met3")
+    core.box("met3", tab - STACK / 2, MIM_LANDING[0], tab + STACK / 2, y)
+
+    # bottom plate straight down to the met5 ground strap
+    cuts(plain, "via3", tab - STACK / 2, MIM_LANDING[0], tab + STACK / 2, MIM_LANDING[1], 0.2, 0.2, 0.09)
+    core.box("met4", tab - 0.65, MIM_LANDING[0], tab + 0.65, MIM_LANDING[1])
+    middle = sum(MIM_LANDING) / 2
+    core.box("via4", tab - 0.4, middle - 0.4, tab + 0.4, middle + 0.4)
 
 
 # SPDT
@@ -247,15 +281,22 @@ def mim(core, name, x, y, outward):
 def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     """One arm of an SPDT: series and shunt devices, gate and bias resistors, VSS ties."""
     side = Side(core, axis, sign)
-    series_end = SERIES_START + (SERIES_FINGERS + 1) * STRIP + SERIES_FINGERS * GATE
+    group_width = (GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE
+    group_starts = [SERIES_START + group * (group_width + GROUP_GAP) for group in range(SERIES_GROUPS)]
+    series_end = group_starts[-1] + group_width
     shunt_start = series_end + SHUNT_GAP
     shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
     gate_drop = series_end + SHUNT_GAP / 2
     shunt_drop = shunt_end + 0.7
     strap = (shunt_end + 1.4, shunt_end + 2.0)
 
-    # series device, drains up to the arm bus, sources down to COM
-    nfet(side, SERIES_START, SERIES_FINGERS, gate_drop + 0.15)
+    # series device in groups of ten fingers, drains up to the arm bus, sources down to COM,
+    # with a substrate tap in every gap and one between the series and shunt devices
+    for start in group_starts:
+        nfet(side, start, GROUP_FINGERS, gate_drop + 0.15)
+    for start in group_starts[1:]:
+        ground_tap(side, start - GROUP_GAP / 2)
+    ground_tap(side, series_end + SHUNT_GAP / 2)
     side.box("met1", 0, COM_BUS[0], series_end, COM_BUS[1])
 
     # shunt device, drains up to the arm bus, sources down to VSS
@@ -289,9 +330,10 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     side.box("met1", inner - 0.25, ARM_BUS[1] - 0.1, inner + 0.25, BIAS_ROW)
     side.box("met1", outer - 0.25, BIAS_ROW, outer + 0.25, VSS_RAIL[0] + 0.1)
 
-    # substrate ties on the VSS strap and along the VSS bus
+    # substrate ties on the VSS strap, which lands the shunt sources on the met5 ground
     tap(side, strap[0] + 0.095, -1.0, strap[0] + 0.505, FINGER)
     side.box("met1", strap[0], VSS_BUS[0], strap[1], VSS_RAIL[1])
+    ground_via(side, sum(strap) / 2, 0, FINGER)
     return strap[1]
 
 
@@ -308,9 +350,13 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     tap(centre, 1.1 - edge, VSS_BUS[0] + 0.195, edge - 1.1, VSS_BUS[1] - 0.195)
     tap(centre, -0.205, 0, 0.205, FINGER)
     centre.box("met1", -0.3, 0, 0.3, VSS_RAIL[1])
+    ground_via(centre, 0, 0, FINGER)
+    core.pin("met5", "VSS", axis, sum(GROUND) / 2)
 
     # COM pad, 2.85 wide, from the COM bus down to the VSS bus
     length = round((rpad - 137) / 115, 3)
+    # the pad and its two contact heads must end above the VSS bus that its lower head lands on
+    assert RPAD_TOP + 2.1 - (length + 2 * 2.1) >= VSS_BUS[1] + 0.5, f"COM pad of {rpad} Ohm is too long"
     _, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
     centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
     stack(centre, -STACK / 2, COM_BUS[0], STACK / 2, COM_BUS[1])
@@ -354,7 +400,9 @@ def draw():
     left, right = first - edge, last + edge
     core.box("met1", left, VSS_BUS[0], right, VSS_BUS[1])
     core.box("met1", left, VSS_RAIL[0], right, VSS_RAIL[1])
-    core.pin("met1", "VSS", left + 0.5, sum(VSS_BUS) / 2)
+
+    # met5 ground strap beside the MIMs, which every tap, shunt source and bottom plate reaches by vias
+    core.box("met5", left - 1.0, GROUND[0], right + 1.0, GROUND[1])
     return core
 
 
