@@ -3,38 +3,38 @@
 
 * B0 COILS
 .subckt ttd_fine_coils_b0 LIN IN OUT LOUT DS DE RS RE
-xlin LIN IN ttd_coil lc=0.4895n
-xlout OUT LOUT ttd_coil lc=0.4895n
-xld DS DE ttd_coil lc=1.3552n
+xlin LIN IN ttd_coil lc=0.5170n
+xlout OUT LOUT ttd_coil lc=0.5170n
+xld DS DE ttd_coil lc=1.3694n
 xlr RS RE ttd_coil lc=1.3594n
 .ends ttd_fine_coils_b0
 
 * B1 COILS
 .subckt ttd_fine_coils_b1 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.5394n
-xlout OUT LOUT ttd_coil lc=0.5394n
-xld1 DS DM ttd_coil lc=0.9022n
-xld2 DM DE ttd_coil lc=0.9022n
+xlin LIN IN ttd_coil lc=0.5669n
+xlout OUT LOUT ttd_coil lc=0.5669n
+xld1 DS DM ttd_coil lc=0.9062n
+xld2 DM DE ttd_coil lc=0.9062n
 xlr1 RS RM ttd_coil lc=0.7661n
 xlr2 RM RE ttd_coil lc=0.7661n
 .ends ttd_fine_coils_b1
 
 * B2 COILS
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.7166n
-xlout OUT LOUT ttd_coil lc=0.7166n
-xld1 DS DM ttd_coil lc=1.0535n
-xld2 DM DE ttd_coil lc=1.0535n
+xlin LIN IN ttd_coil lc=0.7441n
+xlout OUT LOUT ttd_coil lc=0.7441n
+xld1 DS DM ttd_coil lc=1.0587n
+xld2 DM DE ttd_coil lc=1.0587n
 xlr1 RS RM ttd_coil lc=0.7256n
 xlr2 RM RE ttd_coil lc=0.7256n
 .ends ttd_fine_coils_b2
 
 * B3 COILS
 .subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.3884n
-xlout OUT LOUT ttd_coil lc=0.3884n
-xld1 DS DM ttd_coil lc=1.4282n
-xld2 DM DE ttd_coil lc=1.4282n
+xlin LIN IN ttd_coil lc=0.4159n
+xlout OUT LOUT ttd_coil lc=0.4159n
+xld1 DS DM ttd_coil lc=1.4402n
+xld2 DM DE ttd_coil lc=1.4402n
 xlr1 RS RM ttd_coil lc=0.85n
 xlr2 RM RE ttd_coil lc=0.85n
 .ends ttd_fine_coils_b3

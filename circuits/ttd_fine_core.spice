@@ -10,8 +10,8 @@
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
 * delay arm ends, 66 fF
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 * reference arm ends, 10 fF
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
@@ -23,7 +23,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27
@@ -37,9 +37,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.53 l=11.53
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
@@ -54,9 +54,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.17 l=16.17
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.58 l=3.58
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.24 l=16.24
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 .ends ttd_fine_b3
