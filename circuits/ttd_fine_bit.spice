@@ -23,8 +23,8 @@ xlr2 RM RE ttd_coil lc=0.7661n
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
 xlin LIN IN ttd_coil lc=0.7441n
 xlout OUT LOUT ttd_coil lc=0.7441n
-xld1 DS DM ttd_coil lc=1.0587n
-xld2 DM DE ttd_coil lc=1.0587n
+xld1 DS DM ttd_coil lc=1.0624n
+xld2 DM DE ttd_coil lc=1.0624n
 xlr1 RS RM ttd_coil lc=0.7256n
 xlr2 RM RE ttd_coil lc=0.7256n
 .ends ttd_fine_coils_b2
@@ -33,8 +33,8 @@ xlr2 RM RE ttd_coil lc=0.7256n
 .subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DE RS RM RE
 xlin LIN IN ttd_coil lc=0.4159n
 xlout OUT LOUT ttd_coil lc=0.4159n
-xld1 DS DM ttd_coil lc=1.4402n
-xld2 DM DE ttd_coil lc=1.4402n
+xld1 DS DM ttd_coil lc=1.4431n
+xld2 DM DE ttd_coil lc=1.4431n
 xlr1 RS RM ttd_coil lc=0.85n
 xlr2 RM RE ttd_coil lc=0.85n
 .ends ttd_fine_coils_b3

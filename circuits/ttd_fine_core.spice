@@ -37,9 +37,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.57 l=11.57
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
@@ -55,7 +55,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.24 l=16.24
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31

@@ -8,8 +8,8 @@ import klayout.db as db
 MIM_SIDE = {
     "B0_DS": 5.62, "B0_DE": 5.62, "B0_RS": 2.1, "B0_RE": 2.1,
     "B1_DS": 1.99, "B1_DM": 9.34, "B1_DE": 1.99, "B1_RS": 1.08, "B1_RM": 5.27, "B1_RE": 1.08,
-    "B2_DS": 4.45, "B2_DM": 11.55, "B2_DE": 4.45, "B2_RS": 5.18, "B2_RM": 2.74, "B2_RE": 5.18,
-    "B3_DS": 3.6, "B3_DM": 16.24, "B3_DE": 3.6, "B3_RS": 4.31, "B3_RM": 0, "B3_RE": 4.31,
+    "B2_DS": 4.46, "B2_DM": 11.57, "B2_DE": 4.46, "B2_RS": 5.18, "B2_RM": 2.74, "B2_RE": 5.18,
+    "B3_DS": 3.6, "B3_DM": 16.26, "B3_DE": 3.6, "B3_RS": 4.31, "B3_RM": 0, "B3_RE": 4.31,
 }
 
 # COM pad length from the schematic's l = (rpad - 137) / 115
