@@ -68,8 +68,9 @@ $(CORE_GDS): layout/ttd_fine_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ttd_fine_core.py $@
 
-# Magic's C-only extraction with each finger group joined into one device, so that the
-# whole-line transients stay within their time limit
+# Magic's C-only extraction with the fingers joined into the schematic's instances, so that the
+# whole-line transients stay within their time limit, and Magic's met4 over met3 count under the MIMs
+# taken off
 $(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py layout/extract.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
 	$(SIGNOFF) extract layout/extract.toml ttd_fine_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ttd_fine_core.spice $@
