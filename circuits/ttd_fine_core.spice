@@ -2,14 +2,15 @@
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm, flat to 0.15 ps alone (bits, tt) but 0.34 ps in the line (states, tt),
-* where its 4 GHz end meets the reflections of b4 and b1; match -23.4 dB at tt (bits), because each
+* one pi-section per arm, flat to 0.15 ps alone (bits, tt) but 0.38 ps in the line (states, tt),
+* where its 4 GHz end meets the reflections of b4 and b1; match -21.3 dB at tt (bits), because each
 * off arm end couples 32 fF to COM across the series strips in the drawn core
-* MIM sides trimmed on the extracted core, steps at tt from the extracted core
+* MIM sides and delay coil trimmed on the extracted core without Magic's MIM overlap count;
+* 0.63 ps at slow_cold and 0.34 ps at fast_hot (mismatch, 3 sigma)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
-* delay arm ends, 66 fF
+* delay arm ends, 67 fF
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 * reference arm ends, 10 fF
@@ -18,7 +19,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, flat to 0.04 ps alone (bits, tt) and 0.03 ps in the line (states, tt)
+* two pi-sections per arm, flat to 0.09 ps alone (bits, tt) and 0.08 ps in the line (states, tt);
+* 0.39 ps at slow_cold and 0.50 ps at fast_hot (mismatch, 3 sigma)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
@@ -32,8 +34,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 
 * B2 SHARE, 12.5 PS
 * Leaned arms: a smaller MIM difference and a larger coil difference than matched arms would have, so the
-* step moves less with the cap corner: 0.88 ps at slow_cold and 0.84 ps at fast_hot (mismatch, 3 sigma).
-* Each state reflects -30.0 dB at tt and -25.0 dB at slow_cold, flat to 0.05 ps (bits).
+* step moves less with the cap corner: 0.94 ps at slow_cold and 0.94 ps at fast_hot (mismatch, 3 sigma).
+* The bit matches to -26.7 dB at tt and is flat to 0.14 ps (bits).
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
@@ -47,10 +49,10 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 
 * B3 SHARE, 25 PS
 * matched arms: every lean toward the corner breaks the step's flatness there or the neighbours' steps
-* in the line (the fine_step_b3 attempt records), so b3 is 1.73 ps off at slow_cold and 1.65 ps at
-* fast_hot (mismatch, 3 sigma); the mid MIM centres it between the two
+* in the line (the fine_step_b3 attempt records), so b3 is 1.92 ps off at slow_cold and 1.91 ps at
+* fast_hot (mismatch, 3 sigma); the delay arm's scale centres it between the two
 * the reference mid node needs no MIM of its own
-* 344 Ohm pads trade a little loss for match at the cap corners (-25.0 dB at slow_cold, bits)
+* 344 Ohm pads trade a little loss for match at the cap corners (-25.9 dB at tt, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344

@@ -3,7 +3,8 @@
 .subckt ttd_spdt COM A B SEL_A SEL_B VSS rpad=660
 * series pair: 40 fingers of 5 um each, drawn as four groups of ten with a substrate tap between
 * groups, so each group is its own instance with its own body network. The arm side takes the
-* 5 inner strips of a group, COM the 6 others (0.29 um strips)
+* 5 inner strips of a group, COM the 6 others (0.29 um strips). The SPDT alone loses 1.01 dB at 4 GHz
+* (bits, tt)
 xms_a1 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a2 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a3 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
@@ -13,7 +14,7 @@ xms_b2 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=
 xms_b3 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_b4 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* shunt pair: the off arm's shunt gives 47.3 dB isolation at 4 GHz (bits, tt)
+* shunt pair: the off arm's shunt gives 47.6 dB isolation at 4 GHz (bits, tt)
 xmh_a A ha VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmh_b B hb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
@@ -26,7 +27,7 @@ xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrhb SEL_A hb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 
 * COM pad: G = Ron / Z0^2 cancels the series reflection at tt. The pad is poly and Ron is the
-* channel, so they part at the corners, where the worst bit matches to -23.9 dB (b0, bits, slow_cold)
+* channel, so they part at the corners, where the worst bit matches to -18.8 dB (b0, bits, slow_cold)
 xrpad COM VSS VSS sky130_fd_pr__res_high_po w=2.85 l={(rpad-137)/115}
 
 * arm bias, 20 kOhm to ground
