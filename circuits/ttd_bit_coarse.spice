@@ -11,8 +11,8 @@
 * HALF LINKS AND SWITCHES
 xlin IN com_in ttd_coil lc=0.6278n
 xlout com_out OUT ttd_coil lc=0.6278n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=634
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=634
 
 * DELAY ARM, 5 SECTIONS
 * step -0.19 ps at 2 GHz and -0.15 ps at 4 GHz, match -28.0 dB (bits, tt), set midway between the
@@ -62,8 +62,8 @@ cw_r2 r2 VSS 5f
 * HALF LINKS AND SWITCHES
 xlin IN com_in ttd_coil lc=0.6201n
 xlout com_out OUT ttd_coil lc=0.6201n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=648
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=648
 
 * DELAY ARM, 10 SECTIONS
 * step -0.08 ps at 2 GHz and -0.06 ps at 4 GHz, match -27.0 dB (bits, tt), set midway between the

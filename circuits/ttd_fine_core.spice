@@ -8,8 +8,8 @@
 * MIM sides and delay coil trimmed on the extracted core without Magic's MIM overlap count;
 * 0.63 ps at slow_cold and 0.34 ps at fast_hot (mismatch, 3 sigma)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=852
-xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=852
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=852
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=852
 * delay arm ends, 67 fF
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
@@ -22,8 +22,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 * two pi-sections per arm, flat to 0.09 ps alone (bits, tt) and 0.08 ps in the line (states, tt);
 * 0.39 ps at slow_cold and 0.50 ps at fast_hot (mismatch, 3 sigma)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=462
-xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=462
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=462
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=462
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
@@ -37,8 +37,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * step moves less with the cap corner: 0.94 ps at slow_cold and 0.94 ps at fast_hot (mismatch, 3 sigma).
 * The bit matches to -26.7 dB at tt and is flat to 0.14 ps (bits).
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=659
-xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=659
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=659
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=659
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.57 l=11.57
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
@@ -54,8 +54,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 * the reference mid node needs no MIM of its own
 * 344 Ohm pads trade a little loss for match at the cap corners (-25.9 dB at tt, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B VSS ttd_spdt rpad=344
-xsw_out OUT DE RE SEL SEL_B VSS ttd_spdt rpad=344
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=344
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=344
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6

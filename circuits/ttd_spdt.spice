@@ -1,22 +1,22 @@
 * ttd_spdt: series-shunt SPDT, COM to A or B
 
-.subckt ttd_spdt COM A B SEL_A SEL_B VSS rpad=660
+.subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
 * series pair: 40 fingers of 5 um each, drawn as four groups of ten with a substrate tap between
 * groups, so each group is its own instance with its own body network. The arm side takes the
 * 5 inner strips of a group, COM the 6 others (0.29 um strips). The SPDT alone loses 1.01 dB at 4 GHz
 * (bits, tt)
-xms_a1 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a2 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a3 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a4 A ga COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b1 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b2 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b3 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b4 B gb COM VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_a4 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b1 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * shunt pair: the off arm's shunt gives 47.6 dB isolation at 4 GHz (bits, tt)
-xmh_a A ha VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmh_b B hb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmh_a A ha VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmh_b B hb VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * gate resistors, 10 kOhm: 46 x 1/(wCg) of the 0.37 pF series gate at 2 GHz. The series gates
 * cross mid-rail 1.8 to 2.5 ns after D and the shunt gates 0.5 to 0.8 ns (function, all three corners),
@@ -33,4 +33,17 @@ xrpad COM VSS VSS sky130_fd_pr__res_high_po w=2.85 l={(rpad-137)/115}
 * arm bias, 20 kOhm to ground
 xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
+
+* BODY
+* Every device sits in one isolated p-well over a deep n-well held at VSS, and the well reaches VSS
+* only through this 20 kOhm resistor, so the junctions float at RF
+xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
+
+* SPDT WITH ITS P-WELL JUNCTION
+* For the schematic bits: the isolated p-well's junction to the deep n-well, at the drawn well's size.
+* The drawn core's extraction carries the same junction as Magic's p-well to deep n-well capacitance.
+.subckt ttd_spdt_well COM A B SEL_A SEL_B VSS rpad=660
+xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
+xwell body VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=380 perim=125
+.ends ttd_spdt_well
