@@ -68,9 +68,13 @@ def read_bit(folder, bit, state):
     return [network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 0, 1], network.s[:, 1, 1]]
 
 
-def parameter_text(bits):
-    """The model's parameter file from {(bit, state): [S11, S21, S12, S22]}, three points each."""
-    lines = ["khudel_model 1",
+def parameter_text(bits, comments=()):
+    """The model's parameter file from {(bit, state): [S11, S21, S12, S22]}, three points each.
+
+    Each of the comments becomes a '#' line ahead of the header.
+    """
+    lines = [f"# {comment}" for comment in comments]
+    lines += ["khudel_model 1",
              "frequencies_hz " + " ".join(f"{freq:.6f}" for freq in measure.MODEL_FREQ_HZ)]
     for bit in range(measure.BITS):
         for state in (0, 1):
@@ -136,6 +140,17 @@ def read_line(folder):
     return sweeps
 
 
+def run_comments():
+    """The corner and the run that made a parameter file, from the sign-off environment."""
+    corner = environment("SIGNOFF_CORNER")
+    conditions = ", ".join(f"{part} {os.environ[f'SIGNOFF_{part.upper()}']}"
+                           for part in ("process", "vdd", "temp", "res", "cap")
+                           if os.environ.get(f"SIGNOFF_{part.upper()}"))
+    return [f"corner {corner}" + (f" ({conditions})" if conditions else ""),
+            "made by the model bench (python3 -m khudel.model) from block runs of the six bits, "
+            "with the fine core as the sign-off netlist holds it"]
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -162,7 +177,7 @@ def main(argv=None):
         run_ngspice(folder, "model_bits", deck_text(BENCHES / "model_bits.sp", includes))
         bits = {(bit, state): read_bit(folder, bit, state)
                 for bit in range(measure.BITS) for state in (0, 1)}
-        (folder / PARAMETER_FILE).write_text(parameter_text(bits))
+        (folder / PARAMETER_FILE).write_text(parameter_text(bits, run_comments()))
         model = run_model(folder)
 
         run_ngspice(folder, "model_line", deck_text(BENCHES / "model_line.sp", includes))

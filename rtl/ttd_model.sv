@@ -46,13 +46,15 @@ module ttd_model #(
 
     // READING THE PARAMETER FILE
     // Text written by the model bench, with the index 0, 1, 2 for f-, f0, f+:
+    //     # comment lines naming the corner, revision and run (only before the header)
     //     khudel_model 1
     //     frequencies_hz F0 F1 F2
     //     BIT STATE INDEX RE11 IM11 RE21 IM21 RE12 IM12 RE22 IM22   (36 lines, any order)
     // A missing, short, garbled or repeated entry, or an S21 of zero, stops the simulation.
     initial begin : read_parameters
-        integer fd, n, version, bit_index, state, index, entry;
+        integer fd, n, version, bit_index, state, index, entry, first;
         reg [8*32-1:0] tag;
+        reg [8*4096-1:0] comment;
         real v [8];
         bit seen [ENTRIES];
 
@@ -60,6 +62,16 @@ module ttd_model #(
         fd = $fopen(PARAM_FILE, "r");
         if (fd == 0)
             $fatal(1, "ttd_model: cannot open parameter file %0s", PARAM_FILE);
+
+        // A comment line longer than the buffer leaves a remainder that fails the header check.
+        first = $fgetc(fd);
+        while (first == "#") begin
+            n = $fgets(comment, fd);
+            first = $fgetc(fd);
+        end
+        if (first != -1)
+            n = $ungetc(first, fd);
+
         n = $fscanf(fd, "%s %d\n", tag, version);
         if (n != 2 || tag != "khudel_model" || version != 1)
             $fatal(1, "ttd_model: %0s does not start with 'khudel_model 1'", PARAM_FILE);

@@ -179,6 +179,26 @@ class ModelFileTest(ModelRun):
         lines[7] = lines[6]
         self.assert_fails("\n".join(lines) + "\n", "repeats")
 
+    def test_comment_lines_before_the_header(self):
+        bits = ideal_bits()
+        status, plain = self.run_text(model.parameter_text(bits))
+        self.assertEqual(status, 0, plain)
+        comments = ["corner slow_cold (process ss, vdd 1.62, temp -40)", "x" * 3000, "revision 0123abc-dirty"]
+        text = model.parameter_text(bits, comments)
+        self.assertTrue(text.startswith("# corner slow_cold"))
+        status, output = self.run_text(text)
+        self.assertEqual(status, 0, output)
+        self.assertEqual(model.read_model_table(output), model.read_model_table(plain))
+
+    def test_comment_after_the_header_fails(self):
+        lines = self.good_lines()
+        lines.insert(1, "# corner tt")
+        self.assert_fails("\n".join(lines) + "\n", "frequencies_hz")
+
+    def test_comment_longer_than_the_reader_fails(self):
+        lines = ["# " + "x" * 5000] + self.good_lines()
+        self.assert_fails("\n".join(lines) + "\n", "does not start")
+
     def test_wrong_header(self):
         lines = self.good_lines()
         lines[0] = "khudel_model 2"
