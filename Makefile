@@ -105,13 +105,40 @@ bits: setup
 bits-corners: setup
 	for corner in tt slow_cold fast_hot; do $(MAKE) --no-print-directory bits CORNER=$$corner || exit 1; done
 
-# MODEL
-# model: the real-number model against the whole line at one corner, and its figures
-.PHONY: model
+# SOURCE REVISION
+# The commit that a run was made from, marked -dirty when the tree held changes or files
+# that are not committed. It is taken when make starts, before any run.
+REVISION := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell test -n "$$(git status --porcelain 2>/dev/null)" && echo -dirty)
 
-model: setup all
+.PHONY: revision
+revision:
+	@test -n "$(REVISION)" || { echo "error: no git revision (not a checkout?)" >&2; exit 1; }
+	@echo $(REVISION)
+
+# MODEL
+# model: the real-number model against the whole line at one corner, its figures, and the
+# parameter file delivered to build/model/ttd_model_CORNER.par with the run named in its
+# first lines. The sign-off run folder is emptied by the next run, so the file is copied out.
+.PHONY: model model-corners
+
+MODEL_RUN = $(BUILD)/signoff/khudel.sim.model/spec/model/$(CORNER)
+MODEL_FILE = $(BUILD)/model/ttd_model_$(CORNER).par
+
+model: setup all revision
+	rm -f $(MODEL_FILE)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
-	cat $(BUILD)/signoff/khudel.sim.model/spec/model/$(CORNER)/command.log
+	cat $(MODEL_RUN)/command.log
+	grep -q "^# corner $(CORNER)\b" $(MODEL_RUN)/ttd_model.par
+	mkdir -p $(dir $(MODEL_FILE))
+	{ echo "# KHUDEL real-number model parameters, corner $(CORNER)"; \
+	  echo "# source revision $(REVISION)"; \
+	  echo "# run: $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) (make model CORNER=$(CORNER))"; \
+	  cat $(MODEL_RUN)/ttd_model.par; } > $(MODEL_FILE).tmp
+	mv $(MODEL_FILE).tmp $(MODEL_FILE)
+	@echo "wrote $(MODEL_FILE)"
+
+model-corners: setup all
+	for corner in tt slow_cold fast_hot; do $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; done
 
 # CROSSINGS
 # The shortest bench of each block once at each crossing, outside CI. Every run's
@@ -143,13 +170,20 @@ crossings: setup all
 	cat $(CROSSINGS_SUMMARY); \
 	exit $$status
 
-signoff: setup all
-	$(SIGNOFF) run $(CONFIG)
+# signoff: the whole run, with its source revision kept beside its values even when it fails
+SIGNOFF_VALUES = $(BUILD)/signoff/$(notdir $(CONFIG:.toml=))/spec
+
+signoff: setup all revision
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	mkdir -p $(SIGNOFF_VALUES); \
+	printf 'revision %s\ncommand %s\n' "$(REVISION)" "$(SIGNOFF) run $(CONFIG)" > $(SIGNOFF_VALUES)/revision.txt; \
+	exit $$status
 
 # PLOTS, TOUCHSTONE AND DATASHEET TABLE
 # plots: the datasheet's PNGs in doc/ from fresh states runs at the three corners and a
 # p1db run at tt. touchstone: khudel_code_NN.s2p of every code from a states run at CORNER.
-# datasheet-table: the table of locked rows in doc/datasheet.md from the last signoff run.
+# datasheet-table: the table of locked rows in doc/datasheet.md from the last signoff run,
+# at the revision kept beside its values.
 # signoff sim also exits non-zero for a missed row (rms_delay_error at slow_cold and
 # fast_hot), so a run counts once its values.csv holds figures at its corner.
 .PHONY: plots touchstone datasheet-table
@@ -167,15 +201,15 @@ plots: setup all
 	done
 	$(PYTHON) -m khudel.plots $(PLOTS_RUNS) doc
 
-touchstone: setup all
+touchstone: setup all revision
 	-$(SIGNOFF) sim $(CONFIG) states --corner $(CORNER) --out $(TOUCHSTONE_RUN) -j 2
 	grep -q "^[a-z0-9_]*,$(CORNER),[^,]*,[^,]*,configured" $(TOUCHSTONE_RUN)/spec/values.csv
-	$(PYTHON) -m khudel.touchstone $(TOUCHSTONE_RUN)/spec/states/$(CORNER) $(BUILD)/touchstone/$(CORNER) --corner $(CORNER)
+	$(PYTHON) -m khudel.touchstone $(TOUCHSTONE_RUN)/spec/states/$(CORNER) $(BUILD)/touchstone/$(CORNER) \
+	  --corner $(CORNER) --revision $(REVISION)
 
-DATASHEET_RUN ?= the spec check of signoff run signoff/khudel.toml at revision $(shell git rev-parse --short HEAD)
-
+# The table names the revision that make signoff or CI kept beside the values, and fails without it.
 datasheet-table:
-	$(PYTHON) -m khudel.datasheet $(BUILD)/signoff/khudel/spec/values.csv --run "$(DATASHEET_RUN)"
+	$(PYTHON) -m khudel.datasheet $(BUILD)/signoff/khudel/spec/values.csv
 
 clean:
 	rm -rf $(BUILD)
