@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -58,6 +59,36 @@ def read_values(path):
     if not values:
         raise MeasureError(f"{path}: no values")
     return values
+
+
+REVISION_FILE = "revision.txt"
+REVISION = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
+
+
+def read_revision(path):
+    """The run's command and source revision from the file that the run left beside its values."""
+    fields = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file is missing, so the run's revision is not known") from None
+    for number, line in enumerate(lines, start=1):
+        key, _, value = line.partition(" ")
+        if key not in ("revision", "command") or not value.strip() or key in fields:
+            raise MeasureError(f"{path}: line {number} is not 'revision REV' or 'command COMMAND' once each")
+        fields[key] = value.strip()
+    if set(fields) != {"revision", "command"}:
+        raise MeasureError(f"{path}: needs a revision line and a command line")
+    if not REVISION.match(fields["revision"]):
+        raise MeasureError(f"{path}: '{fields['revision']}' is not a git revision")
+    return fields["command"], fields["revision"]
+
+
+def run_words(command, revision):
+    words = f"the spec check of {command} at revision {revision}"
+    if revision.endswith("-dirty"):
+        words += " (the tree held uncommitted changes)"
+    return words
 
 
 def worst(row, values):
@@ -136,13 +167,15 @@ def main(argv=None):
                                      description="The datasheet's table of locked rows from a signoff run.")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--limits", default="signoff/khudel.limits.toml")
-    parser.add_argument("--run", required=True, help="what made the values, for the table's note")
+    parser.add_argument("--revision", help=f"the run's revision file (default: {REVISION_FILE} beside the values)")
     parser.add_argument("--datasheet", default="doc/datasheet.md",
                         help="file whose marked block is replaced")
     arguments = parser.parse_args(argv)
     try:
         corners, rows = read_limits(arguments.limits)
-        block = table(corners, rows, read_values(arguments.values), arguments.run)
+        revision = arguments.revision or Path(arguments.values).parent / REVISION_FILE
+        run = run_words(*read_revision(revision))
+        block = table(corners, rows, read_values(arguments.values), run)
         path = Path(arguments.datasheet)
         try:
             text = path.read_text()
