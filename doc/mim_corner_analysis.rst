@@ -20,9 +20,10 @@ matched therefore moves by :math:`\varepsilon / 2` of its step, whatever the ref
 
 The capacitance of an arm is MIM, switch junction and wire. A cap_mim_m3_1 square of side a follows
 :math:`C_a (a + d_w)^2`, with :math:`C_a` up 11.5 % and :math:`d_w` up 0.095 um at cap high, so a 10.5 um square
-moves by +13.5 % and a 2 um square by +21 %. The nfet_01v8 junction capacitance moves by about 15.6 % in the
-same direction at our corners, and the estimated wire capacitance does not move in the schematic. The arms
-of b4 and b5 are about 95 % MIM and junction, so :math:`\varepsilon` is about 13 % and each coarse bit runs
+moves by +13.5 % and a 2 um square by +21 %. An SPDT's own capacitance (junctions, overlap and channel) moves
+less, by +5.3 to +7.7 % at slow_cold and -3.6 to -8.9 % at fast_hot at COM and at either arm (``spdt_cap``,
+ttd_spdt's schematic, in the ladders configuration), and the estimated wire capacitance does not move in the
+schematic. The arms of b4 and b5 are mostly MIM, so :math:`\varepsilon` is about 13 % and each coarse bit runs
 about 6.5 % long at slow_cold and short at fast_hot: 3.3 ps on b4 and 6.5 ps on b5.
 
 If every bit moves by the same share :math:`\delta = \varepsilon / 2`, the error of code k is
@@ -134,6 +135,79 @@ The kept circuit has b2 leaned and b3 matched: fine_step_b2 0.140 / 0.897 / 0.86
 0.229 / 1.94 / 1.63 ps at tt / slow_cold / fast_hot (``mismatch``, mean + 3 sigma of 30 seeds). The levers that
 remain are outside the specification (MOS capacitance, which moves the other way at these corners) or a
 one-time scale trim, which never changes the untrimmed figure.
+
+The size lever
+--------------
+
+Small squares move more at the cap corners than large ones, because the kit writes a MIM as
+:math:`C_a (w + d_w)(l + d_w)` and moves :math:`C_a` (sw_cap_mim_ca, +-11.5 %) and :math:`d_w` (sw_cap_mim_dw,
+0.15 um, +-0.095 um) together. A reference arm of 1 um squares can therefore move as many picoseconds as a delay
+arm of 10 um squares, and the step stays put. We checked this on two matched ladders of ttd_coil with a 50 ps
+step, outside the line:
+
+- delay ladder: 9 sections of 0.515 nH and one 10 um square (206 fF), about 93 ps
+- small-square reference: 4 sections of 0.536 nH and 81 squares of 1 um (214 fF), about 43 ps
+- matched-square reference: the same sections with one 10.2 um square each, as today's arms are built
+
+.. list-table:: Step error against tt at 2 / 3 / 4 GHz, ps (``ladders``, schematic)
+   :header-rows: 1
+
+   * - Reference arm
+     - Step at tt, ps
+     - slow_cold
+     - fast_hot
+   * - 1 um squares
+     - 50.00 / 50.07 / 50.23
+     - -0.40 / -0.27 / +0.17
+     - -0.63 / -0.41 / -0.10
+   * - 10.2 um squares
+     - 49.91 / 49.98 / 50.13
+     - +3.04 / +2.98 / +3.28
+     - -3.42 / -3.32 / -3.16
+
+At the locked corners the lever works. By the closed form above, a common scale of 0.8 to 1.3 % gives about
+1 to 1.5 ps RMS on the line, an estimate that was not run on the line. The price is reference loss, because each
+coarse reference arm must then be about 0.45 of its delay arm's length rather than a short line: 0.29 dB at
+4 GHz for this 43 ps ladder alone, twice that for b5, so about 0.9 dB from the coils and about 1.2 dB with the
+longer arms' wiring (estimated).
+
+It holds only because the corners move :math:`C_a` and :math:`d_w` together. The second bench sets each apart at
+tt through the MIM sides: :math:`C_a` alone at its corner values, :math:`d_w` alone at 3 sigma of the kit's
+process statistics (sigma 24 nm), and :math:`C_a` high with :math:`d_w` low.
+
+.. list-table:: Step change at 3 GHz against the typical centre (``ladders_split``, tt, schematic)
+   :header-rows: 1
+
+   * - Setting
+     - 1 um squares
+     - 10.2 um squares
+   * - Ca +11.5 %
+     - +5.0 %
+     - +5.0 %
+   * - Ca -11.5 %
+     - -5.9 %
+     - -5.9 %
+   * - dw +72 nm
+     - -4.1 %
+     - +0.7 %
+   * - dw -72 nm
+     - +4.1 %
+     - -0.7 %
+   * - Ca +11.5 %, dw -72 nm
+     - +9.4 %
+     - +4.4 %
+
+No choice of sizes makes a step independent of :math:`C_a`, which belongs to the dielectric and is common to
+every capacitor. Against :math:`d_w` alone the compensated step moves six times as far as today's: a die at
+3 sigma of :math:`d_w` at tt would err by about 4 ps on b5 alone, and a die with :math:`C_a` high and
+:math:`d_w` low by about 9 %, twice today's. The matched design is therefore kept as the most robust untrimmed
+design, and its cap corners stay its worst case.
+
+The benches are rerun with::
+
+   signoff sim signoff/studies/khudel_ladders.toml ladders --corner CORNER     (tt, slow_cold, fast_hot)
+   signoff sim signoff/studies/khudel_ladders.toml ladders_split --corner tt
+   signoff sim signoff/studies/khudel_ladders.toml spdt_cap --corner CORNER
 
 The kept design on the extracted core
 -------------------------------------
