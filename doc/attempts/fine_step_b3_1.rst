@@ -43,5 +43,6 @@ well. Figures are from the schematic.
      - 25.9 / 22.8
 
 Why it falls short: both arms store equal electric and magnetic energy, so the step moves by half of the
-capacitance change of the cap corner (13 to 16 % for these MIM sizes and the switch junctions). That is 1.7 to
+capacitance change of the cap corner (13 to 17 % for these MIM squares by the kit's formula, 5 to 9 % for the
+switches' own capacitance in ``spdt_cap``). That is 1.7 to
 2.1 ps on a 25 ps step, twice the limit, and mismatch adds only about 0.01 ps of sigma.

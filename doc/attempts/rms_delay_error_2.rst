@@ -4,8 +4,8 @@ rms_delay_error, attempt 2: the fine bits leaned
 Design change
 -------------
 
-b2 is leaned as in the present circuit: its arms differ by 240 fF of MIM and 1.31 nH of coil, against
-266 fF and 1.17 nH when both were matched, and each state still reflects -30 dB at tt. b3 was run matched
+b2 is leaned as in the present circuit: its arms differ by 240 fF of MIM and 0.656 nH of coil, against
+266 fF and 0.583 nH when both were matched, and each state still reflects -30 dB at tt. b3 was run matched
 (the present circuit) and with its two leans of the fine_step_b3 records, on the line at the three corners.
 The coarse bits are unchanged. Figures are from the schematic, ``states`` bench, with the common scale fitted
 as in the first record.

@@ -4,11 +4,13 @@ b2 at the cap corners
 With both arms matched, b2 missed its step row at slow_cold: 1.026 ps (``mismatch``, mean + 3 sigma of 30
 seeds), 0.86 ps of it in b2's own block run (``bits``, slow_cold) and the rest from its neighbours in the line.
 The cause is the MIM corner: a matched arm follows half of its capacitance change, and b2's capacitor share of
-6.6 ps moves by 13 to 16 %.
+6.6 ps is mostly MIM, whose squares (2.9 to 11.9 um) move by 13 to 19 % by the kit's formula, while the
+switches' own capacitance moves by 5 to 9 % (``spdt_cap``, slow_cold and fast_hot, schematic).
 
 A first lean that only moved capacitance from the delay arm to the reference arm and coil the other way
 tilted the step by 0.37 ps across the band at tt, because the two arms then disperse differently. The fix
 refits all sizes together on b2's block runs at the three corners, with the step held flat at tt and each
-state at -30 dB: the arms now differ by 240 fF of MIM and 1.31 nH of coil (266 fF and 1.17 nH before). b2 is
+state at -30 dB: the arms now differ by 240 fF of MIM and 0.656 nH of coil, each arm's coils summed (266 fF and
+0.583 nH before). b2 is
 0.140, 0.897 and 0.861 ps at tt, slow_cold and fast_hot (``mismatch``), flat to 0.05 ps, and the line keeps
 its return loss and RMS error (``states``, three corners).
