@@ -11,6 +11,5 @@ A first lean that only moved capacitance from the delay arm to the reference arm
 tilted the step by 0.37 ps across the band at tt, because the two arms then disperse differently. The fix
 refits all sizes together on b2's block runs at the three corners, with the step held flat at tt and each
 state at -30 dB: the arms now differ by 240 fF of MIM and 0.656 nH of coil, each arm's coils summed (266 fF and
-0.583 nH before). b2 is
-0.140, 0.897 and 0.861 ps at tt, slow_cold and fast_hot (``mismatch``), flat to 0.05 ps, and the line keeps
-its return loss and RMS error (``states``, three corners).
+0.583 nH before). b2 is 0.140, 0.897 and 0.861 ps at tt, slow_cold and fast_hot (``mismatch``), flat to
+0.05 ps, and the line keeps its return loss and RMS error (``states``, three corners).
