@@ -46,3 +46,10 @@ Why it falls short: both arms store equal electric and magnetic energy, so the s
 capacitance change of the cap corner (13 to 17 % for these MIM squares by the kit's formula, 5 to 9 % for the
 switches' own capacitance in ``spdt_cap``). That is 1.7 to
 2.1 ps on a 25 ps step, twice the limit, and mismatch adds only about 0.01 ps of sigma.
+
+Revision
+--------
+
+The design is the first line as committed (debf44b), so no patch is kept. Its b3 sizes were read with
+``git show debf44b:circuits/ttd_fine_core.spice`` and ``git show debf44b:circuits/ttd_fine_bit.spice`` and agree
+with this record.

@@ -67,3 +67,9 @@ at fast_hot, which breaks fine_step_b2. The cascade of bit runs with b3 moved be
 (b4 b0 b1 b3 b2 b5) or between b0 and b1 (b4 b0 b3 b1 b2 b5) put b3 at 1.6 and 0.95 ps at tt and at 3.5 and 3.1 ps
 at the worse cap corner, so the order was not changed (cascade only, with an earlier b2 lean, not run on the
 line).
+
+Revision
+--------
+
+fine_step_b3_2.patch beside this record applies with ``git apply`` to revision 7d44fe4, which added this record
+and holds b2 leaned and b3 matched. We checked it with ``git apply --check`` in a temporary worktree at 7d44fe4, outside the project, which was removed afterwards. The original edit was never committed, so the patch was recreated from the sizes given above, and the figures above were not rerun on it.

@@ -64,3 +64,9 @@ return loss (17.8 dB worst) and loss spread, but the RMS error at tt doubles to 
 
 The matched b3 of the first attempt, beside the leaned b2, is the best of the three on every row together, and
 it is the one kept in the circuit: fine_step_b3 1.94 ps at slow_cold and 1.63 ps at fast_hot (mismatch).
+
+Revision
+--------
+
+fine_step_b3_3.patch beside this record applies with ``git apply`` to revision 7d44fe4, which added this record
+and holds b2 leaned and b3 matched. We checked it with ``git apply --check`` in a temporary worktree at 7d44fe4, outside the project, which was removed afterwards. The original edit was never committed, so the patch was recreated from the sizes given above, and the figures above were not rerun on it.

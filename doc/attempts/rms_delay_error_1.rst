@@ -53,3 +53,9 @@ is the RMS over the codes after the band-wide a is removed, worst over 2 to 4 GH
 Why it falls short: 96 % of the error at the cap corners is the common scale. Every matched arm follows half of
 the MIM and junction capacitance change, so each bit is 6 to 7 % long at slow_cold and short at fast_hot,
 and code 63 is 11.7 to 13.0 ps long at slow_cold.
+
+Revision
+--------
+
+The design is the first line as committed (debf44b), so no patch is kept. Its sizes were read with
+``git show debf44b:circuits/ttd_fine_core.spice`` and agree with the first fine_step_b3 record.

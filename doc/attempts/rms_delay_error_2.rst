@@ -68,3 +68,10 @@ The fine bits hold 46.875 of the 196.875 ps, so even a fine lean that removed th
 leave the coarse bits' 6.5 % on the rest. The leans that were run move the band-wide scale by 0.003 at most
 and add code-dependent error of their own, because the coarse error of two codes that share their fine bits
 differs by a whole coarse step. The kept design is 7.51 and 7.59 ps at the cap corners.
+
+Revision
+--------
+
+The kept design (b2 leaned, b3 matched) is revision 7d44fe4 as committed, so it needs no patch. The two b3 leans
+are fine_step_b3_2.patch and fine_step_b3_3.patch, which apply to the same revision (see the second and third
+fine_step_b3 records).

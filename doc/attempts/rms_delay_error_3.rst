@@ -93,3 +93,12 @@ leaned arm back toward 50 Ohm, which lengthens it by about as much as the smalle
 lean also ripples the step (b5 is flat to 1.5 ps at tt and 3.0 ps at fast_hot with the 12 % lean). The closed
 form asks for 110 to 120 ps of tL - tC over code 63, and a 12 % lean of b4 and b5 is about 20 ps of it even where
 the first order holds.
+
+Revision
+--------
+
+rms_delay_error_3.patch (the 12 % lean) and rms_delay_error_3_half.patch (the 6 % lean) beside this record each
+apply with ``git apply`` to revision 7d44fe4, which added this record. The record gives the lean and the trims
+but not the coil values, so every delay-arm coil is its value at 7d44fe4 times 1.12 x 0.9914 on b4 and
+1.12 x 0.985 on b5 (1.06 x 0.996 and 1.06 x 0.993 for the half lean), and every mid MIM side is set so that
+:math:`C_a (s + 0.15\,\mu m)^2` falls by 12 % (6 %). We checked it with ``git apply --check`` in a temporary worktree at 7d44fe4, outside the project, which was removed afterwards. The original edit was never committed, so the patch was recreated from the sizes given above, and the figures above were not rerun on it.
