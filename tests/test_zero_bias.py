@@ -68,7 +68,9 @@ class ZeroBiasTest(unittest.TestCase):
         # 2.5 ps of lead is 1.8 deg at 2 GHz, and code 40's 3.5 ps is 5.04 deg at 4 GHz
         self.assertAlmostEqual(values["s12_lead_min_plus_deg"], 1.8, places=3)
         self.assertAlmostEqual(values["s12_lead_max_plus_deg"], 5.04, places=3)
-        self.assertAlmostEqual(values["s12_lead_max_minus_deg"], -1.8, places=3)
+        # at -1 mV S12 lags by 2.5 ps, by 1.5 ps in code 40 (-1.08 deg at 2 GHz)
+        self.assertAlmostEqual(values["s12_lead_min_minus_deg"], -3.6, places=3)
+        self.assertAlmostEqual(values["s12_lead_max_minus_deg"], -1.08, places=3)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
