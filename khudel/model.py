@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from khudel import cascade, measure
 from khudel.measure import MeasureError
 
@@ -85,6 +87,42 @@ def parameter_text(bits, comments=()):
                     values += [column[index].real, column[index].imag]
                 lines.append(f"{bit} {state} {index} " + " ".join(f"{value:.12e}" for value in values))
     return "\n".join(lines) + "\n"
+
+
+# CRUDE MODELS
+# Two models that the 1 ps limit cannot tell from the cascade, printed beside it
+
+def cascade_sweeps(bits, order):
+    """{code: three-point Sweep} of the bit runs cascaded as transfer matrices in the given order."""
+    freq = np.array(measure.MODEL_FREQ_HZ)
+    sweeps = {}
+    for code in range(measure.CODES):
+        total = None
+        for bit in order:
+            s11, s21, s12, s22 = (np.asarray(column) for column in bits[(bit, (code >> bit) & 1)])
+            matrix = np.array([[-(s11 * s22 - s21 * s12), s11], [-s22, np.ones_like(s11)]]) / s21
+            total = matrix if total is None else np.einsum("ijn,jkn->ikn", total, matrix)
+        s21 = 1 / total[1, 1]
+        sweeps[code] = measure.Sweep(freq, total[0, 1] * s21, s21, -total[1, 0] * s21)
+    return sweeps
+
+
+def crude_figures(bits, line):
+    """Worst delay error against the line of a sum of per-bit steps and of the bits in index order."""
+    line_delay = {code: measure.centre_delay(line[code], f"line code {code}") for code in range(measure.CODES)}
+    freq = np.array(measure.MODEL_FREQ_HZ)
+    state_delay = {key: measure.centre_delay(measure.Sweep(freq, s[0], s[1], s[3]), f"bit {key[0]} state {key[1]}")
+                   for key, s in bits.items()}
+    base = measure.centre_delay(cascade_sweeps(bits, cascade.LINE_ORDER)[0], "cascade code 0")
+    summed = {code: base + sum(state_delay[(bit, 1)] - state_delay[(bit, 0)]
+                               for bit in range(measure.BITS) if code >> bit & 1)
+              for code in range(measure.CODES)}
+    reordered = cascade_sweeps(bits, tuple(range(measure.BITS)))
+    return {
+        "sum_of_steps_error_ps": max(abs(summed[code] - line_delay[code]) for code in range(measure.CODES)),
+        "index_order_error_ps": max(abs(measure.centre_delay(reordered[code], f"code {code}") - line_delay[code])
+                                    for code in range(measure.CODES)),
+    }
 
 
 # MODEL IN ICARUS
@@ -181,7 +219,9 @@ def main(argv=None):
         model = run_model(folder)
 
         run_ngspice(folder, "model_line", deck_text(BENCHES / "model_line.sp", includes))
-        figures = measure.model_figures(model, read_line(folder))
+        line = read_line(folder)
+        figures = measure.model_figures(model, line)
+        figures.update(crude_figures(bits, line))
         measure.check_finite(figures)
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)

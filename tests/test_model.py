@@ -147,6 +147,57 @@ class ModelArithmeticTest(ModelRun):
             self.assertAlmostEqual(table[code][1], 20 * np.log10(abs(s21[1])), delta=1e-6)
 
 
+# CRUDE MODELS BESIDE THE CASCADE
+
+def unequal_bits(seed=7):
+    """Non-reciprocal, unmatched and unequal bits, as [S11, S21, S12, S22] and as networks."""
+    generator = np.random.default_rng(seed)
+    bits, networks = {}, {}
+    for bit in range(measure.BITS):
+        for state in (0, 1):
+            delay = (15 + 7 * bit + 11 * state) * PS
+            through = np.exp(-1j * OMEGA * delay)
+            s = [0.15 * (generator.normal() + 1j * generator.normal()) * through,
+                 0.9 * through,
+                 0.8 * np.exp(-1j * OMEGA * (delay + 2 * PS)),
+                 0.2 * (generator.normal() + 1j * generator.normal()) * through ** 2]
+            bits[(bit, state)] = s
+            matrix = np.empty((FREQ.size, 2, 2), dtype=complex)
+            matrix[:, 0, 0], matrix[:, 1, 0], matrix[:, 0, 1], matrix[:, 1, 1] = s
+            networks[(bit, state)] = skrf.Network(frequency=skrf.Frequency.from_f(FREQ, unit="hz"), s=matrix)
+    return bits, networks
+
+
+class CrudeModelTest(unittest.TestCase):
+
+    def test_cascade_matches_scikit_rf(self):
+        bits, networks = unequal_bits()
+        sweeps = model.cascade_sweeps(bits, LINE_ORDER)
+        for code in (0, 21, 42, 63):
+            chain = [networks[(bit, (code >> bit) & 1)] for bit in LINE_ORDER]
+            line = chain[0]
+            for network in chain[1:]:
+                line = line ** network
+            np.testing.assert_allclose(sweeps[code].s21, line.s[:, 1, 0], atol=1e-12)
+            np.testing.assert_allclose(sweeps[code].s11, line.s[:, 0, 0], atol=1e-12)
+            np.testing.assert_allclose(sweeps[code].s22, line.s[:, 1, 1], atol=1e-12)
+
+    def test_matched_bits_leave_no_crude_error(self):
+        bits = ideal_bits()
+        figures = model.crude_figures(bits, model.cascade_sweeps(bits, LINE_ORDER))
+        self.assertLess(figures["sum_of_steps_error_ps"], 1e-6)
+        self.assertLess(figures["index_order_error_ps"], 1e-6)
+
+    def test_reflections_part_the_crude_models(self):
+        bits, _ = unequal_bits()
+        figures = model.crude_figures(bits, model.cascade_sweeps(bits, LINE_ORDER))
+        self.assertGreater(figures["sum_of_steps_error_ps"], 0.01)
+        self.assertGreater(figures["index_order_error_ps"], 0.01)
+        # the line itself in index order is the index-order model exactly
+        figures = model.crude_figures(bits, model.cascade_sweeps(bits, tuple(range(measure.BITS))))
+        self.assertLess(figures["index_order_error_ps"], 1e-6)
+
+
 # PARAMETER FILES THAT MUST STOP THE MODEL
 
 class ModelFileTest(ModelRun):
