@@ -32,9 +32,37 @@ The parameter file is text, written by the model bench at each corner:
 
 .. code-block:: text
 
+   # COMMENT                                                   (any number, only before the header)
    khudel_model 1
    frequencies_hz 2975000000 3000000000 3025000000
    BIT STATE INDEX RE11 IM11 RE21 IM21 RE12 IM12 RE22 IM22     (36 lines, any order)
+
+A comment line may hold up to 4096 characters, and a longer one stops the simulation at the header.
+
+``make model CORNER=tt`` (or slow_cold, fast_hot; ``make model-corners`` runs all three) runs the model bench
+and delivers its file as build/model/ttd_model_CORNER.par, which is the file a chip simulation loads. The bench's
+own copy lives in the sign-off run folder, which the next run empties. The delivered file names the corner, the
+source revision (with -dirty when the tree held changes or files that were not committed) and the run:
+
+.. code-block:: text
+
+   # KHUDEL real-number model parameters, corner slow_cold
+   # source revision 26f18eb9bcd4
+   # run: signoff sim signoff/khudel.toml model --corner slow_cold (make model CORNER=slow_cold)
+   # corner slow_cold (process ss, vdd 1.62, temp -40, res high, cap high)
+   # made by the model bench (python3 -m khudel.model) from block runs of the six bits, with the fine core ...
+   khudel_model 1
+
+The file is not copied when the bench fails or misses its row. A chip simulation sets the model's PARAM_FILE
+parameter to the file of its corner:
+
+.. code-block:: systemverilog
+
+   ttd_model #(.PARAM_FILE("build/model/ttd_model_slow_cold.par")) delay_line (
+       .code    (ttd_code),
+       .delay_ps(delay_ps),
+       .gain_db (gain_db)
+   );
 
 The model bench (``make model CORNER=...``, bench ``model``) makes it from block runs of the six bits
 (benches/model_bits.sp, on the fixture benches/bits_fixture.inc that the bits bench uses too). Each bit runs alone between 50 Ohm ports with the half links that it owns, its own
@@ -46,6 +74,14 @@ frequencies (benches/model_line.sp), and compares the two in every code.
 Agreement
 ---------
 
+The specification holds the model within 1 ps of the transistors in every code at 3 GHz. That limit would also
+pass a model that adds up per-bit steps or cascades the bits in the wrong order, so we hold the cascade to a goal
+of our own, 0.25 ps on the worst corner (a [[goal]] on spec.model_agreement in the sign-off configuration). The
+model bench prints both crude models beside the cascade, from the same block runs:
+
+- sum_of_steps_error_ps: code 0 of the cascade plus the steps of the bits that are set, each from its own run
+- index_order_error_ps: the six bits cascaded as b0 to b5 in place of the line's order
+
 Model against transistors, extracted core, bench ``model``:
 
 .. list-table::
@@ -55,10 +91,18 @@ Model against transistors, extracted core, bench ``model``:
      - tt
      - slow_cold
      - fast_hot
-   * - Worst absolute delay error, ps (limit 1)
+   * - Worst absolute delay error, ps (limit 1, goal 0.25)
      - 0.046 (code 29)
      - 0.018 (code 52)
      - 0.095 (code 2)
+   * - Sum of per-bit steps, worst delay error, ps
+     - 0.72
+     - 0.69
+     - 0.64
+   * - Bits in index order, worst delay error, ps
+     - 0.83
+     - 1.09
+     - 1.12
    * - Worst gain error, dB
      - 0.0002
      - 0.0006
@@ -92,6 +136,8 @@ Tests
 
 tests/test_model.py compiles the model with its code driver and runs it on generated parameter files: matched
 delays that add to 1 fs, two shunt reflections at the ends of the line against the closed form, unequal and
-non-reciprocal bits against a scikit-rf cascade in the line's order, and a missing file, a short file, a
-garbled number, a repeated entry and a wrong header line, each of which must stop vvp. It also tests the
+non-reciprocal bits against a scikit-rf cascade in the line's order, comment lines before the header, and a
+missing file, a short file, a garbled number, a repeated entry, a wrong header line, a comment after the header
+and a comment longer than the reader's buffer, each of which must stop vvp. The crude models are tested against
+matched bits, where they equal the cascade, and against unequal bits, where they do not. It also tests the
 agreement figures and the reading of the model's output.
