@@ -9,12 +9,9 @@ KHUDEL zero_bias: all 64 codes with +1 mV and with -1 mV of DC on the input, S21
 .control
 set wr_singlescale
 set wr_vecnames
+let input_dc = 1m
 foreach polarity plus minus
-  if $polarity eq 'minus'
-    alter vp1 dc = -1m
-  else
-    alter vp1 dc = 1m
-  end
+  alter vp1 dc = input_dc
   let code = 0
   while code < 64
     let b0 = code % 2
@@ -39,6 +36,7 @@ foreach polarity plus minus
     destroy all
     let code = code + 1
   end
+  let input_dc = -1m
 end
 .endc
 .end
