@@ -22,7 +22,7 @@ The capacitance of an arm is MIM, switch junction and wire. A cap_mim_m3_1 squar
 :math:`C_a (a + d_w)^2`, with :math:`C_a` up 11.5 % and :math:`d_w` up 0.095 um at cap high, so a 10.5 um square
 moves by +13.5 % and a 2 um square by +21 %. An SPDT's own capacitance (junctions, overlap and channel) moves
 less, by +5.3 to +7.7 % at slow_cold and -3.6 to -8.9 % at fast_hot at COM and at either arm (``spdt_cap``,
-ttd_spdt's schematic, in the ladders configuration), and the estimated wire capacitance does not move in the
+ttd_spdt's schematic, in the studies configuration), and the estimated wire capacitance does not move in the
 schematic. The arms of b4 and b5 are mostly MIM, so :math:`\varepsilon` is about 13 % and each coarse bit runs
 about 6.5 % long at slow_cold and short at fast_hot: 3.3 ps on b4 and 6.5 ps on b5.
 
@@ -205,9 +205,9 @@ design, and its cap corners stay its worst case.
 
 The benches are rerun with::
 
-   signoff sim signoff/studies/khudel_ladders.toml ladders --corner CORNER     (tt, slow_cold, fast_hot)
-   signoff sim signoff/studies/khudel_ladders.toml ladders_split --corner tt
-   signoff sim signoff/studies/khudel_ladders.toml spdt_cap --corner CORNER
+   signoff sim signoff/studies/khudel_studies.toml ladders --corner CORNER     (tt, slow_cold, fast_hot)
+   signoff sim signoff/studies/khudel_studies.toml ladders_split --corner tt
+   signoff sim signoff/studies/khudel_studies.toml spdt_cap --corner CORNER
 
 The kept design on the extracted core
 -------------------------------------

@@ -37,29 +37,52 @@ Benches
 -------
 
 Every bench puts 1 mV of DC on the input source, so every switch has a defined mode. The whole line is then
-non-reciprocal too: over all 64 codes and 2 to 4 GHz the phase of S12 differs from that of S21 by 1.95 to
-3.87 deg at tt, 1.97 to 3.90 deg at slow_cold and 2.38 to 4.73 deg at fast_hot (``states``, schematic).
+non-reciprocal too. Over all 64 codes and 2 to 4 GHz the phase of S12 leads that of S21 by 1.96 to 3.90 deg at
+tt, 1.98 to 3.93 deg at slow_cold and 2.39 to 4.76 deg at fast_hot, and with -1 mV on the input it lags by the
+same amounts (``zero_bias``, extracted core). At 3 GHz the reverse delay of code 0 is 2.7 ps shorter at tt.
 
 The rows are all relative to code 0 and do not move with the mode. The RMS error taken from S12 equals the one
-from S21 to the printed digits (0.395 ps at tt, 7.624 ps at slow_cold, 7.494 ps at fast_hot), and with -1 mV
-on the input it is 0.335 ps at tt (``states``, tt, with the input source's DC set to -1 mV).
+from S21 within 0.0004 ps (0.622 ps at tt, 7.19 ps at slow_cold, 7.87 ps at fast_hot), and with -1 mV on the
+input it is 0.548, 7.19 and 7.65 ps (``zero_bias``, extracted core).
 
 Absolute delay
 --------------
 
 Absolute delay is model-uncertain by the spread of the two modes. Code 0 at 3 GHz gives:
 
-.. list-table:: Code 0 group delay at 3 GHz (``states``, tt, schematic)
+.. list-table:: Code 0 group delay at 3 GHz, ps (``zero_bias``, extracted core)
    :header-rows: 1
 
    * - Taken from
-     - Group delay, ps
-   * - S21, +1 mV on the input (the bench)
-     - 302.39
+     - tt
+     - slow_cold
+     - fast_hot
+   * - S21, +1 mV on the input (the benches)
+     - 315.86
+     - 327.43
+     - 303.39
    * - S21, -1 mV on the input
-     - 297.49
+     - 310.94
+     - 324.41
+     - 293.88
    * - S12, +1 mV on the input
-     - 299.73
+     - 313.16
+     - 324.71
+     - 300.09
+   * - S12, -1 mV on the input
+     - 313.63
+     - 327.13
+     - 297.17
 
-Wherever an absolute delay of the line is reported, it carries this spread, 297.5 to 302.4 ps in code 0 at tt,
-that is 299.9 +- 2.5 ps.
+Wherever an absolute delay of the line is reported, it carries this spread: 313.4 +- 2.5 ps in code 0 at tt,
+325.9 +- 1.5 ps at slow_cold and 298.6 +- 4.8 ps at fast_hot. On the core's schematic code 0 spans 296.88 to
+301.85 ps at tt and the RMS error is 1.128 ps from either direction (``zero_bias``, tt, schematic), because the
+core's sizes are trimmed to its extraction.
+
+The figures come from one bench outside CI, which runs all 64 codes with the input's DC set each way:
+
+.. code-block:: text
+
+   signoff sim signoff/studies/khudel_studies.toml zero_bias --corner tt    (slow_cold, fast_hot; --schematic)
+
+The switch alone is rerun with ``signoff sim signoff/crossings/khudel_crossings.toml switch_mode --corner tt``.
