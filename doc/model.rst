@@ -119,8 +119,8 @@ Model against transistors, extracted core, bench ``model``:
 With the core's schematic in place of its extraction the worst delay error at tt is 0.047 ps (``model``, tt,
 ``--schematic``), with 301.81 ps in code 0. Each corner takes 6 to 8 s.
 
-The absolute delay carries the switch model's zero-bias spread (see the zero-bias note, about +-2.5 ps in code
-0). The block runs and the line both set each switch's mode with 1 mV at the input, so the model and the line
+The absolute delay carries the switch model's zero-bias spread (see the zero-bias note: in code 0, +-2.5 ps at
+tt, +-1.5 ps at slow_cold and +-4.8 ps at fast_hot). The block runs and the line both set each switch's mode with 1 mV at the input, so the model and the line
 share that mode and the spread does not enter their difference.
 
 Planted fault
