@@ -4,7 +4,7 @@
 * INPUT STAGES
 * SEL goes through an inverter and SEL_B through an always-on pass gate, so both outputs are
 * one gate deep. SEL and SEL_B cross mid-rail within 42 ps of each other (driver, tt, slow_cold
-* and fast_hot). With l = 0.25 in every stage the six drivers and the register draw 2.0 nA (idd, tt).
+* and fast_hot). With l = 0.25 in the inverters the six drivers and the register draw 2.0 nA (idd, tt).
 xmp1 n1 D VDD VDD sky130_fd_pr__pfet_01v8 w=6.75 l=0.25 nf=2 ad=0.979 as=1.958 pd=7.33 ps=14.66
 xmn1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnt D VDD n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
