@@ -173,6 +173,37 @@ crossings: setup all
 # signoff: the whole run, with its source revision kept beside its values even when it fails
 SIGNOFF_VALUES = $(BUILD)/signoff/$(notdir $(CONFIG:.toml=))/spec
 
+# STUDIES
+# The benches behind the figures of the MIM corner analysis and zero-bias notes, outside CI. Every
+# run keeps its own folder under build/studies, and its figures go to build/studies/summary.md.
+STUDIES_CONFIG  := signoff/studies/khudel_studies.toml
+STUDIES_RUNS    := ladders:tt ladders:slow_cold ladders:fast_hot ladders_split:tt \
+                   spdt_cap:tt spdt_cap:slow_cold spdt_cap:fast_hot \
+                   zero_bias:tt zero_bias:slow_cold zero_bias:fast_hot zero_bias:tt:schematic
+STUDIES_SUMMARY := $(BUILD)/studies/summary.md
+
+.PHONY: studies
+studies: setup all revision
+	rm -rf $(BUILD)/studies
+	mkdir -p $(BUILD)/studies
+	echo "# Studies at revision $(REVISION)" > $(STUDIES_SUMMARY)
+	status=0; \
+	for entry in $(STUDIES_RUNS); do \
+	  bench=$${entry%%:*}; rest=$${entry#*:}; corner=$${rest%%:*}; \
+	  case $$entry in *:schematic) flag=--schematic; name=$$bench.$$corner.schematic ;; \
+	                  *) flag=; name=$$bench.$$corner ;; esac; \
+	  run=$(BUILD)/studies/$$name; \
+	  echo "$$bench at $$corner $$flag"; \
+	  $(SIGNOFF) sim $(STUDIES_CONFIG) $$bench --corner $$corner $$flag --out $$run \
+	    > $$run.log 2>&1 || { status=1; echo "  failed, see $$run.log"; }; \
+	  { echo; echo "## $$bench at $$corner $$flag"; echo; echo '```'; \
+	    grep -hE '^[a-z0-9_]+ += ' $$run/spec/$$bench/$$corner/run.log $$run/spec/$$bench/$$corner/post.log \
+	      2>/dev/null || echo "no figures"; \
+	    echo '```'; } >> $(STUDIES_SUMMARY); \
+	done; \
+	cat $(STUDIES_SUMMARY); \
+	exit $$status
+
 signoff: setup all revision
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	mkdir -p $(SIGNOFF_VALUES); \
