@@ -203,7 +203,7 @@ every capacitor. Against :math:`d_w` alone the compensated step moves six times 
 :math:`d_w` low by about 9 %, twice today's. The matched design is therefore kept as the most robust untrimmed
 design, and its cap corners stay its worst case.
 
-The benches are rerun with::
+The benches are rerun with ``make studies`` (every run, figures in build/studies/summary.md) or one at a time::
 
    signoff sim signoff/studies/khudel_studies.toml ladders --corner CORNER     (tt, slow_cold, fast_hot)
    signoff sim signoff/studies/khudel_studies.toml ladders_split --corner tt

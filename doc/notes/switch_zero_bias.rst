@@ -79,7 +79,8 @@ Wherever an absolute delay of the line is reported, it carries this spread: 313.
 301.85 ps at tt and the RMS error is 1.128 ps from either direction (``zero_bias``, tt, schematic), because the
 core's sizes are trimmed to its extraction.
 
-The figures come from one bench outside CI, which runs all 64 codes with the input's DC set each way:
+The figures come from one bench outside CI, which runs all 64 codes with the input's DC set each way. ``make
+studies`` runs it at every corner and on the schematic, or one run at a time:
 
 .. code-block:: text
 
