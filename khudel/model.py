@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from khudel import cascade, measure
 from khudel.measure import MeasureError
 
@@ -68,9 +70,13 @@ def read_bit(folder, bit, state):
     return [network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 0, 1], network.s[:, 1, 1]]
 
 
-def parameter_text(bits):
-    """The model's parameter file from {(bit, state): [S11, S21, S12, S22]}, three points each."""
-    lines = ["khudel_model 1",
+def parameter_text(bits, comments=()):
+    """The model's parameter file from {(bit, state): [S11, S21, S12, S22]}, three points each.
+
+    Each of the comments becomes a '#' line ahead of the header.
+    """
+    lines = [f"# {comment}" for comment in comments]
+    lines += ["khudel_model 1",
              "frequencies_hz " + " ".join(f"{freq:.6f}" for freq in measure.MODEL_FREQ_HZ)]
     for bit in range(measure.BITS):
         for state in (0, 1):
@@ -81,6 +87,42 @@ def parameter_text(bits):
                     values += [column[index].real, column[index].imag]
                 lines.append(f"{bit} {state} {index} " + " ".join(f"{value:.12e}" for value in values))
     return "\n".join(lines) + "\n"
+
+
+# CRUDE MODELS
+# Two models that the 1 ps limit cannot tell from the cascade, printed beside it
+
+def cascade_sweeps(bits, order):
+    """{code: three-point Sweep} of the bit runs cascaded as transfer matrices in the given order."""
+    freq = np.array(measure.MODEL_FREQ_HZ)
+    sweeps = {}
+    for code in range(measure.CODES):
+        total = None
+        for bit in order:
+            s11, s21, s12, s22 = (np.asarray(column) for column in bits[(bit, (code >> bit) & 1)])
+            matrix = np.array([[-(s11 * s22 - s21 * s12), s11], [-s22, np.ones_like(s11)]]) / s21
+            total = matrix if total is None else np.einsum("ijn,jkn->ikn", total, matrix)
+        s21 = 1 / total[1, 1]
+        sweeps[code] = measure.Sweep(freq, total[0, 1] * s21, s21, -total[1, 0] * s21)
+    return sweeps
+
+
+def crude_figures(bits, line):
+    """Worst delay error against the line of a sum of per-bit steps and of the bits in index order."""
+    line_delay = {code: measure.centre_delay(line[code], f"line code {code}") for code in range(measure.CODES)}
+    freq = np.array(measure.MODEL_FREQ_HZ)
+    state_delay = {key: measure.centre_delay(measure.Sweep(freq, s[0], s[1], s[3]), f"bit {key[0]} state {key[1]}")
+                   for key, s in bits.items()}
+    base = measure.centre_delay(cascade_sweeps(bits, cascade.LINE_ORDER)[0], "cascade code 0")
+    summed = {code: base + sum(state_delay[(bit, 1)] - state_delay[(bit, 0)]
+                               for bit in range(measure.BITS) if code >> bit & 1)
+              for code in range(measure.CODES)}
+    reordered = cascade_sweeps(bits, tuple(range(measure.BITS)))
+    return {
+        "sum_of_steps_error_ps": max(abs(summed[code] - line_delay[code]) for code in range(measure.CODES)),
+        "index_order_error_ps": max(abs(measure.centre_delay(reordered[code], f"code {code}") - line_delay[code])
+                                    for code in range(measure.CODES)),
+    }
 
 
 # MODEL IN ICARUS
@@ -136,6 +178,17 @@ def read_line(folder):
     return sweeps
 
 
+def run_comments():
+    """The corner and the run that made a parameter file, from the sign-off environment."""
+    corner = environment("SIGNOFF_CORNER")
+    conditions = ", ".join(f"{part} {os.environ[f'SIGNOFF_{part.upper()}']}"
+                           for part in ("process", "vdd", "temp", "res", "cap")
+                           if os.environ.get(f"SIGNOFF_{part.upper()}"))
+    return [f"corner {corner}" + (f" ({conditions})" if conditions else ""),
+            "made by the model bench (python3 -m khudel.model) from block runs of the six bits, "
+            "with the fine core as the sign-off netlist holds it"]
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -162,11 +215,13 @@ def main(argv=None):
         run_ngspice(folder, "model_bits", deck_text(BENCHES / "model_bits.sp", includes))
         bits = {(bit, state): read_bit(folder, bit, state)
                 for bit in range(measure.BITS) for state in (0, 1)}
-        (folder / PARAMETER_FILE).write_text(parameter_text(bits))
+        (folder / PARAMETER_FILE).write_text(parameter_text(bits, run_comments()))
         model = run_model(folder)
 
         run_ngspice(folder, "model_line", deck_text(BENCHES / "model_line.sp", includes))
-        figures = measure.model_figures(model, read_line(folder))
+        line = read_line(folder)
+        figures = measure.model_figures(model, line)
+        figures.update(crude_figures(bits, line))
         measure.check_finite(figures)
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)
