@@ -9,9 +9,10 @@ that cascade are set beside the whole-line states run at the same corner. Step e
 step of the bit, and match is the worst of S11 and S22 in both states over 2 to 4 GHz.
 
 ``make bits`` also copies each bit's Touchstone files to build/bits/CORNER. They are written by the cascade
-script and carry no comment lines, so note two limits before using them. Each bit is non-reciprocal, since the
-kit's nfet_01v8 is not reciprocal at zero bias and its mode is set by the 1 mV of DC at the bit's input, and
-the sweep runs from 1.975 to 4.025 GHz with no DC point.
+script, and each file's comment lines state two limits. Each bit is non-reciprocal, since the kit's nfet_01v8
+is not reciprocal at zero bias and its mode is set by the 1 mV of DC at the bit's input, and the file gives
+the phase of S12 against S21 over 2 to 4 GHz in that run. The sweep runs from 1.975 to 4.025 GHz with no DC
+point.
 
 Bits
 ----

@@ -67,6 +67,25 @@ def bit_figures(bits):
     return figures
 
 
+def reverse_phase_deg(network):
+    """Phase of S12 against S21 in degrees, positive where the reverse path is shorter."""
+    return np.degrees(np.angle(network.s[:, 0, 1] / network.s[:, 1, 0]))
+
+
+def block_comments(network):
+    """Comment lines of one bit state's file: its non-reciprocity in this run and the missing DC point."""
+    band = measure.band_slice(network.f, network.name)
+    offsets = reverse_phase_deg(network)[band]
+    return "\n".join([
+        f"KHUDEL bit state {network.name}, block run of the bits bench between 50 Ohm ports",
+        f"Not reciprocal: the phase of S12 leads that of S21 by {offsets.min():.2f} to {offsets.max():.2f} deg "
+        "from 2 to 4 GHz in this run.",
+        "The kit's nfet_01v8 is not reciprocal at zero bias, and the run sets every switch's mode with "
+        "1 mV of DC at the bit's input.",
+        f"No DC point: the sweep starts at {network.f[0] / 1e9:.3f} GHz, and nothing below it may be "
+        "extrapolated from this file."])
+
+
 def write_steps(bits, path):
     freq = bits[0][0].f
     band = measure.band_slice(freq, "bit 0")
@@ -104,6 +123,7 @@ def main(argv=None):
             out.mkdir(parents=True, exist_ok=True)
             for pair in bits.values():
                 for network in pair:
+                    network.comments = block_comments(network)
                     network.write_touchstone(str(out / network.name))
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -22,15 +22,10 @@ def code_networks(folder):
     return networks
 
 
-def reverse_phase_deg(network):
-    """Phase of S12 against S21 in degrees, positive where the reverse path is shorter."""
-    return np.degrees(np.angle(network.s[:, 0, 1] / network.s[:, 1, 0]))
-
-
 def comments(code, network, spread, corner, revision):
     """Comment lines of one file: the run, the non-reciprocity of this run and the missing DC point."""
     centre = int(np.argmin(np.abs(network.f - 3e9)))
-    offset = reverse_phase_deg(network)[centre]
+    offset = cascade.reverse_phase_deg(network)[centre]
     shorter_ps = offset / 360 / network.f[centre] / measure.PS
     return "\n".join([
         f"KHUDEL code {code}, states bench at {corner}, fine core from its extraction, 50 Ohm ports",
@@ -50,7 +45,7 @@ def write_codes(networks, out, corner, revision):
         if not np.all(np.isfinite(network.s)):
             raise MeasureError(f"{network.name}: S-parameters are not finite")
     band = measure.band_slice(networks[0].f, "code 0")
-    offsets = np.concatenate([reverse_phase_deg(network)[band] for network in networks])
+    offsets = np.concatenate([cascade.reverse_phase_deg(network)[band] for network in networks])
     spread = (float(offsets.min()), float(offsets.max()))
 
     paths = []

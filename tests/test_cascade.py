@@ -82,6 +82,23 @@ class CascadeTest(unittest.TestCase):
         self.assertGreater(figures["cascade_rms_error_ps"], 0.5)
         self.assertAlmostEqual(figures["match_b0_db"], -20.0, places=6)
 
+    def test_block_files_state_their_reverse_phase_and_missing_dc(self):
+        # S12 of b2's state 1 leads S21 by 2 degrees, so its file says so
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            write_line(folder)
+            data = np.loadtxt(folder / "bit2_1.dat", skiprows=1)
+            s12 = (data[:, 5] + 1j * data[:, 6]) * np.exp(1j * np.radians(2.0))
+            data[:, 5], data[:, 6] = s12.real, s12.imag
+            np.savetxt(folder / "bit2_1.dat", data, comments="", fmt="%.16e",
+                       header="frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2 s_2_2 s_2_2")
+            result = subprocess.run([sys.executable, "-m", "khudel.cascade", str(folder),
+                                     "--touchstone", "touchstone"], cwd=ROOT, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            text = (folder / "touchstone" / "b2_1.s2p").read_text()
+        self.assertIn("leads that of S21 by 2.00 to 2.00 deg", text)
+        self.assertIn("No DC point: the sweep starts at 1.975 GHz", text)
+
     def test_missing_bit_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_line(Path(folder))
