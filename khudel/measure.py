@@ -453,6 +453,7 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
     delays = []
     settle = 0.0
     dropout = 0.0
+    dip = 0.0
     for number, (code, first, stop) in enumerate(windows):
         end = time[stop - 1]
         if end - time[first] < measure_periods * period:
@@ -492,6 +493,13 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
         levels = np.array([abs(output_fit.phasor(stop, dropout_periods)) for stop in stops])
         dropout = max(dropout, longest_run(levels <= floor, spacing))
 
+        # dip: the lowest of the same fits against the settled level
+        lowest = float(levels.min())
+        if not lowest > 0:
+            raise MeasureError(f"the {freq / 1e9:g} GHz output vanishes after the change to "
+                               f"code {code}, so its dip in dB is unbounded")
+        dip = max(dip, 20 * math.log10(settled_level / lowest))
+
     errors = [abs(delay / PS - code * STEP_PS) for (code, _, _), delay in zip(windows[1:], delays[1:])]
     worst = max(errors)
     figures = {"worst_error_ps": worst, "worst_error_fs_pct": 100 * worst / FULL_RANGE_PS}
@@ -504,6 +512,7 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
             figures[f"delay_code{code}_ps"] = delay / PS
     figures["settle_ns"] = settle / NS
     figures["dropout_ns"] = dropout / NS
+    figures["dip_db"] = dip
     return figures
 
 

@@ -673,7 +673,7 @@ class FunctionTest(unittest.TestCase):
         self.assertAlmostEqual(figures["delay_return_ps"], 0.0, places=3)
         names = [f"delay_code{code}_ps" for code in (1, 2, 4, 8, 16, 32, 63)]
         self.assertEqual(list(figures), ["worst_error_ps", "worst_error_fs_pct"] + names
-                         + ["delay_return_ps", "settle_ns", "dropout_ns"])
+                         + ["delay_return_ps", "settle_ns", "dropout_ns", "dip_db"])
 
     def test_short_line_with_full_range(self):
         # 150 ps of line plus 196.875 ps passes a whole period, so the raw phase wraps
@@ -747,6 +747,49 @@ class FunctionTest(unittest.TestCase):
         figures = measure.function_figures(time, source, output, bits, SUPPLY / 2)
         self.assertGreater(figures["dropout_ns"], 2.8)
         self.assertLess(figures["dropout_ns"], 3.4)
+
+    def test_no_dip_without_a_notch(self):
+        # Every code of this line has the same delay, because a delay that moves by a large
+        # part of a period within one fit span also reads as a fall of level.
+        codes = (0, 1, 2, 4, 8, 16, 32, 63, 0)
+        still = {index: -code * 3.125 for index, code in enumerate(codes)}
+        self.assertLess(function_figures(codes=codes, delays=still)["dip_db"], 0.01)
+
+    def test_dip_known_depth(self):
+        # notches of 20 dB and 14 dB against a level of 0.2 that every code shares
+        deep = function_figures(dips={4: (1 * NS, 5 * NS, 0.1)})
+        self.assertAlmostEqual(deep["dip_db"], 20.0, delta=0.05)
+        shallow = function_figures(dips={4: (1 * NS, 5 * NS, 0.2)})
+        self.assertAlmostEqual(shallow["dip_db"], 20 * math.log10(5), delta=0.05)
+
+    def test_dip_takes_the_deepest_in_either_order(self):
+        # the deeper notch is the shorter one, so depth and length pick different changes
+        expected = 20 * math.log10(1 / 0.05)
+        first = function_figures(dips={2: (1 * NS, 2 * NS, 0.05), 7: (0.5 * NS, 6 * NS, 0.3)})
+        second = function_figures(dips={2: (0.5 * NS, 6 * NS, 0.3), 7: (1 * NS, 2 * NS, 0.05)})
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["dip_db"], expected, delta=0.1)
+            self.assertGreater(figures["dropout_ns"], 5.8)
+
+    def test_dip_against_the_new_code_level(self):
+        # the line after the change to code 63 passes half the level; a fall to 0.05 of the
+        # level before it is a dip of 20 log(0.5 / 0.05) = 20 dB and not 26 dB
+        time, source, output, bits = function_transient()
+        change = 7 * 50 * NS
+        after = time >= change
+        output = np.where(after, 0.01 + 0.5 * (output - 0.01), output)
+        notch = (time >= change + 1 * NS) & (time < change + 4 * NS)
+        output = np.where(notch, 0.01 + 0.1 * (output - 0.01), output)
+        figures = measure.function_figures(time, source, output, bits, SUPPLY / 2)
+        self.assertAlmostEqual(figures["dip_db"], 20.0, delta=0.05)
+
+    def test_dip_of_a_dead_output_fails(self):
+        time, source, output, bits = function_transient()
+        dead = (time >= 3 * 50 * NS + 1 * NS) & (time < 3 * 50 * NS + 3 * NS)
+        output = np.where(dead, 0.0, output)
+        with self.assertRaises(MeasureError) as caught:
+            measure.function_figures(time, source, output, bits, SUPPLY / 2)
+        self.assertIn("unbounded", str(caught.exception))
 
     def test_dropout_longest_run(self):
         self.assertEqual(measure.longest_run([], 1.0), 0)
