@@ -357,7 +357,9 @@ def p1db_curve(levels, freq=3e9, window=2 * NS):
     return power_in, gain
 
 
-def p1db_figures(levels, freq=3e9, window=2 * NS):
+def p1db_figures(levels, freq=3e9, window=2 * NS, junctions=None):
+    """Input compression and, given the junction currents of each level, the highest input power
+    whose peak junction current stays below the onset."""
     power_in, gain = p1db_curve(levels, freq, window)
     small_signal = gain[0]
     target = small_signal - 1
@@ -368,7 +370,54 @@ def p1db_figures(levels, freq=3e9, window=2 * NS):
             figures["ip1db_dbm"] = power_in[index - 1] + fraction * (power_in[index] - power_in[index - 1])
             figures["p1db_compressed"] = 1
             break
+    if junctions is not None:
+        peaks = junction_peaks(junctions, window)
+        figures["max_input_dbm"], figures["junction_onset_reached"] = onset_power(power_in, peaks)
+        figures["junction_peak_top_ua"] = peaks[-1] * 1e6
     return figures
+
+
+# JUNCTION CURRENT
+
+JUNCTION_ONSET = 10e-6  # forward junction current taken as the onset of conduction, A
+JUNCTION_FLOOR = 1e-15  # below any forward current the kit's diodes give, A
+
+
+def junction_peaks(levels, window=2 * NS):
+    """Highest forward junction current of each level over its last `window`.
+
+    levels: list of (label, time, currents), currents a dict of junction currents in A,
+    forward positive, as BSIM4 gives ibd and ibs.
+    """
+    peaks = []
+    for label, time, currents in levels:
+        if not currents:
+            raise MeasureError(f"{label}: no junction currents")
+        if time[-1] - time[0] < window:
+            raise MeasureError(f"{label}: transient is shorter than the {window / NS:g} ns window")
+        late = time >= time[-1] - window
+        peaks.append(max(float(np.max(current[late])) for current in currents.values()))
+    return peaks
+
+
+def onset_power(power_in, peaks, onset=JUNCTION_ONSET):
+    """Input power in dBm at which the peak junction current reaches `onset`, and whether it does.
+
+    The current is interpolated as exponential in power between levels. If no level reaches
+    the onset, the highest level is returned as a lower bound.
+    """
+    if len(power_in) != len(peaks):
+        raise MeasureError(f"{len(peaks)} junction-current levels for {len(power_in)} power levels")
+    if peaks[0] >= onset:
+        raise MeasureError(f"the junction current is {peaks[0] * 1e6:.3g} uA at the lowest level "
+                           f"({power_in[0]:.2f} dBm), already past the {onset * 1e6:g} uA onset")
+    logs = [math.log10(max(peak, JUNCTION_FLOOR)) for peak in peaks]
+    target = math.log10(onset)
+    for index in range(1, len(peaks)):
+        if peaks[index] >= onset:
+            fraction = (target - logs[index - 1]) / (logs[index] - logs[index - 1])
+            return power_in[index - 1] + fraction * (power_in[index] - power_in[index - 1]), 1
+    return power_in[-1], 0
 
 
 # FUNCTION TRANSIENT

@@ -69,7 +69,12 @@ def load_transient(path, names):
     return columns
 
 
-def p1db_levels(folder):
+# forward currents of b4's input SPDT junctions, as the p1db bench writes them
+JUNCTIONS = tuple(f"{device}_{side}" for device in ("series_a", "series_b", "shunt_a", "shunt_b")
+                  for side in ("drain", "source"))
+
+
+def p1db_paths(folder):
     pattern = re.compile(r"p1db_(\d+)\.dat$")
     indices = sorted(int(match.group(1)) for path in folder.glob("p1db_*.dat")
                      if (match := pattern.match(path.name)))
@@ -78,12 +83,23 @@ def p1db_levels(folder):
     for expected, index in enumerate(indices):
         if index != expected:
             raise MeasureError(f"{folder / f'p1db_{expected:02d}.dat'}: file is missing")
+    return [folder / f"p1db_{index:02d}.dat" for index in indices]
+
+
+def p1db_levels(folder):
     levels = []
-    for index in indices:
-        path = folder / f"p1db_{index:02d}.dat"
+    for path in p1db_paths(folder):
         columns = load_transient(path, ("src", "out"))
         levels.append((str(path), columns["time"], columns["src"], columns["out"]))
     return levels
+
+
+def p1db_junctions(folder):
+    junctions = []
+    for path in p1db_paths(folder):
+        columns = load_transient(path, JUNCTIONS)
+        junctions.append((str(path), columns["time"], {name: columns[name] for name in JUNCTIONS}))
+    return junctions
 
 
 def logic_threshold(columns):
@@ -118,7 +134,8 @@ def figures_of(arguments):
         return measure.core_figures(load_sweeps(folder, measure.FINE_CODES))
 
     if arguments.bench == "p1db":
-        return measure.p1db_figures(p1db_levels(folder), freq, arguments.window * measure.NS)
+        return measure.p1db_figures(p1db_levels(folder), freq, arguments.window * measure.NS,
+                                    p1db_junctions(folder))
 
     bits = tuple(f"d{bit}" for bit in range(measure.BITS))
     columns = load_transient(folder / "function.dat", ("src", "out") + bits)

@@ -509,6 +509,19 @@ def compressor_levels(powers_dbm, shape, gain=0.3, seed=1):
     return levels
 
 
+def junction_levels(levels, onsets, per_decade=1.5, onset=10e-6):
+    """(label, time, currents) per level: each junction's peak is `onset` at its own power in
+    `onsets` and grows a decade every `per_decade` dB."""
+    result = []
+    for label, time, source, _ in levels:
+        power = 10 * math.log10(np.max(np.abs(source)) ** 2 / (8 * 50) / 1e-3)
+        shape = (0.5 + 0.5 * np.sin(2 * np.pi * 3e9 * time)) ** 4
+        currents = {name: onset * 10 ** ((power - at) / per_decade) * shape
+                    for name, at in onsets.items()}
+        result.append((label, time, currents))
+    return result
+
+
 class CompressionTest(unittest.TestCase):
     powers = np.arange(-20.0, 10.5, 1.0)
 
@@ -592,13 +605,19 @@ class CompressionTest(unittest.TestCase):
     def test_cli(self):
         cubic = 0.4
         levels = compressor_levels(self.powers[::3], lambda v: v - cubic * v ** 3)
+        onsets = {name: 4.3 + index for index, name in enumerate(post.JUNCTIONS)}
+        junctions = junction_levels(levels, onsets)
         with tempfile.TemporaryDirectory() as folder:
-            for index, (_, time, source, output) in enumerate(levels):
-                write_transient(Path(folder) / f"p1db_{index:02d}.dat", time, src=source, out=output)
+            for index, ((_, time, source, output), (_, _, currents)) in enumerate(zip(levels, junctions)):
+                write_transient(Path(folder) / f"p1db_{index:02d}.dat", time, src=source, out=output,
+                                **currents)
             status, figures, error = run_post("p1db", folder)
             self.assertEqual(status, 0, error)
-            self.assertEqual(list(figures), ["ip1db_dbm", "gain_ss_db", "p1db_compressed"])
+            self.assertEqual(list(figures), ["ip1db_dbm", "gain_ss_db", "p1db_compressed",
+                                             "max_input_dbm", "junction_onset_reached",
+                                             "junction_peak_top_ua"])
             self.assertEqual(figures["p1db_compressed"], 1)
+            self.assertAlmostEqual(figures["max_input_dbm"], 4.3, delta=0.02)
 
             # plain names are accepted as well as v(...)
             path = Path(folder) / "p1db_01.dat"
@@ -606,10 +625,67 @@ class CompressionTest(unittest.TestCase):
             path.write_text(text.replace("v(src)", "src", 1).replace("v(out)", "out", 1))
             self.assertEqual(run_post("p1db", folder)[1], figures)
 
+            # a level without one junction's current
+            _, time, source, output = levels[1]
+            currents = dict(junctions[1][2])
+            del currents["shunt_b_source"]
+            write_transient(path, time, src=source, out=output, **currents)
+            status, figures, error = run_post("p1db", folder)
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("vector shunt_b_source is missing", error)
+
             (Path(folder) / "p1db_02.dat").unlink()
             status, figures, error = run_post("p1db", folder)
             self.assertEqual((status, figures), (1, {}))
             self.assertIn("p1db_02.dat", error)
+
+
+class JunctionTest(unittest.TestCase):
+    powers = np.arange(-10.0, 16.5, 2.0)
+
+    def figures(self, onsets, **options):
+        levels = compressor_levels(self.powers, lambda v: v)
+        return measure.p1db_figures(levels, junctions=junction_levels(levels, onsets, **options))
+
+    def test_known_onset(self):
+        figures = self.figures({"series_a_source": 4.3})
+        self.assertAlmostEqual(figures["max_input_dbm"], 4.3, delta=0.01)
+        self.assertEqual(figures["junction_onset_reached"], 1)
+        self.assertAlmostEqual(figures["junction_peak_top_ua"], 10 * 10 ** ((16 - 4.3) / 1.5),
+                               delta=1e-3 * 10 * 10 ** ((16 - 4.3) / 1.5))
+
+    def test_onset_current_scales(self):
+        # twice the onset current lies log10(2) decades further up
+        levels = compressor_levels(self.powers, lambda v: v)
+        peaks = measure.junction_peaks(junction_levels(levels, {"series_a_drain": 4.3}))
+        power_in, _ = measure.p1db_curve(levels)
+        at_20ua, reached = measure.onset_power(power_in, peaks, onset=20e-6)
+        self.assertEqual(reached, 1)
+        self.assertAlmostEqual(at_20ua, 4.3 + 1.5 * math.log10(2), delta=0.01)
+
+    def test_worst_junction_in_either_order(self):
+        for onsets in ({"series_a_drain": 3.1, "shunt_b_drain": 7.0},
+                       {"series_a_drain": 7.0, "shunt_b_drain": 3.1}):
+            self.assertAlmostEqual(self.figures(onsets)["max_input_dbm"], 3.1, delta=0.01)
+
+    def test_reverse_current_does_not_count(self):
+        levels = compressor_levels(self.powers, lambda v: v)
+        junctions = [(label, time, {"series_a_drain": -1e-3 + 0 * time})
+                     for label, time, _, _ in levels]
+        figures = measure.p1db_figures(levels, junctions=junctions)
+        self.assertEqual(figures["junction_onset_reached"], 0)
+        self.assertAlmostEqual(figures["max_input_dbm"], 16.0, delta=0.01)
+
+    def test_onset_past_the_lowest_level_fails(self):
+        with self.assertRaises(MeasureError) as caught:
+            self.figures({"series_b_source": -20.0})
+        self.assertIn("lowest level", str(caught.exception))
+
+    def test_levels_must_agree(self):
+        levels = compressor_levels(self.powers, lambda v: v)
+        junctions = junction_levels(levels, {"series_a_drain": 4.3})[:-1]
+        with self.assertRaises(MeasureError):
+            measure.p1db_figures(levels, junctions=junctions)
 
 
 # FUNCTION BENCH
