@@ -1,43 +1,55 @@
 * ttd_bit_coarse: the 50 ps (b4) and 100 ps (b5) bits, each with half of its links
-* Delay arms are cascaded pi-sections of about 10 ps, cut off far above 4 GHz. In the line b4 is flat
-* to 0.24 ps and b5 to 0.56 ps over 2 to 4 GHz (states, tt).
-* The reference arm is a short 50-75-50 Ohm lumped line whose middle section carries a matched pad.
-* The pad's series part is a compact poly resistor, since a met5 strip of that resistance would be a
-* 0.3 or 0.8 nH coil. Poly moves a quarter as much with temperature as the coil metal, and the loss
-* spread stays 0.33 dB at slow_cold and 0.41 dB at fast_hot (states, extracted core).
+* Delay arms are ladders of sections of about 8 ps, so that their dispersion over 2 to 4 GHz equals that of
+* the reference line. The reference arm is a 50-75-50 Ohm lumped line: a middle section of 75 Ohm by its own
+* L and C between two outer sections of about 52 Ohm that hold the SPDT's arm capacitance. The middle
+* section carries the matched loss pad, whose series part is a compact poly resistor, since a met5 strip of
+* that resistance would be a 0.3 or 0.8 nH coil.
 
 * B4, 50 PS
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VSS
 * HALF LINKS AND SWITCHES
-xlin IN com_in ttd_coil lc=0.6278n
-xlout com_out OUT ttd_coil lc=0.6278n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=634
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=634
+* link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
+xlin IN com_in ttd_coil lc=0.6592n
+xlout com_out OUT ttd_coil lc=0.6592n
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=702
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=702
 
-* DELAY ARM, 5 SECTIONS
-* step -0.19 ps at 2 GHz and -0.15 ps at 4 GHz, match -28.0 dB (bits, tt), set midway between the
-* corners' errors of +3.1 and -3.5 ps (bits, slow_cold and fast_hot)
-xlde1 ds m1 ttd_coil lc=0.8188n
-xld1 m1 m2 ttd_coil lc=0.7642n
-xld2 m2 m3 ttd_coil lc=0.7642n
-xld3 m3 m4 ttd_coil lc=0.7642n
-xlde2 m4 de ttd_coil lc=0.8188n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=11.48 l=11.48
+* DELAY ARM, 9 SECTIONS
+* step -0.09 ps at 2 GHz and +0.02 ps at 4 GHz, 0.11 ps flat (bits, tt), midway between the corners'
+* errors of +3.03 / +3.52 ps (slow_cold) and -3.50 / -3.26 ps (fast_hot)
+* Inner sections are 51.5 Ohm and 8.4 ps. The end coils are larger because the SPDT puts about
+* 130 fF on ds and de.
+xld1 ds m1 ttd_coil lc=0.6163n
+xld2 m1 m2 ttd_coil lc=0.4558n
+xld3 m2 m3 ttd_coil lc=0.4302n
+xld4 m3 m4 ttd_coil lc=0.4302n
+xld5 m4 m5 ttd_coil lc=0.4302n
+xld6 m5 m6 ttd_coil lc=0.4302n
+xld7 m6 m7 ttd_coil lc=0.4302n
+xld8 m7 m8 ttd_coil lc=0.4558n
+xld9 m8 de ttd_coil lc=0.6163n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.32 l=8.32
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.32 l=8.32
 
-* REFERENCE ARM AND LOSS PAD
-xlr1 rs r1 ttd_coil lc=0.4875n
-xlr2 r1 r1p ttd_coil lc=0.4689n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C, the met5 strip's value
-xlr3 r2 re ttd_coil lc=0.4875n
-xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
-xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.60 l=4.60
-xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59
-xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59
+* REFERENCE LINE AND LOSS PAD
+* outer sections: 0.654 nH between rs (138 fF of SPDT and wire) and r1, 52.5 Ohm
+* middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
+* r1 and r2 hold 144 fF each: 135 fF of MIM, 5 fF of wire and 4 fF of the shunt resistor
+* reference match -30.9 dB, loss 0.01 dB below the delay arm's at 3 GHz (bits, tt)
+xlr1 rs r1 ttd_coil lc=0.654n
+xlr2 r1 r1p ttd_coil lc=0.5n
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C
+xlr3 r2 re ttd_coil lc=0.654n
+xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
+xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
 xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
 
@@ -52,6 +64,10 @@ cw_m1 m1 VSS 5f
 cw_m2 m2 VSS 5f
 cw_m3 m3 VSS 5f
 cw_m4 m4 VSS 5f
+cw_m5 m5 VSS 5f
+cw_m6 m6 VSS 5f
+cw_m7 m7 VSS 5f
+cw_m8 m8 VSS 5f
 cw_r1 r1 VSS 5f
 cw_r1p r1p VSS 5f  ; poly plate and its feed
 cw_r2 r2 VSS 5f
@@ -60,43 +76,61 @@ cw_r2 r2 VSS 5f
 * B5, 100 PS
 .subckt ttd_bit_b5 IN OUT SEL SEL_B VSS
 * HALF LINKS AND SWITCHES
-xlin IN com_in ttd_coil lc=0.6201n
-xlout com_out OUT ttd_coil lc=0.6201n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=648
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=648
+* link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
+xlin IN com_in ttd_coil lc=0.6457n
+xlout com_out OUT ttd_coil lc=0.6457n
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt rpad=783
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt rpad=783
 
-* DELAY ARM, 10 SECTIONS
-* step -0.08 ps at 2 GHz and -0.06 ps at 4 GHz, match -27.0 dB (bits, tt), set midway between the
-* corners' errors of +6.6 and -6.5 ps (bits, slow_cold and fast_hot)
-xlde1 ds m1 ttd_coil lc=0.9098n
-xld1 m1 m2 ttd_coil lc=0.5840n
-xld2 m2 m3 ttd_coil lc=0.5840n
-xld3 m3 m4 ttd_coil lc=0.5840n
-xld4 m4 m5 ttd_coil lc=0.5840n
-xld5 m5 m6 ttd_coil lc=0.5840n
-xld6 m6 m7 ttd_coil lc=0.5840n
-xld7 m7 m8 ttd_coil lc=0.5840n
-xld8 m8 m9 ttd_coil lc=0.5840n
-xlde2 m9 de ttd_coil lc=0.9098n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
-xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+* DELAY ARM, 16 SECTIONS
+* step -0.02 ps at 2 GHz and +0.18 ps at 4 GHz, 0.34 ps flat (bits, tt), midway between the corners'
+* errors of +5.62 / +7.23 ps (slow_cold) and -6.33 / -6.27 ps (fast_hot)
+* Inner sections are 50.2 Ohm and 7.5 ps.
+xld1 ds m1 ttd_coil lc=0.7887n
+xld2 m1 m2 ttd_coil lc=0.3826n
+xld3 m2 m3 ttd_coil lc=0.3758n
+xld4 m3 m4 ttd_coil lc=0.3758n
+xld5 m4 m5 ttd_coil lc=0.3758n
+xld6 m5 m6 ttd_coil lc=0.3758n
+xld7 m6 m7 ttd_coil lc=0.3758n
+xld8 m7 m8 ttd_coil lc=0.3758n
+xld9 m8 m9 ttd_coil lc=0.3758n
+xld10 m9 m10 ttd_coil lc=0.3758n
+xld11 m10 m11 ttd_coil lc=0.3758n
+xld12 m11 m12 ttd_coil lc=0.3758n
+xld13 m12 m13 ttd_coil lc=0.3758n
+xld14 m13 m14 ttd_coil lc=0.3758n
+xld15 m14 m15 ttd_coil lc=0.3826n
+xld16 m15 de ttd_coil lc=0.7887n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm10 m10 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm11 m11 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm12 m12 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm13 m13 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm14 m14 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
 
-* REFERENCE ARM AND LOSS PAD
-xlr1 rs r1 ttd_coil lc=0.4945n
-xlr2 r1 r1p ttd_coil lc=0.5463n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C, the met5 strip's value
-xlr3 r2 re ttd_coil lc=0.4945n
-xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* REFERENCE LINE AND LOSS PAD
+* outer sections: 0.64 nH between rs (138 fF of SPDT and wire) and r1, 52.1 Ohm
+* middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
+* r1 and r2 hold 143 fF each: 135 fF of MIM, 5 fF of wire and 2 fF of the shunt resistor
+* reference match -28.0 dB, loss 0.05 dB below the delay arm's at 3 GHz (bits, tt)
+xlr1 rs r1 ttd_coil lc=0.64n
+xlr2 r1 r1p ttd_coil lc=0.5n
+xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C
+xlr3 r2 re ttd_coil lc=0.64n
+xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
+xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
 xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
 
@@ -116,6 +150,12 @@ cw_m6 m6 VSS 5f
 cw_m7 m7 VSS 5f
 cw_m8 m8 VSS 5f
 cw_m9 m9 VSS 5f
+cw_m10 m10 VSS 5f
+cw_m11 m11 VSS 5f
+cw_m12 m12 VSS 5f
+cw_m13 m13 VSS 5f
+cw_m14 m14 VSS 5f
+cw_m15 m15 VSS 5f
 cw_r1 r1 VSS 5f
 cw_r1p r1p VSS 5f  ; poly plate and its feed
 cw_r2 r2 VSS 5f
