@@ -91,3 +91,7 @@ worst reflection of b5 is in its delay state and lies near -28 dB across the who
 and capacitors, and then also over the COM pads, link coils and reference-arm ends, gained under 0.3 dB
 (the searches are not kept).
 At slow_cold b5 is 0.89 ps flat, over its budget, as the cap corner stretches its sections.
+
+The tables above belong to the first reference arm, a single pi-section of about 28 ps. The arms are now
+50-75-50 Ohm lines with the same pad, and their figures are in the note on coarse reference arms as
+50-75-50 Ohm lines.
