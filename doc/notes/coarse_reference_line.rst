@@ -5,7 +5,7 @@ The reference arm of b4 and b5 is a lumped line of three sections between the tw
 is 75 Ohm by its own coil and capacitance, and the two outer sections, which hold the SPDT's arm capacitance,
 match it to the 50 Ohm ports. The matched loss pad sits in the middle section.
 
-.. list-table:: Reference line sections (element values, with the SPDT's arm node from an AC probe at tt)
+.. list-table:: Reference line sections (element values, the SPDT's arm node from an AC probe of one SPDT at tt, not kept)
    :header-rows: 1
 
    * - Section
