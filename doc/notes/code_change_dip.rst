@@ -33,13 +33,13 @@ Figures
      - 3.46
      - 65.8
    * - slow_cold
-     - SC_SETTLE
-     - SC_DROPOUT
-     - SC_DIP
+     - 6.00
+     - 3.46
+     - 68.7
    * - fast_hot
-     - FH_SETTLE
-     - FH_DROPOUT
-     - FH_DIP
+     - 7.42
+     - 3.79
+     - 80.6
 
 .. list-table:: Each change at tt (``function``, tt, extracted core, the same fits taken change by change)
    :header-rows: 1
@@ -83,7 +83,8 @@ Figures
 
 The change of one bit (0 to 1) dips by 12.8 dB, the changes of two bits by 26 to 34 dB, and those of five
 and six bits (32 to 63, 63 to 0), which ground several arms at once, by 63 to 66 dB. The lowest level falls about 1.8 to 2.0 ns after the change, when the old series gates are
-near threshold.
+near threshold. The deepest dips are 68.7 dB (32 to 63) at slow_cold and 80.6 dB (63 to 0) at fast_hot, where
+the output all but vanishes.
 
 Why the gates stay
 ------------------
