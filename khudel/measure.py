@@ -380,7 +380,7 @@ def p1db_figures(levels, freq=3e9, window=2 * NS, junctions=None):
 # JUNCTION CURRENT
 
 JUNCTION_ONSET = 10e-6  # forward junction current taken as the onset of conduction, A
-JUNCTION_FLOOR = 1e-15  # below any forward current the kit's diodes give, A
+JUNCTION_FLOOR = 1e-15  # stands in for a current at or below zero in the logarithm, A
 
 
 def junction_peaks(levels, window=2 * NS):
