@@ -509,6 +509,19 @@ def compressor_levels(powers_dbm, shape, gain=0.3, seed=1):
     return levels
 
 
+def junction_levels(levels, onsets, per_decade=1.5, onset=10e-6):
+    """(label, time, currents) per level: each junction's peak is `onset` at its own power in
+    `onsets` and grows a decade every `per_decade` dB."""
+    result = []
+    for label, time, source, _ in levels:
+        power = 10 * math.log10(np.max(np.abs(source)) ** 2 / (8 * 50) / 1e-3)
+        shape = (0.5 + 0.5 * np.sin(2 * np.pi * 3e9 * time)) ** 4
+        currents = {name: onset * 10 ** ((power - at) / per_decade) * shape
+                    for name, at in onsets.items()}
+        result.append((label, time, currents))
+    return result
+
+
 class CompressionTest(unittest.TestCase):
     powers = np.arange(-20.0, 10.5, 1.0)
 
@@ -592,13 +605,19 @@ class CompressionTest(unittest.TestCase):
     def test_cli(self):
         cubic = 0.4
         levels = compressor_levels(self.powers[::3], lambda v: v - cubic * v ** 3)
+        onsets = {name: 4.3 + index for index, name in enumerate(post.JUNCTIONS)}
+        junctions = junction_levels(levels, onsets)
         with tempfile.TemporaryDirectory() as folder:
-            for index, (_, time, source, output) in enumerate(levels):
-                write_transient(Path(folder) / f"p1db_{index:02d}.dat", time, src=source, out=output)
+            for index, ((_, time, source, output), (_, _, currents)) in enumerate(zip(levels, junctions)):
+                write_transient(Path(folder) / f"p1db_{index:02d}.dat", time, src=source, out=output,
+                                **currents)
             status, figures, error = run_post("p1db", folder)
             self.assertEqual(status, 0, error)
-            self.assertEqual(list(figures), ["ip1db_dbm", "gain_ss_db", "p1db_compressed"])
+            self.assertEqual(list(figures), ["ip1db_dbm", "gain_ss_db", "p1db_compressed",
+                                             "max_input_dbm", "junction_onset_reached",
+                                             "junction_peak_top_ua"])
             self.assertEqual(figures["p1db_compressed"], 1)
+            self.assertAlmostEqual(figures["max_input_dbm"], 4.3, delta=0.02)
 
             # plain names are accepted as well as v(...)
             path = Path(folder) / "p1db_01.dat"
@@ -606,10 +625,67 @@ class CompressionTest(unittest.TestCase):
             path.write_text(text.replace("v(src)", "src", 1).replace("v(out)", "out", 1))
             self.assertEqual(run_post("p1db", folder)[1], figures)
 
+            # a level without one junction's current
+            _, time, source, output = levels[1]
+            currents = dict(junctions[1][2])
+            del currents["shunt_b_source"]
+            write_transient(path, time, src=source, out=output, **currents)
+            status, figures, error = run_post("p1db", folder)
+            self.assertEqual((status, figures), (1, {}))
+            self.assertIn("vector shunt_b_source is missing", error)
+
             (Path(folder) / "p1db_02.dat").unlink()
             status, figures, error = run_post("p1db", folder)
             self.assertEqual((status, figures), (1, {}))
             self.assertIn("p1db_02.dat", error)
+
+
+class JunctionTest(unittest.TestCase):
+    powers = np.arange(-10.0, 16.5, 2.0)
+
+    def figures(self, onsets, **options):
+        levels = compressor_levels(self.powers, lambda v: v)
+        return measure.p1db_figures(levels, junctions=junction_levels(levels, onsets, **options))
+
+    def test_known_onset(self):
+        figures = self.figures({"series_a_source": 4.3})
+        self.assertAlmostEqual(figures["max_input_dbm"], 4.3, delta=0.01)
+        self.assertEqual(figures["junction_onset_reached"], 1)
+        self.assertAlmostEqual(figures["junction_peak_top_ua"], 10 * 10 ** ((16 - 4.3) / 1.5),
+                               delta=1e-3 * 10 * 10 ** ((16 - 4.3) / 1.5))
+
+    def test_onset_current_scales(self):
+        # twice the onset current lies log10(2) decades further up
+        levels = compressor_levels(self.powers, lambda v: v)
+        peaks = measure.junction_peaks(junction_levels(levels, {"series_a_drain": 4.3}))
+        power_in, _ = measure.p1db_curve(levels)
+        at_20ua, reached = measure.onset_power(power_in, peaks, onset=20e-6)
+        self.assertEqual(reached, 1)
+        self.assertAlmostEqual(at_20ua, 4.3 + 1.5 * math.log10(2), delta=0.01)
+
+    def test_worst_junction_in_either_order(self):
+        for onsets in ({"series_a_drain": 3.1, "shunt_b_drain": 7.0},
+                       {"series_a_drain": 7.0, "shunt_b_drain": 3.1}):
+            self.assertAlmostEqual(self.figures(onsets)["max_input_dbm"], 3.1, delta=0.01)
+
+    def test_reverse_current_does_not_count(self):
+        levels = compressor_levels(self.powers, lambda v: v)
+        junctions = [(label, time, {"series_a_drain": -1e-3 + 0 * time})
+                     for label, time, _, _ in levels]
+        figures = measure.p1db_figures(levels, junctions=junctions)
+        self.assertEqual(figures["junction_onset_reached"], 0)
+        self.assertAlmostEqual(figures["max_input_dbm"], 16.0, delta=0.01)
+
+    def test_onset_past_the_lowest_level_fails(self):
+        with self.assertRaises(MeasureError) as caught:
+            self.figures({"series_b_source": -20.0})
+        self.assertIn("lowest level", str(caught.exception))
+
+    def test_levels_must_agree(self):
+        levels = compressor_levels(self.powers, lambda v: v)
+        junctions = junction_levels(levels, {"series_a_drain": 4.3})[:-1]
+        with self.assertRaises(MeasureError):
+            measure.p1db_figures(levels, junctions=junctions)
 
 
 # FUNCTION BENCH
@@ -673,7 +749,7 @@ class FunctionTest(unittest.TestCase):
         self.assertAlmostEqual(figures["delay_return_ps"], 0.0, places=3)
         names = [f"delay_code{code}_ps" for code in (1, 2, 4, 8, 16, 32, 63)]
         self.assertEqual(list(figures), ["worst_error_ps", "worst_error_fs_pct"] + names
-                         + ["delay_return_ps", "settle_ns", "dropout_ns"])
+                         + ["delay_return_ps", "settle_ns", "dropout_ns", "dip_db"])
 
     def test_short_line_with_full_range(self):
         # 150 ps of line plus 196.875 ps passes a whole period, so the raw phase wraps
@@ -747,6 +823,49 @@ class FunctionTest(unittest.TestCase):
         figures = measure.function_figures(time, source, output, bits, SUPPLY / 2)
         self.assertGreater(figures["dropout_ns"], 2.8)
         self.assertLess(figures["dropout_ns"], 3.4)
+
+    def test_no_dip_without_a_notch(self):
+        # Every code of this line has the same delay, because a delay that moves by a large
+        # part of a period within one fit span also reads as a fall of level.
+        codes = (0, 1, 2, 4, 8, 16, 32, 63, 0)
+        still = {index: -code * 3.125 for index, code in enumerate(codes)}
+        self.assertLess(function_figures(codes=codes, delays=still)["dip_db"], 0.01)
+
+    def test_dip_known_depth(self):
+        # notches of 20 dB and 14 dB against a level of 0.2 that every code shares
+        deep = function_figures(dips={4: (1 * NS, 5 * NS, 0.1)})
+        self.assertAlmostEqual(deep["dip_db"], 20.0, delta=0.05)
+        shallow = function_figures(dips={4: (1 * NS, 5 * NS, 0.2)})
+        self.assertAlmostEqual(shallow["dip_db"], 20 * math.log10(5), delta=0.05)
+
+    def test_dip_takes_the_deepest_in_either_order(self):
+        # the deeper notch is the shorter one, so depth and length pick different changes
+        expected = 20 * math.log10(1 / 0.05)
+        first = function_figures(dips={2: (1 * NS, 2 * NS, 0.05), 7: (0.5 * NS, 6 * NS, 0.3)})
+        second = function_figures(dips={2: (0.5 * NS, 6 * NS, 0.3), 7: (1 * NS, 2 * NS, 0.05)})
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["dip_db"], expected, delta=0.1)
+            self.assertGreater(figures["dropout_ns"], 5.8)
+
+    def test_dip_against_the_new_code_level(self):
+        # the line after the change to code 63 passes half the level; a fall to 0.05 of the
+        # level before it is a dip of 20 log(0.5 / 0.05) = 20 dB and not 26 dB
+        time, source, output, bits = function_transient()
+        change = 7 * 50 * NS
+        after = time >= change
+        output = np.where(after, 0.01 + 0.5 * (output - 0.01), output)
+        notch = (time >= change + 1 * NS) & (time < change + 4 * NS)
+        output = np.where(notch, 0.01 + 0.1 * (output - 0.01), output)
+        figures = measure.function_figures(time, source, output, bits, SUPPLY / 2)
+        self.assertAlmostEqual(figures["dip_db"], 20.0, delta=0.05)
+
+    def test_dip_of_a_dead_output_fails(self):
+        time, source, output, bits = function_transient()
+        dead = (time >= 3 * 50 * NS + 1 * NS) & (time < 3 * 50 * NS + 3 * NS)
+        output = np.where(dead, 0.0, output)
+        with self.assertRaises(MeasureError) as caught:
+            measure.function_figures(time, source, output, bits, SUPPLY / 2)
+        self.assertIn("unbounded", str(caught.exception))
 
     def test_dropout_longest_run(self):
         self.assertEqual(measure.longest_run([], 1.0), 0)
