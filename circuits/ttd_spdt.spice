@@ -41,9 +41,10 @@ xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 
 * SPDT WITH ITS P-WELL JUNCTION
-* For the schematic bits: the isolated p-well's junction to the deep n-well, at the drawn well's size.
+* For the schematic bits: the isolated p-well's junction to the deep n-well, at the drawn well's size
+* (63.94 by 5.8 um inside the n-well ring of the drawn core).
 * The drawn core's extraction carries the same junction as Magic's p-well to deep n-well capacitance.
 .subckt ttd_spdt_well COM A B SEL_A SEL_B VSS rpad=660
 xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-xwell body VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=380 perim=125
+xwell body VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
 .ends ttd_spdt_well

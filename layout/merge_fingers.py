@@ -4,8 +4,11 @@ Magic netlists a 40-finger switch as 40 devices, and ngspice then runs the whole
 six times slower. Fingers are joined where gate, bulk, model, length and the unordered pair of drain and
 source nets are equal, since Magic names either strip of a finger its drain. A joined set of a multiple
 of ten fingers is split again into devices of ten, as the schematic holds each series switch: the
-substrate taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
-net is kept as extracted.
+body taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
+net is kept as extracted, with every capacitor. That includes each SPDT's isolated p-well, on which
+Magic lands the bulks of all its devices and the body resistor, and its capacitance to the deep
+n-well (Magic's 120 aF per um2 of p-well over deep n-well, about 45 fF an SPDT, in the wiring
+capacitor from the body net to VSS, since the deep n-well is tied to VSS through its ring).
 
 Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, its default met4 to
 met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1

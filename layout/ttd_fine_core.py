@@ -20,6 +20,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "nwell": (64, 20), "dnwell": (64, 18),
     "via4": (71, 44), "met5": (72, 20),
     "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16), "met5pin": (72, 16),
 }
@@ -31,39 +32,60 @@ FINGER = 5.0
 SERIES_GROUPS = 4  # as many instances of the series device in the schematic
 GROUP_FINGERS = 10
 SHUNT_FINGERS = 8
-GROUP_GAP = 2.0  # room for the substrate tap between finger groups
+GROUP_GAP = 2.0  # room for the body tap between finger groups
 
 # SPDT FLOORPLAN, distances from the COM axis
-SERIES_START = 1.0  # room for the substrate tie on the axis
+SERIES_START = 1.0  # room for the body tap on the axis
 SHUNT_GAP = 2.0
 STACK = 1.0  # width of the via stacks and met4 arm routes
 TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
-SPDT_PITCH = 70.0
+SPDT_PITCH = 74.0
 MID_SPAN = 56.0  # room for the two mid slots of a two-section bit
 
 # Y LEVELS
 COM_BUS = (-2.0, -1.0)
 ARM_BUS = (5.6, 6.6)
-BIAS_ROW = 7.6
+BIAS_ROW = 8.0
 VSS_RAIL = (8.6, 9.2)
 SLOT_BASE = 9.8
 SEL_BUS = (-6.2, -5.8)
 SEL_B_BUS = (-7.0, -6.6)
-VSS_BUS = (-13.6, -12.8)
+VSS_BUS = (-14.8, -14.0)
 GATE_ROW = -3.5
 SHUNT_GATE_ROW = -4.5
-RPAD_TOP = -3.3
+RPAD_TOP = -4.4
+BODY_BUS = (2.2, 2.8)  # met2 joining the body taps of one SPDT
+BODY_ROW = -10.5  # body resistor, between the select lines and the VSS bus
 GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
 GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
 MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
+
+# ISOLATED P-WELL
+# Each SPDT sits in a hole of an n-well ring over its own deep n-well. The ring's inner edge keeps
+# 0.34 um from the n-diffusions, the deep n-well reaches 1.03 um under the ring and the ring 0.4 um
+# beyond the deep n-well (the kit's nwell.5a and 7 as Magic reads them); a little is added to each.
+WELL_CLEARANCE = 0.4
+RING_INSIDE = 1.1
+RING_OUTSIDE = 0.45
+HOLE = (-WELL_CLEARANCE, FINGER + WELL_CLEARANCE)
+DNWELL = (HOLE[0] - RING_INSIDE, HOLE[1] + RING_INSIDE)
+RING = (DNWELL[0] - RING_OUTSIDE, DNWELL[1] + RING_OUTSIDE)
+RPM_HALF = 0.64  # rpm half width of a 0.35 um res_high_po
 
 # The Y levels above are fixed, so they hold only for the finger length and pad sizes drawn here.
 # Longer fingers would run the COM strips into the arm bus, which only LVS would then see.
 assert round(ARM_BUS[0] - FINGER, 3) >= 0.6, "fingers reach the arm bus: raise ARM_BUS and everything above it"
 assert GROUND_VIA[0] > 0 and GROUND_VIA[1] < FINGER, "tap vias must land within the finger row"
 assert VSS_RAIL[1] < MIM_LANDING[1] <= GROUND[1] - 0.31, "MIM landings must sit on the ground strap"
+assert BIAS_ROW - RPM_HALF - RING[1] >= 0.3, "arm bias resistors run into the n-well ring"
+assert RPAD_TOP + 2.1 + 0.11 <= RING[0] - 0.2, "COM pad head runs into the n-well ring"
+assert GATE_ROW + RPM_HALF <= RING[0] - 0.3, "gate resistors run into the n-well ring"
+assert SEL_B_BUS[0] - 0.5 >= BODY_ROW + RPM_HALF and BODY_ROW - RPM_HALF >= VSS_BUS[1] + 0.5, \
+    "body resistor must sit between the select lines and the VSS bus"
+assert RING[0] < COM_BUS[1] and BODY_BUS[0] > 0 and BODY_BUS[1] < GROUND_VIA[1], \
+    "COM bus must cross the ring, body bus must stay within the finger row"
 for node, mim_side in MIM_SIDE.items():
     slot = MID_SLOT if node.endswith("M") else ARM_SLOT
     assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > GROUND[1], f"ground strap under {node}"
@@ -79,7 +101,7 @@ class Core:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell("ttd_fine_core")
         self.index = {name: self.layout.layer(*number) for name, number in LAYER.items()}
-        self.implants = {name: db.Region() for name in ("rpm", "psdm", "npc")}
+        self.implants = {name: db.Region() for name in ("rpm", "psdm", "npc", "nwell")}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -144,10 +166,11 @@ def stack(side, d0, y0, d1, y1, top="met4"):
             break
 
 
-def ground_tap(side, d):
-    """Substrate tap between finger groups, its met1 column stacked up to the met5 ground strap."""
+def body_tap(side, d):
+    """p-tap of the isolated p-well, its met1 column joined to the body bus in met2."""
     tap(side, d - 0.205, 0, d + 0.205, FINGER)
-    ground_via(side, d, 0, FINGER)
+    side.box("met1", d - 0.3, 0, d + 0.3, FINGER)
+    cuts(side, "via1", d - 0.3, BODY_BUS[0], d + 0.3, BODY_BUS[1], 0.15, 0.17, 0.085)
 
 
 def ground_via(side, d, y0, y1):
@@ -240,9 +263,9 @@ def resistor(side, start, middle, width, length, vertical=False, toward=1):
     return centres
 
 
-def tap(side, d0, y0, d1, y1):
+def tap(side, d0, y0, d1, y1, implant="psdm"):
     side.box("tap", d0, y0, d1, y1)
-    side.box("psdm", d0 - 0.125, y0 - 0.125, d1 + 0.125, y1 + 0.125)
+    side.box(implant, d0 - 0.125, y0 - 0.125, d1 + 0.125, y1 + 0.125)
     cuts(side, "licon", d0, y0, d1, y1, 0.17, 0.17, 0.12)
     side.box("li", d0 + 0.04, y0 + 0.04, d1 - 0.04, y1 - 0.04)
     cuts(side, "mcon", d0 + 0.04, y0 + 0.04, d1 - 0.04, y1 - 0.04, 0.17, 0.19, 0.0)
@@ -279,7 +302,7 @@ def mim(core, name, x, y, outward):
 # SPDT
 
 def half_spdt(core, axis, sign, arm, sel_near, sel_far):
-    """One arm of an SPDT: series and shunt devices, gate and bias resistors, VSS ties."""
+    """One arm of an SPDT: series and shunt devices, gate and bias resistors, body taps, ring tap."""
     side = Side(core, axis, sign)
     group_width = (GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE
     group_starts = [SERIES_START + group * (group_width + GROUP_GAP) for group in range(SERIES_GROUPS)]
@@ -288,16 +311,27 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
     gate_drop = series_end + SHUNT_GAP / 2
     shunt_drop = shunt_end + 0.7
-    strap = (shunt_end + 1.4, shunt_end + 2.0)
+    strap = (shunt_end + 1.4, shunt_end + 2.0)  # clear of the shunt gate's drop and resistor head
+    hole = shunt_end + WELL_CLEARANCE
+    dnwell = max(hole + RING_INSIDE, strap[1])
+    ring = dnwell + RING_OUTSIDE
+    assert strap[0] + 0.095 - hole >= 0.18 and ring - strap[0] - 0.505 >= 0.18, "ring tap out of the ring"
 
     # series device in groups of ten fingers, drains up to the arm bus, sources down to COM,
-    # with a substrate tap in every gap and one between the series and shunt devices
+    # with a body tap in every gap and one between the series and shunt devices
     for start in group_starts:
         nfet(side, start, GROUP_FINGERS, gate_drop + 0.15)
-    for start in group_starts[1:]:
-        ground_tap(side, start - GROUP_GAP / 2)
-    ground_tap(side, series_end + SHUNT_GAP / 2)
+    taps = [start - GROUP_GAP / 2 for start in group_starts[1:]] + [series_end + SHUNT_GAP / 2]
+    for d in taps:
+        body_tap(side, d)
+    side.box("met2", 0, BODY_BUS[0], taps[-1] + 0.3, BODY_BUS[1])
     side.box("met1", 0, COM_BUS[0], series_end, COM_BUS[1])
+
+    # deep n-well and this side's half of the n-well ring
+    side.box("dnwell", 0, DNWELL[0], dnwell, DNWELL[1])
+    side.box("nwell", 0, RING[0], ring, HOLE[0])
+    side.box("nwell", 0, HOLE[1], ring, RING[1])
+    side.box("nwell", hole, RING[0], ring, RING[1])
 
     # shunt device, drains up to the arm bus, sources down to VSS
     nfet(side, shunt_start, SHUNT_FINGERS, shunt_drop + 0.15)
@@ -330,11 +364,11 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     side.box("met1", inner - 0.25, ARM_BUS[1] - 0.1, inner + 0.25, BIAS_ROW)
     side.box("met1", outer - 0.25, BIAS_ROW, outer + 0.25, VSS_RAIL[0] + 0.1)
 
-    # substrate ties on the VSS strap, which lands the shunt sources on the met5 ground
-    tap(side, strap[0] + 0.095, -1.0, strap[0] + 0.505, FINGER)
+    # n-tap of the ring on the VSS strap, which also lands the shunt sources on the met5 ground
+    tap(side, strap[0] + 0.095, -1.0, strap[0] + 0.505, FINGER, "nsdm")
     side.box("met1", strap[0], VSS_BUS[0], strap[1], VSS_RAIL[1])
     ground_via(side, sum(strap) / 2, 0, FINGER)
-    return strap[1]
+    return ring, taps[0]
 
 
 def spdt(core, axis, com, arms, rpad, a_sign):
@@ -342,16 +376,21 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     # each side's series gate resistor goes to its own select line, the shunt one to the other
     for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
                                  (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
-        edge = half_spdt(core, axis, sign, arm, near, far)
+        edge, drop = half_spdt(core, axis, sign, arm, near, far)
 
-    # substrate ties along the VSS bus and between the series devices, so that every
-    # n-diffusion is near a tap
+    # substrate tie along the VSS bus, and the body tap on the axis
     centre = Side(core, axis, 1)
     tap(centre, 1.1 - edge, VSS_BUS[0] + 0.195, edge - 1.1, VSS_BUS[1] - 0.195)
-    tap(centre, -0.205, 0, 0.205, FINGER)
-    centre.box("met1", -0.3, 0, 0.3, VSS_RAIL[1])
-    ground_via(centre, 0, 0, FINGER)
+    body_tap(centre, 0)
     core.pin("met5", "VSS", axis, sum(GROUND) / 2)
+
+    # body resistor, 0.35 x 19.13, from the first gap's body tap down in met3 to the VSS bus
+    inner, outer = resistor(centre, drop - 1.05, BODY_ROW, 0.35, 19.13)
+    assert abs(inner - drop) < 0.01 and outer + 2.5 < edge, "body resistor off its drop"
+    cuts(centre, "via2", drop - 0.3, BODY_BUS[0], drop + 0.3, BODY_BUS[1], 0.2, 0.2, 0.085)
+    centre.box("met3", drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_BUS[1])
+    stack(centre, drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_ROW + 0.3, top="met3")
+    centre.box("met1", outer - 0.25, VSS_BUS[1] - 0.1, outer + 0.25, BODY_ROW)
 
     # COM pad, 2.85 wide, from the COM bus down to the VSS bus
     length = round((rpad - 137) / 115, 3)
@@ -359,6 +398,7 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     assert RPAD_TOP + 2.1 - (length + 2 * 2.1) >= VSS_BUS[1] + 0.5, f"COM pad of {rpad} Ohm is too long"
     _, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
     centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
+    centre.box("met1", -1.375, RPAD_TOP + 1.1, 1.375, COM_BUS[1])
     stack(centre, -STACK / 2, COM_BUS[0], STACK / 2, COM_BUS[1])
     core.pin("met4", com, axis, sum(COM_BUS) / 2)
     return edge
@@ -380,6 +420,9 @@ def draw():
 
         spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), RPAD[bit], -1)
         edge = spdt(core, out_axis, com_out, (f"{name}_DE", f"{name}_RE"), RPAD[bit], 1)
+        # neighbouring deep n-wells 6.3 um apart, and 4.5 um from the other's ring (dnwell.3, nwell.7)
+        assert SPDT_PITCH - 2 * (edge - RING_OUTSIDE) >= 6.3 and SPDT_PITCH - 2 * edge + RING_OUTSIDE >= 4.5, \
+            "SPDT pitch too small for the isolated p-wells"
 
         # mid slots side by side, delay arm first
         if sections == 2:
