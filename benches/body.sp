@@ -1,14 +1,18 @@
-KHUDEL body: switch body resistance swept on one SPDT and on the whole line, at 4 GHz and over 2 to 4 GHz
+KHUDEL body: tied and floated switch bodies swept on one SPDT and on the whole line, at 4 GHz and over 2 to 4 GHz
 
-* BODY RESISTANCE
-* rbody is added from the bulk of every switch instance to VSS, on top of the kit's own body
-* network. The smallest point (10 mOhm) stands for none added.
-.param rbody=0.01
+* BODY NETWORK
+* Two ways to give the switches their body, swept one after the other:
+* tied: every switch instance's bulk to VSS through its own rtie, on top of the kit's own body
+* network; the smallest point (10 mOhm) stands for none added.
+* floated: every bulk of one SPDT on the isolated p-well's node, that node to VSS through rwell,
+* with the p-well's junction to the deep n-well (held at VSS) at the drawn well's size.
+.param rtie=0.01 rwell=0.01
 
-* SPDT WITH A RESISTIVE BODY
+* SPDT WITH ITS BODY NETWORK
 * Defined ahead of the circuit files, so that every bit of this deck uses it: ngspice keeps the
-* first definition of a subcircuit. Devices and sizes as in ttd_spdt.
-.subckt ttd_spdt COM A B SEL_A SEL_B VSS rpad=660
+* first definition of a subcircuit. Devices and sizes as in ttd_spdt; the well diode is here, so
+* ttd_spdt_well becomes a plain wrapper.
+.subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
 xms_a1 A ga COM ba1 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a2 A ga COM ba2 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a3 A ga COM ba3 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
@@ -19,16 +23,18 @@ xms_b3 B gb COM bb3 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=
 xms_b4 B gb COM bb4 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xmh_a A ha VSS bha sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmh_b B hb VSS bhb sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrbody_a1 ba1 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_a2 ba2 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_a3 ba3 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_a4 ba4 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_b1 bb1 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_b2 bb2 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_b3 bb3 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_b4 bb4 VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_ha bha VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
-xrbody_hb bhb VSS sky130_fd_pr__res_generic_po w=1 l={rbody/48.2}
+xrtie_a1 ba1 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_a2 ba2 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_a3 ba3 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_a4 ba4 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_b1 bb1 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_b2 bb2 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_b3 bb3 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_b4 bb4 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_ha bha BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrtie_hb bhb BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
+xrwell BODY VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
+xwell BODY VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
 xrga SEL_A ga VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgb SEL_B gb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
@@ -38,6 +44,10 @@ xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 
+.subckt ttd_spdt_well COM A B SEL_A SEL_B VSS rpad=660
+xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
+.ends ttd_spdt_well
+
 .include ../circuits/ttd_coil.spice
 .include ../circuits/ttd_driver.spice
 .include ../circuits/ttd_fine_core.spice
@@ -46,7 +56,7 @@ xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * WHOLE LINE ON THE SCHEMATIC CORE
 * The line and its fine chain as in ttd_line and ttd_fine_chain, with the core built from its four
-* bits here. The drawn core's extraction has its bodies tied, so it can't take rbody.
+* bits here, since the sweep needs the body network above in every SPDT.
 .subckt body_core IN B0_OUT B1_IN B1_OUT B2_IN B2_OUT B3_IN OUT
 + B0_DS B0_DE B0_RS B0_RE
 + B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE
@@ -95,7 +105,7 @@ vp3 arm_b 0 dc 0 ac 1 portnum 3 z0 50
 vds dss 0 dc {vdd}
 rds dss ds 1k
 xdrvs ds sel_a sel_b vdd 0 ttd_driver
-xspdt com arm_a arm_b sel_a sel_b 0 ttd_spdt rpad=660
+xspdt com arm_a arm_b sel_a sel_b body 0 ttd_spdt rpad=660
 
 * WHOLE LINE, ports 4 and 5, code pins through 1 kOhm
 vp4 rf_in 0 dc 1m ac 1 portnum 4 z0 50
@@ -115,37 +125,52 @@ rd5 d5s d5 1k
 xline rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 body_line
 
 .control
-let point = 0
-foreach ohms 0.01 30 100 300 1000 3000 10000
-  alterparam rbody = $ohms
-  reset
-
-  * codes 0, 8 and 63 over 2 to 4 GHz, each in a plot of its own
-  foreach code 0 8 63
-    alter vd0 dc = vddc * ($code % 2)
-    alter vd1 dc = vddc * (floor($code / 2) % 2)
-    alter vd2 dc = vddc * (floor($code / 4) % 2)
-    alter vd3 dc = vddc * (floor($code / 8) % 2)
-    alter vd4 dc = vddc * (floor($code / 16) % 2)
-    alter vd5 dc = vddc * (floor($code / 32) % 2)
-    sp lin 41 2g 4g
-    set plot{$code} = $curplot
+foreach floated 0 1
+  if $floated = 0
+    set option = tied
+    set values = ( 0.01 30 100 300 1000 3000 10000 )
+  else
+    set option = floated
+    set values = ( 300 1000 3000 10000 20000 30000 100000 )
   end
+  let point = 0
+  foreach ohms $values
+    if $floated = 0
+      alterparam rtie = $ohms
+      alterparam rwell = 0.01
+    else
+      alterparam rtie = 0.01
+      alterparam rwell = $ohms
+    end
+    reset
 
-  * SPDT and line loss at 4 GHz, b3's step error over the band
-  let spdt_loss = -db({$plot0}.s_2_1[40])
-  let loss0 = -db({$plot0}.s_5_4[40])
-  let loss63 = -db({$plot63}.s_5_4[40])
-  let tau0 = -deriv(cph({$plot0}.s_5_4)) / (2 * pi)
-  let tau8 = -deriv(cph({$plot8}.s_5_4)) / (2 * pi)
-  let b3_error = vecmax(abs(tau8 - tau0 - 25p)) * 1e12
-  echo "body_r{$&point}_ohms = $ohms"
-  echo "body_r{$&point}_spdt_loss_4ghz_db = $&spdt_loss"
-  echo "body_r{$&point}_code0_loss_4ghz_db = $&loss0"
-  echo "body_r{$&point}_code63_loss_4ghz_db = $&loss63"
-  echo "body_r{$&point}_b3_step_error_ps = $&b3_error"
-  destroy all
-  let point = point + 1
+    * codes 0, 8 and 63 over 2 to 4 GHz, each in a plot of its own
+    foreach code 0 8 63
+      alter vd0 dc = vddc * ($code % 2)
+      alter vd1 dc = vddc * (floor($code / 2) % 2)
+      alter vd2 dc = vddc * (floor($code / 4) % 2)
+      alter vd3 dc = vddc * (floor($code / 8) % 2)
+      alter vd4 dc = vddc * (floor($code / 16) % 2)
+      alter vd5 dc = vddc * (floor($code / 32) % 2)
+      sp lin 41 2g 4g
+      set plot{$code} = $curplot
+    end
+
+    * SPDT and line loss at 4 GHz, b3's step error over the band
+    let spdt_loss = -db({$plot0}.s_2_1[40])
+    let loss0 = -db({$plot0}.s_5_4[40])
+    let loss63 = -db({$plot63}.s_5_4[40])
+    let tau0 = -deriv(cph({$plot0}.s_5_4)) / (2 * pi)
+    let tau8 = -deriv(cph({$plot8}.s_5_4)) / (2 * pi)
+    let b3_error = vecmax(abs(tau8 - tau0 - 25p)) * 1e12
+    echo "{$option}_r{$&point}_ohms = $ohms"
+    echo "{$option}_r{$&point}_spdt_loss_4ghz_db = $&spdt_loss"
+    echo "{$option}_r{$&point}_code0_loss_4ghz_db = $&loss0"
+    echo "{$option}_r{$&point}_code63_loss_4ghz_db = $&loss63"
+    echo "{$option}_r{$&point}_b3_step_error_ps = $&b3_error"
+    destroy all
+    let point = point + 1
+  end
 end
 .endc
 .end

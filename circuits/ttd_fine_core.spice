@@ -11,11 +11,11 @@
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=852
 * delay arm ends, 67 fF
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 * reference arm ends, 10 fF
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
@@ -24,12 +24,12 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=462
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
@@ -39,12 +39,12 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.57 l=11.57
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=10.84 l=10.84
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
@@ -56,11 +56,11 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=344
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=15.33 l=15.33
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 .ends ttd_fine_b3
 
 * CORE

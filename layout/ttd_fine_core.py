@@ -6,10 +6,10 @@ import klayout.db as db
 # Square cap_mim_m3_1 side in um at each coil terminal, equal to the schematic of ttd_fine_core.
 # 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
 MIM_SIDE = {
-    "B0_DS": 5.62, "B0_DE": 5.62, "B0_RS": 2.1, "B0_RE": 2.1,
-    "B1_DS": 1.99, "B1_DM": 9.34, "B1_DE": 1.99, "B1_RS": 1.08, "B1_RM": 5.27, "B1_RE": 1.08,
-    "B2_DS": 4.46, "B2_DM": 11.57, "B2_DE": 4.46, "B2_RS": 5.18, "B2_RM": 2.74, "B2_RE": 5.18,
-    "B3_DS": 3.6, "B3_DM": 16.26, "B3_DE": 3.6, "B3_RS": 4.31, "B3_RM": 0, "B3_RE": 4.31,
+    "B0_DS": 4.38, "B0_DE": 4.38, "B0_RS": 2.39, "B0_RE": 2.39,
+    "B1_DS": 1.76, "B1_DM": 8.24, "B1_DE": 1.76, "B1_RS": 1.14, "B1_RM": 5.55, "B1_RE": 1.14,
+    "B2_DS": 4.18, "B2_DM": 10.84, "B2_DE": 4.18, "B2_RS": 5.44, "B2_RM": 2.88, "B2_RE": 5.44,
+    "B3_DS": 3.39, "B3_DM": 15.33, "B3_DE": 3.39, "B3_RS": 4.56, "B3_RM": 0, "B3_RE": 4.56,
 }
 
 # COM pad length from the schematic's l = (rpad - 137) / 115
