@@ -2,25 +2,24 @@
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm, flat to 0.15 ps alone (bits, tt) but 0.38 ps in the line (states, tt),
-* where its 4 GHz end meets the reflections of b4 and b1; match -21.3 dB at tt (bits), because each
-* off arm end couples 32 fF to COM across the series strips in the drawn core
-* MIM sides and delay coil trimmed on the extracted core without Magic's MIM overlap count;
-* 0.63 ps at slow_cold and 0.34 ps at fast_hot (mismatch, 3 sigma)
+* one pi-section per arm; MIM sides, coils and half links trimmed on the isolated-p-well core in the
+* fine chain: 0.08 ps at tt (core, extracted), 0.49, 0.77 and 0.23 ps at tt, slow_cold and fast_hot
+* (mismatch, 3 sigma). Alone the bit is flat to 0.29 ps but matches only to -13.9 dB (bits, tt)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=852
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=852
-* delay arm ends, 67 fF
+* delay arm ends, 41 fF
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
-* reference arm ends, 10 fF
+* reference arm ends, 13 fF
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, flat to 0.09 ps alone (bits, tt) and 0.08 ps in the line (states, tt);
-* 0.39 ps at slow_cold and 0.50 ps at fast_hot (mismatch, 3 sigma)
+* two pi-sections per arm, trimmed in the fine chain against all three corners: 0.41 ps at tt (core,
+* extracted), 0.25, 0.62 and 0.45 ps at tt, slow_cold and fast_hot (mismatch, 3 sigma); alone it
+* matches to -12.7 dB (bits, tt)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=462
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=462
@@ -33,9 +32,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* Leaned arms: a smaller MIM difference and a larger coil difference than matched arms would have, so the
-* step moves less with the cap corner: 0.94 ps at slow_cold and 0.94 ps at fast_hot (mismatch, 3 sigma).
-* The bit matches to -26.7 dB at tt and is flat to 0.14 ps (bits).
+* trimmed in the fine chain at tt, where a 1.5 ps ripple across the band sets its error: 0.76 ps (core,
+* extracted); 0.57 and 0.68 ps at tt and slow_cold but 1.26 ps at fast_hot (mismatch, 3 sigma).
+* Alone it is 1.2 ps short and matches to -13.4 dB (bits, tt)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=659
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=659
@@ -48,11 +47,10 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
-* matched arms: every lean toward the corner breaks the step's flatness there or the neighbours' steps
-* in the line (the fine_step_b3 attempt records), so b3 is 1.92 ps off at slow_cold and 1.91 ps at
-* fast_hot (mismatch, 3 sigma); the delay arm's scale centres it between the two
+* matched arms, the delay arm's scale centring the step between the cap corners in the fine chain
+* (2.73 ps long at slow_cold, 2.72 ps short at fast_hot, core, extracted) and 0.88 ps at tt;
 * the reference mid node needs no MIM of its own
-* 344 Ohm pads trade a little loss for match at the cap corners (-25.9 dB at tt, bits)
+* 344 Ohm pads trade a little loss for match at the cap corners (-14.3 dB at tt, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=344
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=344

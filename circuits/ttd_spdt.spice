@@ -1,10 +1,10 @@
 * ttd_spdt: series-shunt SPDT, COM to A or B
 
 .subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
-* series pair: 40 fingers of 5 um each, drawn as four groups of ten with a substrate tap between
+* series pair: 40 fingers of 5 um each, drawn as four groups of ten with a body tap between
 * groups, so each group is its own instance with its own body network. The arm side takes the
-* 5 inner strips of a group, COM the 6 others (0.29 um strips). The SPDT alone loses 1.01 dB at 4 GHz
-* (bits, tt)
+* 5 inner strips of a group, COM the 6 others (0.29 um strips). With the body floated the SPDT alone
+* loses 0.81 dB at 4 GHz (bits, tt)
 xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
@@ -14,7 +14,7 @@ xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd
 xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* shunt pair: the off arm's shunt gives 47.6 dB isolation at 4 GHz (bits, tt)
+* shunt pair: the off arm's shunt gives 31.3 dB isolation at 4 GHz with the body floated (bits, tt)
 xmh_a A ha VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmh_b B hb VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
@@ -36,7 +36,8 @@ xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * BODY
 * Every device sits in one isolated p-well over a deep n-well held at VSS, and the well reaches VSS
-* only through this 20 kOhm resistor, so the junctions float at RF
+* only through this 20 kOhm resistor, 13 times 1/(wC) of the p-well's 50.6 fF to VSS at 2 GHz (extracted
+* core). The line's loss levels out from 10 kOhm up, 13.89 dB on code 0 at 4 GHz (body, tt, schematic)
 xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 

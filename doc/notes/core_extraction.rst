@@ -30,58 +30,119 @@ Each bottom plate now hugs its MIM (0.2 um of met3 around capm), which took the 
 met4 over met3 count was first left in and the bits trimmed to it, which hid about 22 fF of MIM on
 b3's middle node alone. It is now taken off in the join (below), so that no MIM is sized to it.
 
-Ground strap and body taps
---------------------------
+Ground strap and isolated p-wells
+---------------------------------
 
 VSS was first a 0.8 um met1 bus and a 0.6 um rail along the whole core, about 100 Ohm end to end, which
 a C-only extraction shows as ideal. The core now has a met5 ground strap, 11 um wide, along the switch
-row and below the MIM slots, so that it lies beside the MIMs and not over them. Every substrate tap,
-every shunt source strap and every MIM bottom plate reaches it through its own via stack (the plates by
-a met3 tab, via3, met4 and via4), and a VSS pin sits on it at the axis of each SPDT. The met1 bus and
-rail stay for the bias and COM pad resistors, which carry no RF return.
+row and below the MIM slots, so that it lies beside the MIMs and not over them. Every shunt source strap
+and every MIM bottom plate reaches it through its own via stack (the plates by a met3 tab, via3, met4 and
+via4), and a VSS pin sits on it at the axis of each SPDT. The met1 bus and rail stay for the bias, COM
+pad and body resistors, which carry no RF return.
 
-Each series switch is four groups of ten fingers with a tap in each 2 um gap (see the note on switch body
-resistance). The taps' via stacks lie beside the end COM strips of each group, so each COM node carries
-about 11 fF more to VSS than before (17.3 fF against 6.0 fF), and every half link of the fine bits was
-lengthened by 27.5 pH to absorb it.
+Each SPDT sits in its own isolated p-well (see the note on the switch body). A deep n-well lies under
+its devices, and an n-well ring, 1.55 um wide at the top and bottom and 2.05 um at the ends, overlaps the
+deep n-well's edge. The ring is tapped under each end's VSS strap, so the deep n-well is held at VSS.
+The p-well inside the ring is 63.94 by 5.8 um. Its p-taps (one on the axis, one in each 2 um gap between
+the four ten-finger groups, one between the series and shunt devices) are joined by a met2 body bus,
+which drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below the select lines, whose other end
+lands on the VSS bus. The SPDT pitch grew from 70 to 74 um to keep neighbouring deep n-wells 6.3 um apart.
 
-Trim on the extracted core
---------------------------
+Magic lands the bulk of every device of an SPDT on that SPDT's p-well net (96 fingers each, named
+xbN_body_in and xbN_body_out after the join), with the body resistor's end. Its C-only extraction keeps
+the p-well to deep n-well capacitance (defaultoverlap pwell/dnwell, 120 aF/um2) as part of the wiring
+capacitor from the body net to VSS: 50.6 fF for each SPDT, of which 44.5 fF is the well itself. The
+body nets also pick up 13.9 fF from each COM bus and about 3.3 fF from each arm end, which crossed the
+p-substrate before (``signoff extract`` of the present layout).
 
-The fine bits were trimmed on the joined extraction, without the MIM overlap count, in their block runs
-(``bits`` at tt, extracted core). Each bit's delay-arm MIM areas and delay-arm coils were scaled together,
-which keeps its arms matched, until its step error was centred over the band. b2 and b3 were then moved
-up by 0.35% and 0.2% so that they sit between slow_cold and fast_hot (``mismatch`` at both). The sides
-are in the schematic and in the layout script's MIM table, which are equal; the throwaway trim script is
-not kept.
+The tapped core that came before tied every tap to the met5 strap. Its taps' via stacks lay beside the
+end COM strips of each group and gave each COM node 11 fF more to VSS (17.3 fF against 6.0 fF), which
+the half links had been lengthened by 27.5 pH to absorb.
+
+Trim on the isolated-p-well core
+--------------------------------
+
+Floating the bodies took the switches' junction capacitance off the ground side of the arm and COM
+nodes, so the untrimmed fine chain came out long on every bit: 1.25, 1.58, 2.85 and 2.93 ps on b0 to b3
+(``core`` at tt, extracted core of the present layout with the sizes of the tapped core).
+
+The bits were trimmed in the fine chain on the joined extraction. A throwaway search, not kept, scaled
+each bit's delay coils, reference coils, delay-arm MIM sides, reference-arm MIM sides and half links
+against the core bench at tt, and for b1 and b2 also at slow_cold and fast_hot. b3's delay arm was then
+scaled by 1.2% in coil and 0.6% in MIM side to centre it between slow_cold and fast_hot. The sides are
+in the schematic and in the layout script's MIM table, which are equal.
 
 .. list-table:: Trimmed sizes
    :header-rows: 1
 
    * - Bit
      - Delay-arm MIM sides, um
+     - Reference-arm MIM sides, um
      - Delay-arm coils, nH
+     - Reference-arm coils, nH
      - Half-link coil, nH
    * - b0
-     - 5.62 (was 5.59)
-     - 1.3694 (was 1.3552)
-     - 0.5170 (was 0.4895)
+     - 4.38 (was 5.62)
+     - 2.39 (was 2.10)
+     - 1.5068 (was 1.3694)
+     - 1.3641 (was 1.3594)
+     - 0.4929 (was 0.5170)
    * - b1
-     - 1.99 / 9.34 (was 1.99 / 9.32)
-     - 0.9062 (was 0.9022)
-     - 0.5669 (was 0.5394)
+     - 1.76 / 8.24 (was 1.99 / 9.34)
+     - 1.14 / 5.55 (was 1.08 / 5.27)
+     - 0.9664 (was 0.9062)
+     - 0.7433 (was 0.7661)
+     - 0.6159 (was 0.5669)
    * - b2
-     - 4.46 / 11.57 (was 4.44 / 11.53)
-     - 1.0624 (was 1.0535)
-     - 0.7441 (was 0.7166)
+     - 4.18 / 10.84 (was 4.46 / 11.57)
+     - 5.44 / 2.88 (was 5.18 / 2.74)
+     - 1.1321 (was 1.0624)
+     - 0.7364 (was 0.7256)
+     - 0.7448 (was 0.7441)
    * - b3
-     - 3.60 / 16.26 (was 3.58 / 16.17)
-     - 1.4431 (was 1.4282)
-     - 0.4159 (was 0.3884)
+     - 3.39 / 15.33 (was 3.60 / 16.26)
+     - 4.56 (was 4.31)
+     - 1.4789 (was 1.4431)
+     - 0.8593 (was 0.85)
+     - 0.4051 (was 0.4159)
 
-The reference arms are unchanged. In their block runs at tt the four steps are centred within 0.13 ps
-and flat to 0.09 ps (b1) to 0.28 ps (b3), and the matches are -21.3, -31.9, -26.7 and -25.9 dB (b0 to
-b3, ``bits`` at tt, extracted core). b0 stays short of the per-bit budget of -28 dB, as before.
+.. list-table:: Step errors after the trim, ps (extracted core)
+   :header-rows: 1
+
+   * - Run
+     - b0
+     - b1
+     - b2
+     - b3
+   * - ``core`` at tt, fine chain
+     - 0.08
+     - 0.41
+     - 0.76
+     - 0.88
+   * - ``mismatch`` at tt, line, 3 sigma
+     - 0.49
+     - 0.25
+     - 0.57
+     - 2.29
+   * - ``mismatch`` at slow_cold
+     - 0.77
+     - 0.62
+     - 0.68
+     - 3.87
+   * - ``mismatch`` at fast_hot
+     - 0.23
+     - 0.45
+     - 1.26
+     - 1.88
+
+core_step_error is 0.88 ps at tt and 2.45 ps with the planted arm-load fault (``signoff run`` of the
+core's configuration). Two things are open. b2 carries a ripple of about 1.5 ps across the band in the
+fine chain, which the trim centres but cannot flatten, so it misses its 1 ps at fast_hot in the line.
+And each bit alone now matches to only -12.7 to -14.3 dB (``bits`` at tt, against -21.3 to -31.9 dB on
+the tapped core), so the bits' block runs and the chain disagree by 1 to 3 ps: b2 alone is 1.2 ps short
+(``bits`` at tt) while the chain puts it near zero. Shortening the half links raises the match by only
+2 to 3 dB (a one-off sweep of the block runs, not kept); the COM pads and arm impedances were sized with
+the junctions on ground and are the next step. The line's b3 figures also depend on the coarse bits.
 
 Fingers joined after extraction
 -------------------------------
@@ -100,11 +161,12 @@ because the kit's body network is per instance. Every net stays as extracted.
 The same script takes Magic's met4 over met3 count under each MIM plate off the wiring capacitor between
 the MIM's two nets. Magic adds its default met4 to met3 overlap (0.08403 fF per um2) under the met4 top
 plate, although the capm plate between the two carries the top-plate net and the cap_mim_m3_1 model
-already holds that area. In the present core this is 63.8 fF over the 21 MIMs. Both sign-off
+already holds that area. In the present core this is 56.9 fF over the 21 MIMs. Both sign-off
 configurations name the joined netlist as the core's own extraction, and signoff checks it against the
 schematic and against Magic's capacitance.
 
-The join changes the delay figures little and the loss more. On the same layout at tt, the line's RMS error was
+The join changes the delay figures little and the loss more. On one layout of the tapped core at tt, the
+line's RMS error was
 0.706 ps with the fingers and 0.707 ps joined, and the reference loss 13.36 dB and 14.13 dB (``states``, one-off
 comparison on one extraction). The kit's model loses less in a single 5 um finger than in the same width held as
 one device with nf, and every other switch of the line (the coarse bits) is held with nf too. Every extracted
@@ -168,7 +230,7 @@ the taps, each COM node carries 90.4 fF in total and 17.3 fF of it to VSS, each 
 Resistance extraction
 ---------------------
 
-Magic's "rc" extraction was tried once on the core with the met5 strap (``signoff extract`` with
+Magic's "rc" extraction was tried once on the tapped core with the met5 strap (``signoff extract`` with
 parasitics = "rc" in a copy of the extraction configuration). It gave 19,699 wire resistors, 13,213 of
 them over 1 kOhm, and 9,500 of those on pieces of VSS. Its netlist keeps every finger and can't be
 joined, because each finger lands on its own piece of a net, and the MIM overlap count can't be taken off
