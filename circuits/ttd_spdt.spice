@@ -19,8 +19,9 @@ xmh_a A ha VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=4
 xmh_b B hb VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * gate resistors, 10 kOhm: 46 x 1/(wCg) of the 0.37 pF series gate at 2 GHz. The series gates
-* cross mid-rail 1.8 to 2.5 ns after D and the shunt gates 0.5 to 0.8 ns (function, all three corners),
-* and input P1dB is 10.5 dBm (p1db, tt, extracted core)
+* cross mid-rail 1.8 to 2.5 ns after D and the shunt gates 0.5 to 0.8 ns (function, all three corners,
+* tapped core); input P1dB was 10.5 dBm on the tapped core (p1db, tt, extracted core) and has not been
+* measured with the body floated
 xrga SEL_A ga VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgb SEL_B gb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
