@@ -49,9 +49,9 @@ xdrv5 d5 sel5 sel_b5 vdd 0 ttd_driver
 
 * BITS
 xfine b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
-+ sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 0 ttd_fine_bits
-xb4 b4_in b4_out sel4 sel_b4 0 ttd_bit_b4
-xb5 b5_in b5_out sel5 sel_b5 0 ttd_bit_b5
++ sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 vdd 0 ttd_fine_bits
+xb4 b4_in b4_out sel4 sel_b4 vdd 0 ttd_bit_b4
+xb5 b5_in b5_out sel5 sel_b5 vdd 0 ttd_bit_b5
 
 .control
 set num_threads=1

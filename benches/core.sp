@@ -26,7 +26,7 @@ xdrv2 d2 sel2 sel_b2 vdd 0 ttd_driver
 xdrv3 d3 sel3 sel_b3 vdd 0 ttd_driver
 
 * FINE CORE, its coils joined as in the line
-xfine rf_in rf_out sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 0 ttd_fine_chain
+xfine rf_in rf_out sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 vdd 0 ttd_fine_chain
 
 .control
 set wr_singlescale

@@ -18,7 +18,7 @@ vd ds 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
 rd ds d 500
 vsup vdd 0 dc {vdd}
 xdrv d sel sel_b vdd 0 ttd_driver
-xb5 rf_in rf_out sel sel_b 0 ttd_bit_b5
+xb5 rf_in rf_out sel sel_b vdd 0 ttd_bit_b5
 
 .control
 op

@@ -1,4 +1,4 @@
-KHUDEL spdt_cap: the own capacitance of one ttd_spdt at COM and at each arm, arm A on
+KHUDEL spdt_cap: the own capacitance of one ttd_spdt_well at COM and at each arm, arm A on
 .include ../circuits/ttd_spdt.spice
 
 .csparam vddc={vdd}
@@ -10,7 +10,8 @@ va a 0 dc 0 ac 0
 vb b 0 dc 0 ac 0
 vsa sel_a 0 dc {vdd}
 vsb sel_b 0 dc 0
-xsw com a b sel_a sel_b 0 ttd_spdt rpad=660
+vsup vdd 0 dc {vdd}
+xsw com a b sel_a sel_b vdd 0 ttd_spdt_well rpad=660
 
 .control
 let omega = 2 * pi * 1e9

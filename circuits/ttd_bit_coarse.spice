@@ -8,13 +8,13 @@
 * slow_cold and fast_hot (states, extracted core).
 
 * B4, 50 PS
-.subckt ttd_bit_b4 IN OUT SEL SEL_B VSS
+.subckt ttd_bit_b4 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
 xlin IN com_in ttd_coil lc=0.6592n
 xlout com_out OUT ttd_coil lc=0.6592n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=702
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=702
+xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=702
+xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=702
 
 * DELAY ARM, 9 SECTIONS
 * step -0.09 ps at 2 GHz and +0.02 ps at 4 GHz, 0.11 ps flat (bits, tt), midway between the corners'
@@ -76,13 +76,13 @@ cw_r2 r2 VSS 5f
 .ends ttd_bit_b4
 
 * B5, 100 PS
-.subckt ttd_bit_b5 IN OUT SEL SEL_B VSS
+.subckt ttd_bit_b5 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
 xlin IN com_in ttd_coil lc=0.6457n
 xlout com_out OUT ttd_coil lc=0.6457n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=783
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=783
+xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=783
+xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=783
 
 * DELAY ARM, 16 SECTIONS
 * step -0.02 ps at 2 GHz and +0.18 ps at 4 GHz, 0.34 ps flat (bits, tt), midway between the corners'

@@ -41,13 +41,13 @@ xlr2 RM RE ttd_coil lc=0.8593n
 
 * FINE BITS IN LINE
 * The core with its coils joined bit to bit, as it sits in the line and in the core's own bench.
-.subckt ttd_fine_chain IN OUT SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
+.subckt ttd_fine_chain IN OUT SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS
 xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
 + b0_ds b0_de b0_rs b0_re
 + b1_ds b1_dm b1_de b1_rs b1_rm b1_re
 + b2_ds b2_dm b2_de b2_rs b2_rm b2_re
 + b3_ds b3_dm b3_de b3_rs b3_rm b3_re
-+ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS ttd_fine_core
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS ttd_fine_core
 xcoils0 IN b0_in b0_out j01 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
 xcoils1 j01 b1_in b1_out j12 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
 xcoils2 j12 b2_in b2_out j23 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2
@@ -58,13 +58,13 @@ xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_
 * One core with each bit wrapped in its own coils, so that the block runs simulate the core as drawn and
 * extracted. The bits share only VSS inside the core.
 .subckt ttd_fine_bits IN0 OUT0 IN1 OUT1 IN2 OUT2 IN3 OUT3
-+ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS
 xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
 + b0_ds b0_de b0_rs b0_re
 + b1_ds b1_dm b1_de b1_rs b1_rm b1_re
 + b2_ds b2_dm b2_de b2_rs b2_rm b2_re
 + b3_ds b3_dm b3_de b3_rs b3_rm b3_re
-+ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS ttd_fine_core
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS ttd_fine_core
 xcoils0 IN0 b0_in b0_out OUT0 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
 xcoils1 IN1 b1_in b1_out OUT1 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
 xcoils2 IN2 b2_in b2_out OUT2 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2

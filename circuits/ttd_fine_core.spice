@@ -67,7 +67,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 + B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE
 + B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE
 + B3_DS B3_DM B3_DE B3_RS B3_RM B3_RE
-+ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
++ SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS
 xb0 IN B0_OUT B0_DS B0_DE B0_RS B0_RE SEL0 SEL_B0 VSS ttd_fine_b0
 xb1 B1_IN B1_OUT B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE SEL1 SEL_B1 VSS ttd_fine_b1
 xb2 B2_IN B2_OUT B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE SEL2 SEL_B2 VSS ttd_fine_b2

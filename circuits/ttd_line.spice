@@ -4,11 +4,11 @@
 
 .subckt ttd_line RF_IN RF_OUT D0 D1 D2 D3 D4 D5 VDD VSS
 * COARSE BITS
-xb4 RF_IN j40 sel4 sel_b4 VSS ttd_bit_b4
-xb5 j35 RF_OUT sel5 sel_b5 VSS ttd_bit_b5
+xb4 RF_IN j40 sel4 sel_b4 VDD VSS ttd_bit_b4
+xb5 j35 RF_OUT sel5 sel_b5 VDD VSS ttd_bit_b5
 
 * FINE BITS, the drawn core and its coils
-xfine j40 j35 sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 VSS ttd_fine_chain
+xfine j40 j35 sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 VDD VSS ttd_fine_chain
 
 * DRIVERS
 xdrv0 D0 sel0 sel_b0 VDD VSS ttd_driver

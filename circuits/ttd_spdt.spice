@@ -36,7 +36,7 @@ xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * BODY
-* Every device sits in one isolated p-well over a deep n-well held at VSS, and the well reaches VSS
+* Every device sits in one isolated p-well over a deep n-well held at VDD, and the well reaches VSS
 * only through this 20 kOhm resistor, 13 times 1/(wC) of the p-well's 50.6 fF to VSS at 2 GHz (extracted
 * core). The line's loss levels out from 10 kOhm up, 13.89 dB on code 0 at 4 GHz (body, tt, schematic)
 xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
@@ -46,7 +46,7 @@ xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 * For the schematic bits: the isolated p-well's junction to the deep n-well, at the drawn well's size
 * (63.94 by 5.8 um inside the n-well ring of the drawn core).
 * The drawn core's extraction carries the same junction as Magic's p-well to deep n-well capacitance.
-.subckt ttd_spdt_well COM A B SEL_A SEL_B VSS rpad=660
+.subckt ttd_spdt_well COM A B SEL_A SEL_B VDD VSS rpad=660
 xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-xwell body VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
+xwell body VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
 .ends ttd_spdt_well
