@@ -24,13 +24,21 @@ xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
 set wr_singlescale
 set wr_vecnames
 * JUNCTION CURRENTS OF B4'S INPUT SPDT
-* BSIM4's ibd and ibs are the drain- and source-to-body diode currents, forward positive. The
-* post takes the highest input power whose peak stays below 10 uA as the maximum input.
+* BSIM4's ibd and ibs are the drain- and source-to-body diode currents, forward positive, and id
+* of the well diode is the floated p-well's own junction to the deep n-well at VSS. The post takes
+* the highest input power whose peak stays below 10 uA as the maximum input.
 save src rf_out
-save @m.xdut.xb4.xsw_in.xms_a.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xms_a.msky130_fd_pr__nfet_01v8[ibs]
-save @m.xdut.xb4.xsw_in.xms_b.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xms_b.msky130_fd_pr__nfet_01v8[ibs]
-save @m.xdut.xb4.xsw_in.xmh_a.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
-save @m.xdut.xb4.xsw_in.xmh_b.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_a2.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_a2.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_a3.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_a3.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_a4.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_a4.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_b1.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_b1.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_b2.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_b2.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_b3.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_b3.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
+save @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 let index = 0
 * available power in dBm; each level runs 20 ns so the gate and bias nodes settle
 foreach dbm -10 -6 -3 0 2 4 6 8 10 12 14 16
@@ -38,20 +46,33 @@ foreach dbm -10 -6 -3 0 2 4 6 8 10 12 14 16
   alter @vrf[sin] = [ 1m $&amplitude 3g 0 0 0 ]
   tran 2p 20n 0 2p
   let out = v(rf_out)
-  let series_a_drain = @m.xdut.xb4.xsw_in.xms_a.msky130_fd_pr__nfet_01v8[ibd]
-  let series_a_source = @m.xdut.xb4.xsw_in.xms_a.msky130_fd_pr__nfet_01v8[ibs]
-  let series_b_drain = @m.xdut.xb4.xsw_in.xms_b.msky130_fd_pr__nfet_01v8[ibd]
-  let series_b_source = @m.xdut.xb4.xsw_in.xms_b.msky130_fd_pr__nfet_01v8[ibs]
-  let shunt_a_drain = @m.xdut.xb4.xsw_in.xmh_a.msky130_fd_pr__nfet_01v8[ibd]
-  let shunt_a_source = @m.xdut.xb4.xsw_in.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
-  let shunt_b_drain = @m.xdut.xb4.xsw_in.xmh_b.msky130_fd_pr__nfet_01v8[ibd]
-  let shunt_b_source = @m.xdut.xb4.xsw_in.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
+  let series_a1_drain = @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibd]
+  let series_a1_source = @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibs]
+  let series_a2_drain = @m.xdut.xb4.xsw_in.xsw.xms_a2.msky130_fd_pr__nfet_01v8[ibd]
+  let series_a2_source = @m.xdut.xb4.xsw_in.xsw.xms_a2.msky130_fd_pr__nfet_01v8[ibs]
+  let series_a3_drain = @m.xdut.xb4.xsw_in.xsw.xms_a3.msky130_fd_pr__nfet_01v8[ibd]
+  let series_a3_source = @m.xdut.xb4.xsw_in.xsw.xms_a3.msky130_fd_pr__nfet_01v8[ibs]
+  let series_a4_drain = @m.xdut.xb4.xsw_in.xsw.xms_a4.msky130_fd_pr__nfet_01v8[ibd]
+  let series_a4_source = @m.xdut.xb4.xsw_in.xsw.xms_a4.msky130_fd_pr__nfet_01v8[ibs]
+  let series_b1_drain = @m.xdut.xb4.xsw_in.xsw.xms_b1.msky130_fd_pr__nfet_01v8[ibd]
+  let series_b1_source = @m.xdut.xb4.xsw_in.xsw.xms_b1.msky130_fd_pr__nfet_01v8[ibs]
+  let series_b2_drain = @m.xdut.xb4.xsw_in.xsw.xms_b2.msky130_fd_pr__nfet_01v8[ibd]
+  let series_b2_source = @m.xdut.xb4.xsw_in.xsw.xms_b2.msky130_fd_pr__nfet_01v8[ibs]
+  let series_b3_drain = @m.xdut.xb4.xsw_in.xsw.xms_b3.msky130_fd_pr__nfet_01v8[ibd]
+  let series_b3_source = @m.xdut.xb4.xsw_in.xsw.xms_b3.msky130_fd_pr__nfet_01v8[ibs]
+  let series_b4_drain = @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibd]
+  let series_b4_source = @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibs]
+  let shunt_a_drain = @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibd]
+  let shunt_a_source = @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
+  let shunt_b_drain = @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibd]
+  let shunt_b_source = @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
+  let well = @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
   if index < 10
     set fname = p1db_0{$&index}.dat
   else
     set fname = p1db_{$&index}.dat
   end
-  wrdata $fname src out series_a_drain series_a_source series_b_drain series_b_source shunt_a_drain shunt_a_source shunt_b_drain shunt_b_source
+  wrdata $fname src out series_a1_drain series_a1_source series_a2_drain series_a2_source series_a3_drain series_a3_source series_a4_drain series_a4_source series_b1_drain series_b1_source series_b2_drain series_b2_source series_b3_drain series_b3_source series_b4_drain series_b4_source shunt_a_drain shunt_a_source shunt_b_drain shunt_b_source well
   destroy all
   let index = index + 1
 end

@@ -681,6 +681,11 @@ class JunctionTest(unittest.TestCase):
             self.figures({"series_b_source": -20.0})
         self.assertIn("lowest level", str(caught.exception))
 
+    def test_well_junction_counts(self):
+        self.assertIn("well", post.JUNCTIONS)
+        figures = self.figures({"series_b1_source": 7.0, "well": 3.1})
+        self.assertAlmostEqual(figures["max_input_dbm"], 3.1, delta=0.01)
+
     def test_levels_must_agree(self):
         levels = compressor_levels(self.powers, lambda v: v)
         junctions = junction_levels(levels, {"series_a_drain": 4.3})[:-1]
