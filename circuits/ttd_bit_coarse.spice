@@ -11,45 +11,47 @@
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
-xlin IN com_in ttd_coil lc=0.6592n
-xlout com_out OUT ttd_coil lc=0.6592n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=702
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=702
+xlin IN com_in ttd_coil lc=0.5481n
+xlout com_out OUT ttd_coil lc=0.5481n
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=659
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=659
 
 * DELAY ARM, 9 SECTIONS
 * step -0.09 ps at 2 GHz and +0.02 ps at 4 GHz, 0.11 ps flat (bits, tt), midway between the corners'
 * errors of +3.03 / +3.52 ps (slow_cold) and -3.50 / -3.26 ps (fast_hot)
 * Inner sections are 51.5 Ohm and 8.4 ps. The end coils are larger because the SPDT puts about
 * 130 fF on ds and de.
-xld1 ds m1 ttd_coil lc=0.6163n
-xld2 m1 m2 ttd_coil lc=0.4558n
-xld3 m2 m3 ttd_coil lc=0.4302n
-xld4 m3 m4 ttd_coil lc=0.4302n
-xld5 m4 m5 ttd_coil lc=0.4302n
-xld6 m5 m6 ttd_coil lc=0.4302n
-xld7 m6 m7 ttd_coil lc=0.4302n
-xld8 m7 m8 ttd_coil lc=0.4558n
-xld9 m8 de ttd_coil lc=0.6163n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.32 l=8.32
+xld1 ds m1 ttd_coil lc=0.3753n
+xld2 m1 m2 ttd_coil lc=0.4102n
+xld3 m2 m3 ttd_coil lc=0.4297n
+xld4 m3 m4 ttd_coil lc=0.4297n
+xld5 m4 m5 ttd_coil lc=0.4297n
+xld6 m5 m6 ttd_coil lc=0.4297n
+xld7 m6 m7 ttd_coil lc=0.4297n
+xld8 m7 m8 ttd_coil lc=0.4102n
+xld9 m8 de ttd_coil lc=0.3753n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
 xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
 xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
 xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
 xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
 xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
 xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.32 l=8.32
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
 
 * REFERENCE LINE AND LOSS PAD
 * outer sections: 0.654 nH between rs (138 fF of SPDT and wire) and r1, 52.5 Ohm
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 144 fF each: 135 fF of MIM, 5 fF of wire and 4 fF of the shunt resistor
 * reference match -30.9 dB, loss 0.01 dB below the delay arm's at 3 GHz (bits, tt)
-xlr1 rs r1 ttd_coil lc=0.654n
+xlr1 rs r1 ttd_coil lc=0.4594n
 xlr2 r1 r1p ttd_coil lc=0.5n
 xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C
-xlr3 r2 re ttd_coil lc=0.654n
+xlr3 r2 re ttd_coil lc=0.4594n
+xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
+xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
 xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
@@ -79,58 +81,60 @@ cw_r2 r2 VSS 5f
 .subckt ttd_bit_b5 IN OUT SEL SEL_B VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms for a match of -27.6 dB (bits, tt)
-xlin IN com_in ttd_coil lc=0.6457n
-xlout com_out OUT ttd_coil lc=0.6457n
-xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=783
-xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=783
+xlin IN com_in ttd_coil lc=0.3213n
+xlout com_out OUT ttd_coil lc=0.3213n
+xsw_in com_in ds rs SEL SEL_B VSS ttd_spdt_well rpad=720
+xsw_out com_out de re SEL SEL_B VSS ttd_spdt_well rpad=720
 
 * DELAY ARM, 16 SECTIONS
 * step -0.02 ps at 2 GHz and +0.18 ps at 4 GHz, 0.34 ps flat (bits, tt), midway between the corners'
 * errors of +5.62 / +7.23 ps (slow_cold) and -6.33 / -6.27 ps (fast_hot)
 * Inner sections are 50.2 Ohm and 7.5 ps.
-xld1 ds m1 ttd_coil lc=0.7887n
-xld2 m1 m2 ttd_coil lc=0.3826n
-xld3 m2 m3 ttd_coil lc=0.3758n
-xld4 m3 m4 ttd_coil lc=0.3758n
-xld5 m4 m5 ttd_coil lc=0.3758n
-xld6 m5 m6 ttd_coil lc=0.3758n
-xld7 m6 m7 ttd_coil lc=0.3758n
-xld8 m7 m8 ttd_coil lc=0.3758n
-xld9 m8 m9 ttd_coil lc=0.3758n
-xld10 m9 m10 ttd_coil lc=0.3758n
-xld11 m10 m11 ttd_coil lc=0.3758n
-xld12 m11 m12 ttd_coil lc=0.3758n
-xld13 m12 m13 ttd_coil lc=0.3758n
-xld14 m13 m14 ttd_coil lc=0.3758n
-xld15 m14 m15 ttd_coil lc=0.3826n
-xld16 m15 de ttd_coil lc=0.7887n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm10 m10 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm11 m11 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm12 m12 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm13 m13 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm14 m14 VSS sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+xld1 ds m1 ttd_coil lc=0.7890n
+xld2 m1 m2 ttd_coil lc=0.2094n
+xld3 m2 m3 ttd_coil lc=0.3653n
+xld4 m3 m4 ttd_coil lc=0.3653n
+xld5 m4 m5 ttd_coil lc=0.3653n
+xld6 m5 m6 ttd_coil lc=0.3653n
+xld7 m6 m7 ttd_coil lc=0.3653n
+xld8 m7 m8 ttd_coil lc=0.3653n
+xld9 m8 m9 ttd_coil lc=0.3653n
+xld10 m9 m10 ttd_coil lc=0.3653n
+xld11 m10 m11 ttd_coil lc=0.3653n
+xld12 m11 m12 ttd_coil lc=0.3653n
+xld13 m12 m13 ttd_coil lc=0.3653n
+xld14 m13 m14 ttd_coil lc=0.3653n
+xld15 m14 m15 ttd_coil lc=0.2094n
+xld16 m15 de ttd_coil lc=0.7890n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm10 m10 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm11 m11 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm12 m12 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm13 m13 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm14 m14 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
 
 * REFERENCE LINE AND LOSS PAD
 * outer sections: 0.64 nH between rs (138 fF of SPDT and wire) and r1, 52.1 Ohm
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 143 fF each: 135 fF of MIM, 5 fF of wire and 2 fF of the shunt resistor
 * reference match -28.0 dB, loss 0.05 dB below the delay arm's at 3 GHz (bits, tt)
-xlr1 rs r1 ttd_coil lc=0.64n
+xlr1 rs r1 ttd_coil lc=0.4441n
 xlr2 r1 r1p ttd_coil lc=0.5n
 xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C
-xlr3 r2 re ttd_coil lc=0.64n
+xlr3 r2 re ttd_coil lc=0.4441n
+xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
 xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
