@@ -3,9 +3,10 @@ Coarse reference arms as 50-75-50 Ohm lines
 
 The reference arm of b4 and b5 is a lumped line of three sections between the two SPDTs. The middle section
 is 75 Ohm by its own coil and capacitance, and the two outer sections, which hold the SPDT's arm capacitance,
-match it to the 50 Ohm ports. The matched loss pad sits in the middle section.
+match it to the 50 Ohm ports. The matched loss pad sits in the middle section. The tables below are for the
+SPDT with its body floated in an isolated p-well (``ttd_spdt_well``).
 
-.. list-table:: Reference line sections (element values, the SPDT's arm node from an AC probe of one SPDT at tt, not kept)
+.. list-table:: Reference line sections (element values, schematic)
    :header-rows: 1
 
    * - Section
@@ -14,36 +15,38 @@ match it to the 50 Ohm ports. The matched loss pad sits in the middle section.
      - Impedance, Ohm
      - Delay, ps
    * - b4 outer (rs to r1, r2 to re)
-     - 0.654
-     - 138 at rs, 99.6 at r1
-     - 52.5
-     - 12.5
+     - 0.459
+     - 165 at rs, 99.6 at r1
+     - 41.7
+     - 11.0
    * - b4 middle (r1 to r2)
      - 0.5
      - 44.4 at r1 and at r2
      - 75.0
      - 6.7
    * - b5 outer
-     - 0.64
-     - 138 at rs, 98.1 at r1
-     - 52.1
-     - 12.3
+     - 0.444
+     - 159 at rs, 98.6 at r1
+     - 41.5
+     - 10.7
    * - b5 middle
      - 0.5
      - 44.4 at r1 and at r2
      - 75.0
      - 6.7
 
-Nodes r1 and r2 hold 144 fF in b4 (135 fF of MIM, 5 fF of wire and 4 fF of the shunt pad resistor's plate)
-and 143 fF in b5, so each is shared as 44.4 fF for the middle section and the rest for the outer one. The
-SPDT puts 128 fF on its on arm (with COM held at AC ground, Ron 3.8 Ohm), and rs carries 10 fF of wire besides.
-The outer sections are slightly capacitive against 50 Ohm, which cancels the excess inductance of the 75 Ohm
-section, and the whole arm with its SPDTs and half links meets the first-order match (the sum of L equals
-Z0 squared times the sum of C).
+The SPDT puts 112 fF on its on arm with COM at AC ground, 119 fF at slow_cold and 107 fF at fast_hot
+(``spdt_cap``, schematic, run with the SPDT instanced as ``ttd_spdt_well``), against 128 fF for the SPDT with
+its body at VSS. rs carries that, 10 fF of wire and a MIM of 43 fF (b4) or 37 fF (b5). Nodes r1 and r2 hold
+144 fF in b4 (135 fF of MIM, 5 fF of wire and 4 fF of the shunt pad resistor's plate) and 143 fF in b5, so each
+is shared as 44.4 fF for the middle section and the rest for the outer one. The outer sections came out near
+42 Ohm rather than 52 Ohm. Restoring the old 138 fF at rs with a 16 fF MIM and the old coils left the
+reference state at -17.5 dB (b4) and -17.9 dB (b5) (``bits``, tt, trial not kept), and the match was then set
+by a search over the link coils, COM pads, delay-arm ends, outer coils and rs MIMs at tt (not kept).
 
 The pad is unchanged: a series res_generic_po of 1.93 Ohm (b4) or 4.59 Ohm (b5) at 27 C between the middle
-coil and r2, and res_high_po shunts at r1 and r2. It leaves the delay arm 0.01 dB (b4) and 0.05 dB (b5) lossier
-than the reference arm at 3 GHz (``bits``, tt).
+coil and r2, and res_high_po shunts at r1 and r2. The delay arm is 0.003 dB (b4) less and 0.04 dB (b5) more
+lossy than the reference arm at 3 GHz (``bits``, tt).
 
 Cause
 -----
@@ -67,10 +70,14 @@ the band (``bits``, tt, trial runs not kept, made without the sign-off's ngspice
 ds and de. The link coils and COM pads were set again with the arms for the match. The delay arms were
 centred last, each step midway between its slow_cold and fast_hot errors.
 
+With the body floated the SPDT's arm capacitance fell to 112 fF, and every section next to a switch was set
+again. The delay arms' end MIMs are now 47 fF (b4) and 51 fF (b5), their end coils 0.375 and 0.789 nH, and
+b5's inner sections 7.3 ps at 50.2 Ohm.
+
 Figures
 -------
 
-.. list-table:: b4 and b5 as two-ports (``bits``, schematic)
+.. list-table:: b4 and b5 as two-ports on the floated-body SPDT (``bits``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -81,29 +88,30 @@ Figures
      - b5 step error at 2 / 4 GHz, ps
      - b5 flatness, ps
    * - tt
-     - -27.6
-     - -0.09 / +0.02
-     - 0.11
-     - -27.6
-     - -0.02 / +0.18
-     - 0.34
+     - -28.1
+     - -0.16 / +0.25
+     - 0.41
+     - -26.3
+     - +0.11 / +0.16
+     - 0.20
    * - slow_cold
-     - -24.7
-     - +3.03 / +3.52
-     - 0.61
-     - -24.3
-     - +5.62 / +7.23
-     - 1.65
+     - -22.3
+     - +2.96 / +3.34
+     - 0.63
+     - -23.2
+     - +5.76 / +7.37
+     - 1.61
    * - fast_hot
-     - -23.8
-     - -3.50 / -3.26
-     - 0.24
-     - -24.0
-     - -6.33 / -6.27
-     - 0.25
+     - -22.8
+     - -3.58 / -2.70
+     - 0.88
+     - -24.2
+     - -6.20 / -6.20
+     - 0.42
 
-The reference states match to -30.9 dB (b4) and -28.0 dB (b5) at tt, and the delay states set the figures
-above.
+b4's step sits 0.01 ps and b5's 0.18 ps above the midpoint of their slow_cold and fast_hot errors. The
+reference states match to -28.1 dB (b4) and -29.5 dB (b5) at tt. The reference loss of b4 and b5 at 4 GHz is
+2.15 and 2.33 dB at tt (``bits``).
 
 .. list-table:: Whole line (``states``, extracted core)
    :header-rows: 1
@@ -116,41 +124,37 @@ above.
      - il_ref_4ghz_db
      - b4 / b5 flatness, ps
    * - tt
-     - 0.656
-     - 0.36
-     - 22.6
-     - 25.0
-     - 14.01
-     - 0.41 / 0.63
+     - 1.86
+     - 0.33
+     - 16.4
+     - 18.2
+     - 13.49
+     - 1.09 / 0.94
    * - slow_cold
-     - 7.99
-     - 0.35
-     - 20.5
-     - 23.3
-     - 13.65
-     - 1.25 / 1.33
+     - 7.64
+     - 0.41
+     - 14.7
+     - 16.3
+     - 12.83
+     - 1.82 / 4.43
    * - fast_hot
-     - 7.86
-     - 0.39
-     - 23.3
-     - 23.1
-     - 15.02
-     - 0.31 / 0.75
-
-Every row of the specification that held before still holds. The cascade of the bit runs (``bits``) gives
-the same figures within 0.003 ps and 0.02 dB.
+     - 7.83
+     - 0.45
+     - 17.5
+     - 19.9
+     - 14.94
+     - 0.94 / 1.20
 
 Open points
 -----------
 
-- In the line b4 is flat to 0.41 ps and b5 to 0.63 ps at tt, against 0.24 and 0.56 ps with the old arms and
-  budgets of 0.4 and 0.6 ps. The excess is interaction ripple of about 0.2 ps with the neighbours. A bounded
-  search over the link coils and COM pads traded it against the RMS error at tt and gained nothing (not
-  kept).
-- At slow_cold the RMS error is 7.99 ps against 7.19 ps with the old arms, because b5's step grows 1.6 ps
-  across the band there (0.86 ps before). Over 2 to 4 GHz b5's delay arm rises 2.40 ps at slow_cold and
-  1.21 ps at tt, as its end reflections grow with the cap corner. The new reference line rises 0.79 and
-  1.01 ps, while the old single-section arm rose 1.86 and 1.75 ps and so followed the delay arm
-  (``bits``, slow_cold and tt). A three-corner search over the delay arms' end sections did not reduce it
-  (not kept). The row was already out of reach at this corner.
-- b4 matches to -23.8 dB at fast_hot, 0.2 dB short of the -24 dB budget for every corner.
+- In the line b4 is flat to 1.09 ps and b5 to 0.94 ps at tt, against budgets of 0.4 and 0.6 ps, and the RMS
+  error at tt is 1.86 ps against 0.66 ps on the SPDT with its body at VSS. As two-ports both bits meet their
+  budgets at tt (0.41 and 0.20 ps), so the excess is interaction with the neighbours, whose reflections the
+  new switch changed. b2's step is 1.32 ps flat in the line at tt against 0.38 ps before b4 and b5 were set
+  again. The search that set the bits ran on the bits alone; a search on the whole line at tt was started and
+  stopped unfinished (not kept).
+- b4 matches to -22.3 dB at slow_cold and -22.8 dB at fast_hot, and b5 to -23.2 dB at slow_cold, short of the
+  -24 dB budget for every corner. b5 matches to -26.3 dB at tt, short of -28 dB.
+- At slow_cold and fast_hot the RMS error stays near 7.7 ps, as before; the row was already out of reach at
+  those corners.
