@@ -95,3 +95,7 @@ At slow_cold b5 is 0.89 ps flat, over its budget, as the cap corner stretches it
 The tables above belong to the first reference arm, a single pi-section of about 28 ps. The arms are now
 50-75-50 Ohm lines with the same pad, and their figures are in the note on coarse reference arms as
 50-75-50 Ohm lines.
+
+On the SPDT with its body floated in an isolated p-well the pad is unchanged. The delay arm is then 0.003 dB
+less (b4) and 0.04 dB more (b5) lossy than the reference arm at 3 GHz (``bits``, tt, schematic), and the loss
+spread of the whole line is 0.33, 0.41 and 0.45 dB at tt, slow_cold and fast_hot (``states``, extracted core).
