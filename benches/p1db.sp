@@ -25,7 +25,8 @@ set wr_singlescale
 set wr_vecnames
 * JUNCTION CURRENTS OF B4'S INPUT SPDT
 * BSIM4's ibd and ibs are the drain- and source-to-body diode currents, forward positive, and id
-* of the well diode is the floated p-well's own junction to the deep n-well at VSS. The post takes
+* of the well diode less its capcur is the floated p-well's junction to the deep n-well at VSS, since
+* ngspice's diode id includes the charging current of the junction capacitance. The post takes
 * the highest input power whose peak stays below 10 uA as the maximum input.
 save src rf_out
 save @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_a1.msky130_fd_pr__nfet_01v8[ibs]
@@ -38,7 +39,7 @@ save @m.xdut.xb4.xsw_in.xsw.xms_b3.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw
 save @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xms_b4.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
-save @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+save @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[capcur]
 let index = 0
 * available power in dBm; each level runs 20 ns so the gate and bias nodes settle
 foreach dbm -10 -6 -3 0 2 4 6 8 10 12 14 16
@@ -66,7 +67,7 @@ foreach dbm -10 -6 -3 0 2 4 6 8 10 12 14 16
   let shunt_a_source = @m.xdut.xb4.xsw_in.xsw.xmh_a.msky130_fd_pr__nfet_01v8[ibs]
   let shunt_b_drain = @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibd]
   let shunt_b_source = @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibs]
-  let well = @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+  let well = @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] - @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[capcur]
   if index < 10
     set fname = p1db_0{$&index}.dat
   else
