@@ -28,6 +28,23 @@ The onset is 10 uA for two reasons:
 - Near the onset the current rises a decade every 0.9 to 1.8 dB (slow_cold to fast_hot), so an onset of
   1 uA or 100 uA would move the maximum by about that much, and a finer choice carries no meaning.
 
+Floated body
+------------
+
+The SPDTs now sit in isolated p-wells with their bodies floated through 20 kOhm, and the p1db bench probes the
+four series groups of each arm, both shunts, and the p-well's own junction to the deep n-well. ngspice's diode
+``id`` includes the charging current of the junction capacitance (162 uA at -10 dBm here), so the bench takes
+``id`` less ``capcur`` for the well. On the floated body the drain and source junctions stay far from
+conduction up to 4 dBm: the highest is the source junction of the off series group (``series_b1_source``) at
+0.10 pA at -10 dBm and 20 pA at 4 dBm (``p1db``, tt, extracted core), against 0.21 uA at 4 dBm with the body at
+VSS, because the floated body follows the swing.
+
+At 6 dBm and above the transient stops with a timestep too small at b4's input body node
+(``xdut.xb4.xsw_in.body``), so ``p1db`` on the floated body gives neither ``ip1db_dbm`` nor
+``max_input_dbm`` and the row fails. The gain up to 4 dBm is -13.28 to -13.30 dB, so compression has not
+begun there. Whether the p-well junction conducts first is not known yet, since the run that saved the well
+current took its ``id`` with the charging current. The figures below belong to the SPDT with its body at VSS.
+
 Figures
 -------
 
