@@ -21,6 +21,9 @@ a line that settles in 0.5 ns (synthetic transients of the unit tests), which is
 Figures
 -------
 
+The figures below belong to the SPDT with its body at VSS. The function bench follows the gate nodes inside
+``ttd_spdt_well`` now, and its runs on the floated-body switch are not finished.
+
 .. list-table:: Code changes of the whole line (``function``, extracted core)
    :header-rows: 1
 
