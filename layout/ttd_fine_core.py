@@ -61,6 +61,8 @@ BODY_ROW = -10.5  # body resistor, between the select lines and the VSS bus
 GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
 GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
 MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
+VDD_RAIL = (10.2, 11.0)  # met2 along the core, under the MIM tabs, tying every n-well ring to VDD
+VDD_TAP = (0.65, 1.06)  # n-tap in the ring's end, its nsdm 0.4 um from the shunt device's nsdm
 
 # ISOLATED P-WELL
 # Each SPDT sits in a hole of an n-well ring over its own deep n-well. The ring's inner edge keeps
@@ -84,11 +86,14 @@ assert RPAD_TOP + 2.1 + 0.11 <= RING[0] - 0.2, "COM pad head runs into the n-wel
 assert GATE_ROW + RPM_HALF <= RING[0] - 0.3, "gate resistors run into the n-well ring"
 assert SEL_B_BUS[0] - 0.5 >= BODY_ROW + RPM_HALF and BODY_ROW - RPM_HALF >= VSS_BUS[1] + 0.5, \
     "body resistor must sit between the select lines and the VSS bus"
+assert VDD_RAIL[0] - VSS_RAIL[1] >= 0.5, "VDD rail on the VSS rail"
+assert VDD_TAP[0] - WELL_CLEARANCE >= 0.18 and VDD_TAP[1] - VDD_TAP[0] >= 0.41, "VDD tap out of the ring"
 assert RING[0] < COM_BUS[1] and BODY_BUS[0] > 0 and BODY_BUS[1] < GROUND_VIA[1], \
     "COM bus must cross the ring, body bus must stay within the finger row"
 for node, mim_side in MIM_SIDE.items():
     slot = MID_SLOT if node.endswith("M") else ARM_SLOT
     assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > GROUND[1], f"ground strap under {node}"
+    assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > VDD_RAIL[1], f"VDD rail under {node}"
 
 
 def snap(value):
@@ -315,7 +320,7 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     hole = shunt_end + WELL_CLEARANCE
     dnwell = max(hole + RING_INSIDE, strap[1])
     ring = dnwell + RING_OUTSIDE
-    assert strap[0] + 0.095 - hole >= 0.18 and ring - strap[0] - 0.505 >= 0.18, "ring tap out of the ring"
+    assert ring - strap[1] >= 0.4, "VSS strap off the ring"
 
     # series device in groups of ten fingers, drains up to the arm bus, sources down to COM,
     # with a body tap in every gap and one between the series and shunt devices
@@ -364,10 +369,18 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     side.box("met1", inner - 0.25, ARM_BUS[1] - 0.1, inner + 0.25, BIAS_ROW)
     side.box("met1", outer - 0.25, BIAS_ROW, outer + 0.25, VSS_RAIL[0] + 0.1)
 
-    # n-tap of the ring on the VSS strap, which also lands the shunt sources on the met5 ground
-    tap(side, strap[0] + 0.095, -1.0, strap[0] + 0.505, FINGER, "nsdm")
+    # VSS strap, which lands the shunt sources on the met5 ground
     side.box("met1", strap[0], VSS_BUS[0], strap[1], VSS_RAIL[1])
     ground_via(side, sum(strap) / 2, 0, FINGER)
+
+    # n-tap of the ring between the shunt device and the VSS strap, up in met2 to the VDD rail, so
+    # that the p-well junction to the deep n-well is reverse biased by the supply
+    vdd_tap = (shunt_end + VDD_TAP[0], shunt_end + VDD_TAP[1])
+    assert vdd_tap[0] - hole >= 0.18 and strap[0] - vdd_tap[1] >= 0.3, "VDD tap off the ring's end"
+    tap(side, vdd_tap[0], 0, vdd_tap[1], FINGER, "nsdm")
+    side.box("met1", vdd_tap[0], 0, vdd_tap[1], FINGER)
+    cuts(side, "via1", vdd_tap[0], FINGER - 1.0, vdd_tap[1], FINGER, 0.15, 0.17, 0.085)
+    side.box("met2", vdd_tap[0], FINGER - 1.0, vdd_tap[1], VDD_RAIL[1])
     return ring, taps[0]
 
 
@@ -383,6 +396,7 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     tap(centre, 1.1 - edge, VSS_BUS[0] + 0.195, edge - 1.1, VSS_BUS[1] - 0.195)
     body_tap(centre, 0)
     core.pin("met5", "VSS", axis, sum(GROUND) / 2)
+    core.pin("met2", "VDD", axis, sum(VDD_RAIL) / 2)
 
     # body resistor, 0.35 x 19.13, from the first gap's body tap down in met3 to the VSS bus
     inner, outer = resistor(centre, drop - 1.05, BODY_ROW, 0.35, 19.13)
@@ -443,6 +457,7 @@ def draw():
     left, right = first - edge, last + edge
     core.box("met1", left, VSS_BUS[0], right, VSS_BUS[1])
     core.box("met1", left, VSS_RAIL[0], right, VSS_RAIL[1])
+    core.box("met2", left, VDD_RAIL[0], right, VDD_RAIL[1])
 
     # met5 ground strap beside the MIMs, which every tap, shunt source and bottom plate reaches by vias
     core.box("met5", left - 1.0, GROUND[0], right + 1.0, GROUND[1])
