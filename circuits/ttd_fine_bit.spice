@@ -3,40 +3,40 @@
 
 * B0 COILS
 .subckt ttd_fine_coils_b0 LIN IN OUT LOUT DS DE RS RE
-xlin LIN IN ttd_coil lc=0.4929n
-xlout OUT LOUT ttd_coil lc=0.4929n
-xld DS DE ttd_coil lc=1.5068n
-xlr RS RE ttd_coil lc=1.3641n
+xlin LIN IN ttd_coil lc=0.226n
+xlout OUT LOUT ttd_coil lc=0.226n
+xld DS DE ttd_coil lc=1.0132n
+xlr RS RE ttd_coil lc=0.8723n
 .ends ttd_fine_coils_b0
 
 * B1 COILS
 .subckt ttd_fine_coils_b1 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.6159n
-xlout OUT LOUT ttd_coil lc=0.6159n
-xld1 DS DM ttd_coil lc=0.9664n
-xld2 DM DE ttd_coil lc=0.9664n
-xlr1 RS RM ttd_coil lc=0.7433n
-xlr2 RM RE ttd_coil lc=0.7433n
+xlin LIN IN ttd_coil lc=0.2475n
+xlout OUT LOUT ttd_coil lc=0.2475n
+xld1 DS DM ttd_coil lc=0.7165n
+xld2 DM DE ttd_coil lc=0.7165n
+xlr1 RS RM ttd_coil lc=0.5608n
+xlr2 RM RE ttd_coil lc=0.5608n
 .ends ttd_fine_coils_b1
 
 * B2 COILS
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.7448n
-xlout OUT LOUT ttd_coil lc=0.7448n
-xld1 DS DM ttd_coil lc=1.1321n
-xld2 DM DE ttd_coil lc=1.1321n
-xlr1 RS RM ttd_coil lc=0.7364n
-xlr2 RM RE ttd_coil lc=0.7364n
+xlin LIN IN ttd_coil lc=0.3371n
+xlout OUT LOUT ttd_coil lc=0.3371n
+xld1 DS DM ttd_coil lc=0.9051n
+xld2 DM DE ttd_coil lc=0.9051n
+xlr1 RS RM ttd_coil lc=0.5839n
+xlr2 RM RE ttd_coil lc=0.5839n
 .ends ttd_fine_coils_b2
 
 * B3 COILS
 .subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.4051n
-xlout OUT LOUT ttd_coil lc=0.4051n
-xld1 DS DM ttd_coil lc=1.4789n
-xld2 DM DE ttd_coil lc=1.4789n
-xlr1 RS RM ttd_coil lc=0.8593n
-xlr2 RM RE ttd_coil lc=0.8593n
+xlin LIN IN ttd_coil lc=0.4092n
+xlout OUT LOUT ttd_coil lc=0.4092n
+xld1 DS DM ttd_coil lc=1.1292n
+xld2 DM DE ttd_coil lc=1.1292n
+xlr1 RS RM ttd_coil lc=0.5161n
+xlr2 RM RE ttd_coil lc=0.5161n
 .ends ttd_fine_coils_b3
 
 * FINE BITS IN LINE

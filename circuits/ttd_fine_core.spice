@@ -6,14 +6,14 @@
 * fine chain: 0.08 ps at tt (core, extracted), 0.49, 0.77 and 0.23 ps at tt, slow_cold and fast_hot
 * (mismatch, 3 sigma). Alone the bit is flat to 0.29 ps but matches only to -13.9 dB (bits, tt)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=852
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=852
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=600
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=600
 * delay arm ends, 41 fF
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
 * reference arm ends, 13 fF
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
@@ -21,14 +21,14 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 * extracted), 0.25, 0.62 and 0.45 ps at tt, slow_cold and fast_hot (mismatch, 3 sigma); alone it
 * matches to -12.7 dB (bits, tt)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=462
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=462
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=554
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=554
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.69 l=11.69
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
@@ -36,14 +36,14 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
 * extracted); 0.57 and 0.68 ps at tt and slow_cold but 1.26 ps at fast_hot (mismatch, 3 sigma).
 * Alone it is 1.2 ps short and matches to -13.4 dB (bits, tt)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=659
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=659
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=10.84 l=10.84
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=537
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=537
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=13.33 l=13.33
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
@@ -52,13 +52,13 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 * the reference mid node needs no MIM of its own
 * 344 Ohm pads trade a little loss for match at the cap corners (-14.3 dB at tt, bits)
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=344
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=344
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=15.33 l=15.33
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=543
+xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=543
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 .ends ttd_fine_b3
 
 * CORE

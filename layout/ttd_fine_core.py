@@ -6,14 +6,14 @@ import klayout.db as db
 # Square cap_mim_m3_1 side in um at each coil terminal, equal to the schematic of ttd_fine_core.
 # 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
 MIM_SIDE = {
-    "B0_DS": 4.38, "B0_DE": 4.38, "B0_RS": 2.39, "B0_RE": 2.39,
-    "B1_DS": 1.76, "B1_DM": 8.24, "B1_DE": 1.76, "B1_RS": 1.14, "B1_RM": 5.55, "B1_RE": 1.14,
-    "B2_DS": 4.18, "B2_DM": 10.84, "B2_DE": 4.18, "B2_RS": 5.44, "B2_RM": 2.88, "B2_RE": 5.44,
-    "B3_DS": 3.39, "B3_DM": 15.33, "B3_DE": 3.39, "B3_RS": 4.56, "B3_RM": 0, "B3_RE": 4.56,
+    "B0_DS": 5.54, "B0_DE": 5.54, "B0_RS": 3.99, "B0_RE": 3.99,
+    "B1_DS": 2.06, "B1_DM": 11.69, "B1_DE": 2.06, "B1_RS": 2.7, "B1_RM": 8.47, "B1_RE": 2.7,
+    "B2_DS": 5.91, "B2_DM": 13.33, "B2_DE": 5.91, "B2_RS": 7.84, "B2_RM": 2.81, "B2_RE": 7.84,
+    "B3_DS": 8.0, "B3_DM": 15.15, "B3_DE": 8.0, "B3_RS": 7.94, "B3_RM": 0, "B3_RE": 7.94,
 }
 
 # COM pad length from the schematic's l = (rpad - 137) / 115
-RPAD = {0: 852, 1: 462, 2: 659, 3: 344}
+RPAD = {0: 600, 1: 554, 2: 537, 3: 543}
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
