@@ -5,8 +5,11 @@ KHUDEL body: tied and floated switch bodies swept on one SPDT and on the whole l
 * tied: every switch instance's bulk to VSS through its own rtie, on top of the kit's own body
 * network; the smallest point (10 mOhm) stands for none added.
 * floated: every bulk of one SPDT on the isolated p-well's node, that node to VSS through rwell,
-* with the p-well's junction to the deep n-well (held at VSS) at the drawn well's size.
+* with the p-well's junction to the deep n-well (held at VDD) at the drawn well's size.
 .param rtie=0.01 rwell=0.01
+
+* The SPDT of the fine bits has no VDD port, so the well diode reaches the supply as a global node.
+.global vdd
 
 * SPDT WITH ITS BODY NETWORK
 * Defined ahead of the circuit files, so that every bit of this deck uses it: ngspice keeps the
@@ -34,7 +37,7 @@ xrtie_b4 bb4 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
 xrtie_ha bha BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
 xrtie_hb bhb BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
 xrwell BODY VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
-xwell BODY VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
+xwell BODY vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
 xrga SEL_A ga VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgb SEL_B gb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
@@ -44,7 +47,7 @@ xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 
-.subckt ttd_spdt_well COM A B SEL_A SEL_B VSS rpad=660
+.subckt ttd_spdt_well COM A B SEL_A SEL_B VDD VSS rpad=660
 xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
 .ends ttd_spdt_well
 
@@ -83,9 +86,9 @@ xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_
 .ends body_chain
 
 .subckt body_line RF_IN RF_OUT D0 D1 D2 D3 D4 D5 VDD VSS
-xb4 RF_IN j40 sel4 sel_b4 VSS ttd_bit_b4
+xb4 RF_IN j40 sel4 sel_b4 VDD VSS ttd_bit_b4
 xfine j40 j35 sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 VSS body_chain
-xb5 j35 RF_OUT sel5 sel_b5 VSS ttd_bit_b5
+xb5 j35 RF_OUT sel5 sel_b5 VDD VSS ttd_bit_b5
 xdrv0 D0 sel0 sel_b0 VDD VSS ttd_driver
 xdrv1 D1 sel1 sel_b1 VDD VSS ttd_driver
 xdrv2 D2 sel2 sel_b2 VDD VSS ttd_driver

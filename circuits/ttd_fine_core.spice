@@ -2,24 +2,21 @@
 * A arms carry the delay, B arms the reference. Each MIM top plate faces the RF node.
 
 * B0 SHARE, 3.125 PS
-* one pi-section per arm; MIM sides, coils and half links trimmed on the isolated-p-well core in the
-* fine chain: 0.08 ps at tt (core, extracted), 0.49, 0.77 and 0.23 ps at tt, slow_cold and fast_hot
-* (mismatch, 3 sigma). Alone the bit is flat to 0.29 ps but matches only to -13.9 dB (bits, tt)
+* one pi-section per arm; COM pads, MIM sides, coils and half links matched with the deep n-well at
+* VDD: -44.1, -35.1 and -32.4 dB at tt, slow_cold and fast_hot, step within 0.13 ps at tt (bits,
+* extracted); 0.14 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=600
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=600
-* delay arm ends, 41 fF
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
-* reference arm ends, 13 fF
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, trimmed in the fine chain against all three corners: 0.41 ps at tt (core,
-* extracted), 0.25, 0.62 and 0.45 ps at tt, slow_cold and fast_hot (mismatch, 3 sigma); alone it
-* matches to -12.7 dB (bits, tt)
+* two pi-sections per arm, matched to -44.2, -30.4 and -30.7 dB at tt, slow_cold and fast_hot, step
+* within 0.10 ps at tt (bits, extracted); 0.12 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=554
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=554
@@ -32,9 +29,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* trimmed in the fine chain at tt, where a 1.5 ps ripple across the band sets its error: 0.76 ps (core,
-* extracted); 0.57 and 0.68 ps at tt and slow_cold but 1.26 ps at fast_hot (mismatch, 3 sigma).
-* Alone it is 1.2 ps short and matches to -13.4 dB (bits, tt)
+* matched to -40.6, -27.8 and -29.0 dB at tt, slow_cold and fast_hot, step within 0.08 ps at tt and
+* moved +0.93 and -0.85 ps by the cap corners (bits, extracted); 0.10 ps in the fine chain (core, tt)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=537
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=537
@@ -47,10 +43,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
-* matched arms, the delay arm's scale centring the step between the cap corners in the fine chain
-* (2.73 ps long at slow_cold, 2.72 ps short at fast_hot, core, extracted) and 0.88 ps at tt;
-* the reference mid node needs no MIM of its own
-* 344 Ohm pads trade a little loss for match at the cap corners (-14.3 dB at tt, bits)
+* matched to -36.7, -26.0 and -28.5 dB at tt, slow_cold and fast_hot; two sections leave a 1.3 ps
+* ripple across the band, -0.50 to +0.78 ps at tt (bits, extracted), 0.82 ps in the fine chain
+* (core, tt). The reference mid node needs no MIM of its own
 .subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=543
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=543

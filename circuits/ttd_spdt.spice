@@ -37,8 +37,9 @@ xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * BODY
 * Every device sits in one isolated p-well over a deep n-well held at VDD, and the well reaches VSS
-* only through this 20 kOhm resistor, 13 times 1/(wC) of the p-well's 50.6 fF to VSS at 2 GHz (extracted
-* core). The line's loss levels out from 10 kOhm up, 13.89 dB on code 0 at 4 GHz (body, tt, schematic)
+* only through this 20 kOhm resistor, 13 times 1/(wC) at 2 GHz of the p-well's 45.4 fF to VDD and
+* 5.2 fF to VSS (extracted core, deep n-well at VDD). The line's
+* loss levels out from 10 kOhm up, 12.43 dB on code 0 at 4 GHz (body, tt, schematic)
 xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 

@@ -7,8 +7,8 @@ of ten fingers is split again into devices of ten, as the schematic holds each s
 body taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
 net is kept as extracted, with every capacitor. That includes each SPDT's isolated p-well, on which
 Magic lands the bulks of all its devices and the body resistor, and its capacitance to the deep
-n-well (Magic's 120 aF per um2 of p-well over deep n-well, about 45 fF an SPDT, in the wiring
-capacitor from the body net to VSS, since the deep n-well is tied to VSS through its ring).
+n-well (Magic's 120 aF per um2 of p-well over deep n-well, 45.4 fF an SPDT, in the wiring
+capacitor from the body net to VDD, since the deep n-well is tied to the VDD rail through its ring).
 
 Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, its default met4 to
 met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1

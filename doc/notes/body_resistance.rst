@@ -4,8 +4,8 @@ Switch body
 Every switch of an SPDT sits in one isolated p-well, and the well is the SPDT's body node. A deep
 n-well lies under the SPDT's devices, an n-well ring around it is tapped to VSS, and the p-well reaches
 VSS only through a 20 kOhm res_high_po (0.35 by 19.13 um, as the arm bias resistors). The deep n-well is
-held at VSS, so the well junction sits at zero bias, the core needs no supply pin and no supply noise
-reaches the body. The drawn p-well of each SPDT is 63.94 by 5.8 um (370.9 um2, 139.5 um of perimeter),
+held at VDD by a met2 rail that taps every n-well ring, so the well junction is reverse biased by the
+supply. The drawn p-well of each SPDT is 63.94 by 5.8 um (370.9 um2, 139.5 um of perimeter),
 and ttd_spdt_well carries that junction as the kit's pw2dn diode for the schematic users.
 
 The kit's nfet_01v8 holds a body network of fixed 50 Ohm resistors per instance (rbodymod = 1), not
@@ -23,10 +23,11 @@ the schematic of the fine core. It has two options:
 - tied: a kit poly resistor (res_generic_po) from the bulk of every switch instance to VSS. The 10 mOhm
   point stands for the model's own body.
 - floated: all ten devices of an SPDT on one body node, that node to VSS through the swept resistor,
-  with the p-well's junction to the deep n-well (pw2dn, 370.9 um2, 139.5 um) at zero bias.
+  with the p-well's junction to the deep n-well (pw2dn, 370.9 um2, 139.5 um) to VDD.
 
 Figures at 4 GHz, b3's step error as its largest magnitude over 2 to 4 GHz (``body`` at tt, schematic
-core, fine bits as retrimmed on the isolated-p-well core, coarse bits as on this branch).
+core with the deep n-well at VDD, fine bits as rematched on that core, coarse bits not yet re-centred
+on it).
 
 .. list-table:: Tied body, resistance added per instance
    :header-rows: 1
@@ -37,40 +38,40 @@ core, fine bits as retrimmed on the isolated-p-well core, coarse bits as on this
      - Code 63 loss, dB
      - b3 step error, ps
    * - 0
-     - 1.02
-     - 13.18
-     - 13.64
-     - 2.27
+     - 1.01
+     - 12.33
+     - 12.72
+     - 2.14
    * - 30
      - 1.10
-     - 14.39
-     - 14.86
-     - 2.48
+     - 13.32
+     - 13.74
+     - 1.75
    * - 100
      - 1.27
-     - 17.09
-     - 17.54
-     - 2.83
+     - 15.52
+     - 15.99
+     - 0.93
    * - 300
      - 1.58
-     - 22.99
-     - 23.17
-     - 2.98
+     - 20.26
+     - 20.65
+     - 0.79
    * - 1k
      - 1.52
-     - 26.59
-     - 25.73
-     - 3.86
+     - 22.52
+     - 22.38
+     - 1.91
    * - 3k
      - 1.08
-     - 21.51
-     - 20.48
-     - 9.00
+     - 17.67
+     - 17.71
+     - 3.24
    * - 10k
      - 0.84
-     - 17.40
-     - 16.84
-     - 8.12
+     - 14.19
+     - 14.67
+     - 2.55
 
 .. list-table:: Floated body, resistance from the p-well to VSS
    :header-rows: 1
@@ -81,57 +82,73 @@ core, fine bits as retrimmed on the isolated-p-well core, coarse bits as on this
      - Code 63 loss, dB
      - b3 step error, ps
    * - 300
-     - 0.99
-     - 16.70
-     - 16.74
-     - 2.31
+     - 1.02
+     - 15.21
+     - 15.55
+     - 1.25
    * - 1k
      - 0.87
-     - 14.71
-     - 14.91
-     - 2.29
+     - 13.25
+     - 13.72
+     - 1.43
    * - 3k
-     - 0.84
-     - 14.13
-     - 14.38
-     - 2.26
-   * - 10k
      - 0.83
-     - 13.95
-     - 14.22
-     - 2.25
+     - 12.67
+     - 13.18
+     - 1.51
+   * - 10k
+     - 0.82
+     - 12.49
+     - 13.01
+     - 1.54
    * - 20k
      - 0.82
-     - 13.89
-     - 14.17
-     - 2.25
+     - 12.43
+     - 12.96
+     - 1.55
    * - 30k
      - 0.82
-     - 13.89
-     - 14.17
-     - 2.25
+     - 12.43
+     - 12.96
+     - 1.55
    * - 100k
-     - 0.82
-     - 13.83
-     - 14.11
-     - 2.24
+     - 0.81
+     - 12.37
+     - 12.90
+     - 1.56
 
 A tied body loses most where its resistance meets 1 / (omega C) of the junctions, 300 Ohm to 1 kOhm. One
-SPDT then loses 0.56 dB more, and the line about 10 to 13 dB more, because the arm nodes see their
+SPDT then loses 0.5 dB more, and the line about 8 to 10 dB more, because the arm nodes see their
 junction capacitance through a resistor and the arms detune and reflect. A floated body has no such
-point: its loss falls as the resistor grows and levels out above 10 kOhm, 0.7 dB over the model's tied
-body on code 0 of the line. The b3 figure of the line is the same 2.25 ps for every floated value; it
-comes from b3 against the coarse bits, whose trim is not part of this sweep, and the fine chain alone
-gives 0.88 ps on b3 (``core`` at tt, extracted core).
+point: its loss falls as the resistor grows and levels out above 10 kOhm, 0.1 dB over the model's tied
+body on code 0 of the line. The line's b3 figure (1.55 ps at 20 kOhm) comes from b3 against the coarse
+bits, whose trim is not part of this sweep; the fine chain alone gives 0.82 ps on b3 (``core`` at tt,
+extracted core).
 
 Choice
 ------
 
-We float the body. The 20 kOhm resistor is 13 times 1 / (omega C) at 2 GHz of the p-well's 50.6 fF to
-VSS (1.57 kOhm; Magic's p-well to deep n-well capacitance and wiring, ``signoff extract`` of the drawn
-core), and the switches' own junctions load the body further, which lowers 1 / (omega C) more. The
+We float the body. The 20 kOhm resistor is 13 times 1 / (omega C) at 2 GHz of the p-well's 45.4 fF to
+VDD and 5.2 fF to VSS (1.57 kOhm; Magic's p-well to deep n-well capacitance and wiring, ``signoff
+extract`` of the drawn core), and the switches' own junctions load the body further, which lowers 1 / (omega C) more. The
 sweep is flat from 10 kOhm up, so 20 kOhm sits on the plateau with room for the resistor's corners. The
 resistor holds the body at VSS for DC, so the switches' thresholds are those of the model.
+
+Design failure: deep n-well at VSS
+----------------------------------
+
+The isolated p-wells were first drawn with the n-well rings tapped under the VSS strap, so the deep
+n-well sat at VSS and the p-well to deep n-well junction at zero bias.
+
+Cause. A floated body swings with the RF, and at zero bias a swing of one junction drop forward biases
+the well junction. The ``p1db`` bench at tt stopped with "Timestep too small" at the body node of b4
+from +6 dBm up.
+
+Fix. Every ring is tapped to a met2 VDD rail, off the VSS strap, so the junction is reverse biased by
+the supply. With the deep n-well at VDD the same bench ran to +14 dBm, with the line's gain -13.47,
+-13.51 and -14.21 dB at +6, +10 and +14 dBm (``p1db`` at tt, one run with the coarse bits not yet
+re-centred). The fine bits were rematched on the new extraction (see the note on the extracted wiring
+of the drawn core).
 
 Design failure: the tapped core
 -------------------------------

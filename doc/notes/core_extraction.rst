@@ -42,7 +42,9 @@ pad and body resistors, which carry no RF return.
 
 Each SPDT sits in its own isolated p-well (see the note on the switch body). A deep n-well lies under
 its devices, and an n-well ring, 1.55 um wide at the top and bottom and 2.05 um at the ends, overlaps the
-deep n-well's edge. The ring is tapped under each end's VSS strap, so the deep n-well is held at VSS.
+deep n-well's edge. Each end of the ring carries an n-tap between the shunt device and the VSS strap,
+which rises in met2 to a 0.8 um met2 VDD rail along the core (y = 10.2 to 11.0 um, under the MIM tabs),
+so the deep n-well is held at VDD. A VDD pin sits on the rail at the axis of each SPDT.
 The p-well inside the ring is 63.94 by 5.8 um. Its p-taps (one on the axis, one in each 2 um gap between
 the four ten-finger groups, one between the series and shunt devices) are joined by a met2 body bus,
 which drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below the select lines, whose other end
@@ -50,63 +52,113 @@ lands on the VSS bus. The SPDT pitch grew from 70 to 74 um to keep neighbouring 
 
 Magic lands the bulk of every device of an SPDT on that SPDT's p-well net (96 fingers each, named
 xbN_body_in and xbN_body_out after the join), with the body resistor's end. Its C-only extraction keeps
-the p-well to deep n-well capacitance (defaultoverlap pwell/dnwell, 120 aF/um2) as part of the wiring
-capacitor from the body net to VSS: 50.6 fF for each SPDT, of which 44.5 fF is the well itself. The
-body nets also pick up 13.9 fF from each COM bus and about 3.3 fF from each arm end, which crossed the
-p-substrate before (``signoff extract`` of the present layout).
+the p-well to deep n-well capacitance (defaultoverlap pwell/dnwell, 120 aF/um2) as the wiring capacitor
+from the body net to VDD, 45.4 fF for each SPDT, and 5.2 fF more goes from the body net to VSS. The
+body nets also pick up 13.9 fF from each COM bus and about 3.3 fF from each arm end. The arm bus and
+COM bus, which cross the ring, carry 1.6 and 2.4 fF to VDD (``signoff extract`` of the present layout).
 
 The tapped core that came before tied every tap to the met5 strap. Its taps' via stacks lay beside the
 end COM strips of each group and gave each COM node 11 fF more to VSS (17.3 fF against 6.0 fF), which
 the half links had been lengthened by 27.5 pH to absorb.
 
-Trim on the isolated-p-well core
---------------------------------
+Rematch with the deep n-well at VDD
+-----------------------------------
 
 Floating the bodies took the switches' junction capacitance off the ground side of the arm and COM
-nodes, so the untrimmed fine chain came out long on every bit: 1.25, 1.58, 2.85 and 2.93 ps on b0 to b3
-(``core`` at tt, extracted core of the present layout with the sizes of the tapped core).
+nodes. A first trim in the fine chain brought the steps back, but each bit alone then matched to only
+-12.7 to -14.3 dB (``bits`` at tt), because the COM pads and arm-end MIMs were still those sized with
+the junctions on ground, and the chain and the block runs disagreed by 1 to 3 ps.
 
-The bits were trimmed in the fine chain on the joined extraction. A throwaway search, not kept, scaled
-each bit's delay coils, reference coils, delay-arm MIM sides, reference-arm MIM sides and half links
-against the core bench at tt, and for b1 and b2 also at slow_cold and fast_hot. b3's delay arm was then
-scaled by 1.2% in coil and 0.6% in MIM side to centre it between slow_cold and fast_hot. The sides are
-in the schematic and in the layout script's MIM table, which are equal.
+Each bit was therefore rematched in its own block run on the joined extraction with the deep n-well at
+VDD. A throwaway least-squares search, not kept, scaled the COM pad, the end and middle MIM sides, the
+delay and reference coils and the half links of all four bits at once against S11, S22 (both states)
+and the step error over 2 to 4 GHz at tt, substituting the sizes into the extracted netlist. The sizes
+are in the schematic and in the layout script's tables, which are equal, and the core was drawn and
+extracted again with them.
 
-.. list-table:: Trimmed sizes
+.. list-table:: Rematched sizes
    :header-rows: 1
 
    * - Bit
+     - COM pad, Ohm
      - Delay-arm MIM sides, um
      - Reference-arm MIM sides, um
      - Delay-arm coils, nH
      - Reference-arm coils, nH
      - Half-link coil, nH
    * - b0
-     - 4.38 (was 5.62)
-     - 2.39 (was 2.10)
-     - 1.5068 (was 1.3694)
-     - 1.3641 (was 1.3594)
-     - 0.4929 (was 0.5170)
+     - 600 (was 852)
+     - 5.54 (was 4.38)
+     - 3.99 (was 2.39)
+     - 1.0132 (was 1.5068)
+     - 0.8723 (was 1.3641)
+     - 0.226 (was 0.4929)
    * - b1
-     - 1.76 / 8.24 (was 1.99 / 9.34)
-     - 1.14 / 5.55 (was 1.08 / 5.27)
-     - 0.9664 (was 0.9062)
-     - 0.7433 (was 0.7661)
-     - 0.6159 (was 0.5669)
+     - 554 (was 462)
+     - 2.06 / 11.69 (was 1.76 / 8.24)
+     - 2.70 / 8.47 (was 1.14 / 5.55)
+     - 0.7165 (was 0.9664)
+     - 0.5608 (was 0.7433)
+     - 0.2475 (was 0.6159)
    * - b2
-     - 4.18 / 10.84 (was 4.46 / 11.57)
-     - 5.44 / 2.88 (was 5.18 / 2.74)
-     - 1.1321 (was 1.0624)
-     - 0.7364 (was 0.7256)
-     - 0.7448 (was 0.7441)
+     - 537 (was 659)
+     - 5.91 / 13.33 (was 4.18 / 10.84)
+     - 7.84 / 2.81 (was 5.44 / 2.88)
+     - 0.9051 (was 1.1321)
+     - 0.5839 (was 0.7364)
+     - 0.3371 (was 0.7448)
    * - b3
-     - 3.39 / 15.33 (was 3.60 / 16.26)
-     - 4.56 (was 4.31)
-     - 1.4789 (was 1.4431)
-     - 0.8593 (was 0.85)
-     - 0.4051 (was 0.4159)
+     - 543 (was 344)
+     - 8.00 / 15.15 (was 3.39 / 15.33)
+     - 7.94 (was 4.56)
+     - 1.1292 (was 1.4789)
+     - 0.5161 (was 0.8593)
+     - 0.4092 (was 0.4051)
 
-.. list-table:: Step errors after the trim, ps (extracted core)
+.. list-table:: Each bit alone after the rematch (``bits``, extracted core)
+   :header-rows: 1
+
+   * - Bit
+     - Match tt, dB
+     - Match slow_cold, dB
+     - Match fast_hot, dB
+     - Step error tt, ps
+     - Step error slow_cold, ps
+     - Step error fast_hot, ps
+   * - b0
+     - -44.1
+     - -35.1
+     - -32.4
+     - -0.11 to 0.13
+     - 0.10 to 0.36
+     - -0.31 to -0.10
+   * - b1
+     - -44.2
+     - -30.4
+     - -30.7
+     - -0.10 to 0.10
+     - 0.29 to 0.54
+     - -0.47 to -0.33
+   * - b2
+     - -40.6
+     - -27.8
+     - -29.0
+     - -0.07 to 0.08
+     - 0.73 to 0.93
+     - -0.85 to -0.78
+   * - b3
+     - -36.7
+     - -26.0
+     - -28.5
+     - -0.50 to 0.78
+     - 1.11 to 2.55
+     - -2.09 to -1.07
+
+The b3 delay arm rests on its 8 um end MIMs, the size limit that the search was given, and its two
+sections leave a 1.3 ps ripple across the band. The cap corners move each step by about 7%, so b2 moves
++0.9 and -0.85 ps.
+
+.. list-table:: Steps after the rematch, ps (extracted core)
    :header-rows: 1
 
    * - Run
@@ -115,34 +167,31 @@ in the schematic and in the layout script's MIM table, which are equal.
      - b2
      - b3
    * - ``core`` at tt, fine chain
-     - 0.08
-     - 0.41
-     - 0.76
-     - 0.88
+     - 0.14
+     - 0.12
+     - 0.10
+     - 0.82
    * - ``mismatch`` at tt, line, 3 sigma
-     - 0.49
-     - 0.25
-     - 0.57
-     - 2.29
+     - 0.24
+     - 0.38
+     - 0.53
+     - 2.02
    * - ``mismatch`` at slow_cold
-     - 0.77
-     - 0.62
-     - 0.68
-     - 3.87
-   * - ``mismatch`` at fast_hot
-     - 0.23
      - 0.45
+     - 0.75
      - 1.26
-     - 1.88
+     - 3.45
+   * - ``mismatch`` at fast_hot
+     - 0.39
+     - 0.52
+     - 0.87
+     - 2.49
 
-core_step_error is 0.88 ps at tt and 2.45 ps with the planted arm-load fault (``signoff run`` of the
-core's configuration). Two things are open. b2 carries a ripple of about 1.5 ps across the band in the
-fine chain, which the trim centres but cannot flatten, so it misses its 1 ps at fast_hot in the line.
-And each bit alone now matches to only -12.7 to -14.3 dB (``bits`` at tt, against -21.3 to -31.9 dB on
-the tapped core), so the bits' block runs and the chain disagree by 1 to 3 ps: b2 alone is 1.2 ps short
-(``bits`` at tt) while the chain puts it near zero. Shortening the half links raises the match by only
-2 to 3 dB (a one-off sweep of the block runs, not kept); the COM pads and arm impedances were sized with
-the junctions on ground and are the next step. The line's b3 figures also depend on the coarse bits.
+core_step_error is 0.82 ps at tt (``core``). In the line, b2 misses its 1 ps at slow_cold. The line's
+steps sit 0.1 to 0.45 ps above the block runs' at tt, which comes from the coarse bits around the fine
+chain (b4 and b5 match to -15.7 and -12.5 dB alone, ``bits`` at tt, before their re-centring), and b3
+in the line depends on them too, so the line's figures are to be read again once the coarse bits are
+re-centred.
 
 Fingers joined after extraction
 -------------------------------
