@@ -2,7 +2,7 @@ Switch body
 ===========
 
 Every switch of an SPDT sits in one isolated p-well, and the well is the SPDT's body node. A deep
-n-well lies under the SPDT's devices, an n-well ring around it is tapped to VSS, and the p-well reaches
+n-well lies under the SPDT's devices with an n-well ring around it, and the p-well reaches
 VSS only through a 20 kOhm res_high_po (0.35 by 19.13 um, as the arm bias resistors). The deep n-well is
 held at VDD by a met2 rail that taps every n-well ring, so the well junction is reverse biased by the
 supply. The drawn p-well of each SPDT is 63.94 by 5.8 um (370.9 um2, 139.5 um of perimeter),
