@@ -20,11 +20,12 @@ xlr2 RM RE ttd_coil lc=0.5608n
 .ends ttd_fine_coils_b1
 
 * B2 COILS
+* delay coils 4.1 pH short of the matched 0.9051 nH to centre b2 between slow_cold and fast_hot
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
 xlin LIN IN ttd_coil lc=0.3371n
 xlout OUT LOUT ttd_coil lc=0.3371n
-xld1 DS DM ttd_coil lc=0.9051n
-xld2 DM DE ttd_coil lc=0.9051n
+xld1 DS DM ttd_coil lc=0.901n
+xld2 DM DE ttd_coil lc=0.901n
 xlr1 RS RM ttd_coil lc=0.5839n
 xlr2 RM RE ttd_coil lc=0.5839n
 .ends ttd_fine_coils_b2

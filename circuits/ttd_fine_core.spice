@@ -29,8 +29,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* matched to -40.6, -27.8 and -29.0 dB at tt, slow_cold and fast_hot, step within 0.08 ps at tt and
-* moved +0.93 and -0.85 ps by the cap corners (bits, extracted); 0.10 ps in the fine chain (core, tt)
+* matched to -40.6, -27.8 and -29.0 dB at tt, slow_cold and fast_hot (bits, extracted); delay coils
+* set 0.2 ps short so that the line's b2 sits centred between the cap corners, 0.937 and 0.932 ps at
+* slow_cold and fast_hot and 0.200 ps at tt (mismatch, extracted core)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=537
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=537

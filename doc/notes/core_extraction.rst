@@ -307,3 +307,13 @@ The C-only column is the run before the last trim of b2 and b3 (0.2% and 0.35% o
 metal, which is now met5: most of the large resistors lie in the VSS pieces of the taps and the
 substrate. The "rc" netlist is therefore not used for sign-off, and the loss it shows is a bound for the
 same question that the switch body note leaves open.
+
+b3 flatness on the merged line
+------------------------------
+
+b3 keeps its 1.2 ps ripple (``states`` at tt, extracted core: -0.52 ps at 2 GHz, +0.69 ps at 4 GHz),
+so the line's RMS error is 0.847 ps at tt. Block runs with substituted sizes (not kept) showed little
+leverage in the MIM split. A 9 um end MIM on the delay arm, which the 12 um arm slot allows, with the
+middle MIM trimmed to keep the arm's capacitance, left the ripple at 1.28 ps. Moving the reference
+arm's capacitance into a middle MIM made it worse (1.45 ps at 5 um and 1.63 ps at 8 um). The ripple is
+unmet, and b3 is 0.707, 2.517 and 2.074 ps at tt, slow_cold and fast_hot (``mismatch``, extracted core).
