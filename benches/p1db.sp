@@ -42,7 +42,10 @@ save @m.xdut.xb4.xsw_in.xsw.xmh_b.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xb4.xsw_
 save @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] @d.xdut.xb4.xsw_in.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn[capcur]
 let index = 0
 * available power in dBm; each level runs 20 ns so the gate and bias nodes settle
-foreach dbm -10 -6 -3 0 2 4 6 8 10 12 14 16
+* The sweep stops at 15 dBm: at 16 dBm the transient fails to converge at tt (timestep too small in
+* b5's driver), and the line compresses 0.84 dB at 15 dBm there (p1db, tt, extracted core), so a
+* corner that has not reached 1 dB by 15 dBm reports 15 dBm as a lower bound (p1db_compressed = 0).
+foreach dbm -10 -3 2 6 10 12 13 14 15
   let amplitude = sqrt(0.4 * 10^($dbm / 10))
   alter @vrf[sin] = [ 1m $&amplitude 3g 0 0 0 ]
   tran 2p 20n 0 2p

@@ -21,8 +21,8 @@ matched therefore moves by :math:`\varepsilon / 2` of its step, whatever the ref
 The capacitance of an arm is MIM, switch junction and wire. A cap_mim_m3_1 square of side a follows
 :math:`C_a (a + d_w)^2`, with :math:`C_a` up 11.5 % and :math:`d_w` up 0.095 um at cap high, so a 10.5 um square
 moves by +13.5 % and a 2 um square by +21 %. An SPDT's own capacitance (junctions, overlap and channel) moves
-less, by +5.3 to +7.7 % at slow_cold and -3.6 to -8.9 % at fast_hot at COM and at either arm (``spdt_cap``,
-ttd_spdt's schematic, in the studies configuration), and the estimated wire capacitance does not move in the
+less, by +6.0 to +7.1 % at slow_cold and -4.2 to -7.8 % at fast_hot at COM and at either arm (``spdt_cap``,
+ttd_spdt_well's schematic with the body floated and the deep n-well at VDD, in the studies configuration), and the estimated wire capacitance does not move in the
 schematic. The arms of b4 and b5 are mostly MIM, so :math:`\varepsilon` is about 13 % and each coarse bit runs
 about 6.5 % long at slow_cold and short at fast_hot: 3.3 ps on b4 and 6.5 ps on b5.
 

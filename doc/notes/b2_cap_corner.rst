@@ -5,7 +5,7 @@ With both arms matched, b2 missed its step row at slow_cold: 1.026 ps (``mismatc
 seeds), 0.86 ps of it in b2's own block run (``bits``, slow_cold) and the rest from its neighbours in the line.
 The cause is the MIM corner: a matched arm follows half of its capacitance change, and b2's capacitor share of
 6.6 ps is mostly MIM, whose squares (2.9 to 11.9 um) move by 13 to 19 % by the kit's formula, while the
-switches' own capacitance moves by 5 to 9 % (``spdt_cap``, slow_cold and fast_hot, schematic).
+switches' own capacitance moves by 4 to 8 % (``spdt_cap``, slow_cold and fast_hot, schematic).
 
 A first lean that only moved capacitance from the delay arm to the reference arm and coil the other way
 tilted the step by 0.37 ps across the band at tt, because the two arms then disperse differently. The fix

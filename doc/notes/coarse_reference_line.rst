@@ -36,8 +36,9 @@ SPDT with its body floated in an isolated p-well (``ttd_spdt_well``).
      - 6.7
 
 The SPDT puts 112 fF on its on arm with COM at AC ground, 119 fF at slow_cold and 107 fF at fast_hot
-(``spdt_cap``, schematic, run with the SPDT instanced as ``ttd_spdt_well``), against 128 fF for the SPDT with
-its body at VSS. rs carries that, 10 fF of wire and a MIM of 43 fF (b4) or 37 fF (b5). Nodes r1 and r2 hold
+(``spdt_cap``, schematic, run with the SPDT instanced as ``ttd_spdt_well`` and its deep n-well at VSS), against
+128 fF for the SPDT with its body at VSS. With the deep n-well at VDD, as built, the same run gives 110, 118 and
+106 fF, and b4 and b5 were not set again for that 2 fF. rs carries that, 10 fF of wire and a MIM of 43 fF (b4) or 37 fF (b5). Nodes r1 and r2 hold
 144 fF in b4 (135 fF of MIM, 5 fF of wire and 4 fF of the shunt pad resistor's plate) and 143 fF in b5, so each
 is shared as 44.4 fF for the middle section and the rest for the outer one. The outer sections came out near
 42 Ohm rather than 52 Ohm. Restoring the old 138 fF at rs with a 16 fF MIM and the old coils left the
