@@ -4,21 +4,21 @@
 * L and C between two outer sections of about 42 Ohm that hold the SPDT's arm capacitance. The middle
 * section carries the matched loss pad, whose series part is a compact poly resistor, since a met5 strip of
 * that resistance would be a 0.3 or 0.8 nH coil.
-* In the line b4 is flat to 1.09 ps and b5 to 0.94 ps, and the loss spread is 0.33, 0.41 and 0.45 dB at tt,
-* slow_cold and fast_hot (states, extracted core).
+* In the line b4 is flat to 0.35 ps and b5 to 0.68 ps at tt, and the loss spread is 0.37, 0.38 and 0.45 dB
+* at tt, slow_cold and fast_hot (states, extracted core).
 
 * B4, 50 PS
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
-* link coils and COM pads set with the arms for a match of -28.1 dB (bits, tt)
+* link coils and COM pads set with the arms; the bit matches to -25.6 dB with the deep n-well at VDD (bits, tt)
 xlin IN com_in ttd_coil lc=0.5481n
 xlout com_out OUT ttd_coil lc=0.5481n
 xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=659
 xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=659
 
 * DELAY ARM, 9 SECTIONS
-* step -0.16 ps at 2 GHz and +0.25 ps at 4 GHz, 0.41 ps flat (bits, tt), midway between the corners'
-* errors of +2.96 / +3.34 ps (slow_cold) and -3.58 / -2.70 ps (fast_hot)
+* step -0.06 ps at 2 GHz and +0.38 ps at 4 GHz, 0.44 ps flat (bits, tt), between the corners' errors
+* of +3.13 / +3.29 ps (slow_cold) and -3.56 / -2.45 ps (fast_hot)
 * Inner sections are 51.4 Ohm and 8.4 ps. The SPDT puts 112 fF on ds and de (spdt_cap, tt), and the
 * end sections were set with the link coils for the match.
 xld1 ds m1 ttd_coil lc=0.3753n
@@ -46,7 +46,7 @@ xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
 * rs holds 165 fF: 112 fF of SPDT (spdt_cap, tt), 10 fF of wire and 43 fF of MIM
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 144 fF each: 135 fF of MIM, 5 fF of wire and 4 fF of the shunt resistor
-* reference match -28.1 dB, loss 0.00 dB from the delay arm's at 3 GHz (bits, tt)
+* reference state matched to -25.6 dB, loss 0.015 dB above the delay state's at 3 GHz (bits, tt)
 xlr1 rs r1 ttd_coil lc=0.4594n
 xlr2 r1 r1p ttd_coil lc=0.5n
 xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C
@@ -81,15 +81,15 @@ cw_r2 r2 VSS 5f
 * B5, 100 PS
 .subckt ttd_bit_b5 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
-* link coils and COM pads set with the arms for a match of -26.3 dB (bits, tt)
+* link coils and COM pads set with the arms; the bit matches to -26.6 dB with the deep n-well at VDD (bits, tt)
 xlin IN com_in ttd_coil lc=0.3213n
 xlout com_out OUT ttd_coil lc=0.3213n
 xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=720
 xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=720
 
 * DELAY ARM, 16 SECTIONS
-* step +0.11 ps at 2 GHz and +0.16 ps at 4 GHz, 0.20 ps flat (bits, tt), 0.18 ps above the midpoint
-* of the corners' errors of +5.76 / +7.37 ps (slow_cold) and -6.20 / -6.20 ps (fast_hot)
+* step +0.26 ps at 2 GHz and +0.02 ps at 4 GHz, 0.34 ps flat (bits, tt), between the corners' errors
+* of +5.91 / +7.32 ps (slow_cold) and -6.10 / -6.24 ps (fast_hot)
 * Inner sections are 50.2 Ohm and 7.3 ps.
 xld1 ds m1 ttd_coil lc=0.7890n
 xld2 m1 m2 ttd_coil lc=0.2094n
@@ -130,7 +130,7 @@ xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
 * rs holds 159 fF: 112 fF of SPDT (spdt_cap, tt), 10 fF of wire and 37 fF of MIM
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 143 fF each: 135 fF of MIM, 5 fF of wire and 2 fF of the shunt resistor
-* reference match -29.5 dB, loss 0.04 dB below the delay arm's at 3 GHz (bits, tt)
+* reference state matched to -30.1 dB, loss 0.045 dB below the delay state's at 3 GHz (bits, tt)
 xlr1 rs r1 ttd_coil lc=0.4441n
 xlr2 r1 r1p ttd_coil lc=0.5n
 xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C

@@ -3,7 +3,7 @@
 
 * B0 SHARE, 3.125 PS
 * one pi-section per arm; COM pads, MIM sides, coils and half links matched with the deep n-well at
-* VDD: -44.1, -35.1 and -32.4 dB at tt, slow_cold and fast_hot, step within 0.13 ps at tt (bits,
+* VDD: -44.1, -35.0 and -33.6 dB at tt, slow_cold and fast_hot, step within 0.14 ps at tt (bits,
 * extracted); 0.14 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=600
@@ -15,8 +15,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
-* two pi-sections per arm, matched to -44.2, -30.4 and -30.7 dB at tt, slow_cold and fast_hot, step
-* within 0.10 ps at tt (bits, extracted); 0.12 ps in the fine chain (core, tt, extracted)
+* two pi-sections per arm, matched to -43.8, -30.3 and -31.4 dB at tt, slow_cold and fast_hot, step
+* within 0.11 ps at tt (bits, extracted); 0.12 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=554
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=554
@@ -29,7 +29,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* matched to -40.6, -27.8 and -29.0 dB at tt, slow_cold and fast_hot (bits, extracted); delay coils
+* matched to -40.6, -27.4 and -29.9 dB at tt, slow_cold and fast_hot (bits, extracted); delay coils
 * set 0.2 ps short so that the line's b2 sits centred between the cap corners, 0.937 and 0.932 ps at
 * slow_cold and fast_hot and 0.200 ps at tt (mismatch, extracted core)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS

@@ -17,7 +17,7 @@ point.
 Bits
 ----
 
-.. list-table::
+.. list-table:: Each bit as a two-port (``bits`` at each corner, revision 5c73bf2b5136, extracted core)
    :header-rows: 1
 
    * - Bit
@@ -26,47 +26,48 @@ Bits
      - Flatness, ps, tt
      - Reference loss at 4 GHz, dB, tt
    * - b0, 3.125 ps
-     - -23.4 / -20.3 / -27.7
-     - -0.11 / +0.04
-     - 0.15
+     - -44.1 / -35.0 / -33.6
+     - -0.11 / +0.14
+     - 0.25
      - 1.79
    * - b1, 6.25 ps
-     - -37.5 / -27.7 / -29.0
-     - -0.03 / +0.01
-     - 0.04
-     - 2.28
+     - -43.8 / -30.3 / -31.4
+     - -0.10 / +0.11
+     - 0.21
+     - 1.89
    * - b2, 12.5 ps
-     - -30.0 / -25.0 / -25.8
-     - -0.01 / +0.05
-     - 0.05
-     - 2.03
+     - -40.6 / -27.4 / -29.9
+     - -0.15 / -0.00
+     - 0.15
+     - 1.95
    * - b3, 25 ps
-     - -27.3 / -25.1 / -26.4
-     - +0.00 / +0.21
-     - 0.22
-     - 2.63
+     - -36.3 / -26.0 / -28.8
+     - -0.51 / +0.80
+     - 1.31
+     - 1.94
    * - b4, 50 ps
-     - -28.0 / -24.7 / -24.3
-     - -0.19 / -0.15
-     - 0.04
-     - 2.54
+     - -25.6 / -22.0 / -20.9
+     - -0.06 / +0.38
+     - 0.44
+     - 2.16
    * - b5, 100 ps
-     - -27.0 / -24.1 / -24.2
-     - -0.08 / -0.06
-     - 0.09
-     - 2.87
+     - -26.6 / -23.2 / -24.3
+     - +0.26 / +0.02
+     - 0.34
+     - 2.32
 
-The SPDT alone (schematic) loses 1.12 dB at 4 GHz with its pad and isolates its off arm by 47.3 dB at tt.
+The SPDT alone (``ttd_spdt_well``, schematic) loses 0.80 dB at 4 GHz with its pad and isolates its off arm by
+30.6 dB at tt.
 
-Against the -28 dB target at tt, b0, b3, b4 and b5 sit up to 4.6 dB short, and against -24 dB at the corners
-b0 sits 3.7 dB short at slow_cold. b0's shortfall comes from the coupling across its series switches in the
-drawn core (see the note on the core's extracted wiring). The line's return loss keeps 11 dB of margin on its
-rows, so these are recorded here.
+Against the -28 dB target at tt, b4 and b5 sit 2.4 and 1.4 dB short, and against -24 dB at the corners b4 sits
+up to 3.1 dB short and b5 0.8 dB short at slow_cold (see the note on coarse reference arms). b3's step tilts
+across the band because its delay arm has two sections against one on its reference arm (note on the core's
+extracted wiring). The line's return loss keeps 11 dB of margin on its rows, so these are recorded here.
 
 Cascade against the line
 ------------------------
 
-.. list-table::
+.. list-table:: Cascade of the bit runs against the line (``bits`` beside ``states``, revision 5c73bf2b5136)
    :header-rows: 1
 
    * - Figure
@@ -74,31 +75,31 @@ Cascade against the line
      - slow_cold, cascade / line
      - fast_hot, cascade / line
    * - RMS delay error, ps
-     - 0.620 / 0.622
-     - 7.19 / 7.19
-     - 7.87 / 7.87
+     - 0.847 / 0.847
+     - 8.662 / 8.662
+     - 7.543 / 7.543
    * - Loss spread, dB
-     - 0.34 / 0.34
-     - 0.33 / 0.33
-     - 0.41 / 0.41
+     - 0.37 / 0.37
+     - 0.38 / 0.38
+     - 0.45 / 0.45
    * - Input return loss, dB
-     - 23.1 / 23.1
-     - 21.5 / 21.5
-     - 23.0 / 23.0
+     - 24.9 / 24.9
+     - 22.3 / 22.3
+     - 21.2 / 21.2
    * - Output return loss, dB
-     - 24.7 / 24.7
-     - 23.0 / 23.0
-     - 23.0 / 23.0
+     - 25.4 / 25.4
+     - 23.8 / 23.8
+     - 23.8 / 23.8
    * - Reference loss at 4 GHz, dB
-     - 14.1 / 14.1
-     - 13.8 / 13.8
-     - 15.2 / 15.2
+     - 12.05 / 12.05
+     - 11.53 / 11.53
+     - 13.43 / 13.43
 
-The cascade holds every figure of the line to within 0.002 ps and 0.05 dB. What the cascade leaves out is the
+The cascade holds every figure of the line to within 0.001 ps and 0.002 dB. What the cascade leaves out is the
 DC bias of each bit's switches in the line, where the 1 mV of the input reaches every bit through the ones
 before it, and that stays well inside the 0.3 ps budget for the difference between the line and the cascade of
-its bits. All figures are from the extracted core, bench
-``bits`` beside bench ``states`` at each corner.
+its bits. All figures are from the extracted core, bench ``bits`` beside bench ``states`` in ``make signoff``
+at each corner.
 
 Driver of each bit
 ------------------

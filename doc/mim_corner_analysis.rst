@@ -213,41 +213,46 @@ The kept design on the extracted core
 -------------------------------------
 
 The records above are from the schematic. The kept design was then trimmed on the extracted core (see the note
-on the core's extracted wiring) and run on the whole line with the core's extraction, fingers joined. The
-common scale is fitted as in the first record, with a throwaway script around the project's group-delay code.
+on the core's extracted wiring), its switches floated in isolated p-wells and its coarse reference arms made
+50-75-50 Ohm lines, and it was run on the whole line with the core's extraction, fingers joined. The common
+scale is fitted as in the first record, with a throwaway script around the project's group-delay code.
 
-.. list-table::
+.. list-table:: Kept design, revision 5c73bf2b5136 (``make signoff``, extracted core)
    :header-rows: 1
 
-   * - Figure (run, extracted core)
+   * - Figure (run)
      - tt
      - slow_cold
      - fast_hot
    * - rms_error_ps (``states``)
-     - 0.622
-     - 7.19
-     - 7.87
+     - 0.847
+     - 8.66
+     - 7.54
    * - band-wide a
-     - 0.998
-     - 1.062
-     - 0.935
+     - 1.002
+     - 1.065
+     - 0.940
    * - error left after the band-wide a, ps
-     - 0.40
-     - 0.62
-     - 0.58
+     - 0.69
+     - 1.31
+     - 0.80
    * - code 63 error over the band, ps
-     - -1.46 to +0.01
-     - +11.2 to +12.4
-     - -13.9 to -12.3
+     - -0.78 to +1.47
+     - +11.3 to +15.0
+     - -13.1 to -11.0
    * - fine_step_b2, mean + 3 sigma (``mismatch``, 30 seeds), ps
-     - 0.126
-     - 0.884
-     - 0.844
+     - 0.200
+     - 0.937
+     - 0.932
    * - fine_step_b3, the same, ps
-     - 0.218
-     - 1.73
-     - 1.65
+     - 0.707
+     - 2.52
+     - 2.07
 
 The extraction moves the cap-corner share of each step a little, because part of every node's capacitance is now
-wiring, which Magic's C-only extraction holds fixed at the cap corners. It does not change the conclusion:
-rms_delay_error and fine_step_b3 stay pending with these figures.
+wiring, which Magic's C-only extraction holds fixed at the cap corners. More is left after the common scale than
+on the schematic, because b3's step tilts by 1.2 ps across the band at tt and b4 and b5 lose flatness at the
+corners (1.17 and 1.00 ps at slow_cold, ``states``). None of this changes the conclusion: rms_delay_error and
+fine_step_b3 stay pending with these figures. On the line before the bodies were floated the same figures were
+0.622, 7.19 and 7.87 ps, with a of 0.998, 1.062 and 0.935 and 0.40, 0.62 and 0.58 ps left (``states``, extracted
+core, earlier revision).

@@ -78,7 +78,7 @@ b5's inner sections 7.3 ps at 50.2 Ohm.
 Figures
 -------
 
-.. list-table:: b4 and b5 as two-ports on the floated-body SPDT (``bits``, schematic)
+.. list-table:: b4 and b5 as two-ports on the floated-body SPDT (``bits``, revision 5c73bf2b5136)
    :header-rows: 1
 
    * - Corner
@@ -89,32 +89,32 @@ Figures
      - b5 step error at 2 / 4 GHz, ps
      - b5 flatness, ps
    * - tt
-     - -28.1
-     - -0.16 / +0.25
-     - 0.41
-     - -26.3
-     - +0.11 / +0.16
-     - 0.20
+     - -25.6
+     - -0.06 / +0.38
+     - 0.44
+     - -26.6
+     - +0.26 / +0.02
+     - 0.34
    * - slow_cold
-     - -22.3
-     - +2.96 / +3.34
-     - 0.63
+     - -22.0
+     - +3.13 / +3.29
+     - 0.40
      - -23.2
-     - +5.76 / +7.37
-     - 1.61
+     - +5.91 / +7.32
+     - 1.43
    * - fast_hot
-     - -22.8
-     - -3.58 / -2.70
-     - 0.88
-     - -24.2
-     - -6.20 / -6.20
-     - 0.42
+     - -20.9
+     - -3.56 / -2.45
+     - 1.11
+     - -24.3
+     - -6.10 / -6.24
+     - 0.65
 
-b4's step sits 0.01 ps and b5's 0.18 ps above the midpoint of their slow_cold and fast_hot errors. The
-reference states match to -28.1 dB (b4) and -29.5 dB (b5) at tt. The reference loss of b4 and b5 at 4 GHz is
-2.15 and 2.33 dB at tt (``bits``).
+The midpoints of the slow_cold and fast_hot errors are -0.22 / +0.42 ps for b4 and -0.10 / +0.54 ps for b5
+at 2 / 4 GHz. The reference loss of b4 and b5 at 4 GHz is 2.16 and 2.32 dB at tt (``bits``). On the schematic
+bits, before the deep n-well was tied to VDD, b4 and b5 matched to -28.1 and -26.3 dB at tt.
 
-.. list-table:: Whole line (``states``, extracted core)
+.. list-table:: Whole line (``states`` in ``make signoff``, revision 5c73bf2b5136, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -125,37 +125,34 @@ reference states match to -28.1 dB (b4) and -29.5 dB (b5) at tt. The reference l
      - il_ref_4ghz_db
      - b4 / b5 flatness, ps
    * - tt
-     - 1.86
-     - 0.33
-     - 16.4
-     - 18.2
-     - 13.49
-     - 1.09 / 0.94
+     - 0.847
+     - 0.37
+     - 24.9
+     - 25.4
+     - 12.05
+     - 0.35 / 0.68
    * - slow_cold
-     - 7.64
-     - 0.41
-     - 14.7
-     - 16.3
-     - 12.83
-     - 1.82 / 4.43
+     - 8.66
+     - 0.38
+     - 22.3
+     - 23.8
+     - 11.53
+     - 1.17 / 1.00
    * - fast_hot
-     - 7.83
+     - 7.54
      - 0.45
-     - 17.5
-     - 19.9
-     - 14.94
-     - 0.94 / 1.20
+     - 21.2
+     - 23.8
+     - 13.43
+     - 0.87 / 1.16
 
 Open points
 -----------
 
-- In the line b4 is flat to 1.09 ps and b5 to 0.94 ps at tt, against budgets of 0.4 and 0.6 ps, and the RMS
-  error at tt is 1.86 ps against 0.66 ps on the SPDT with its body at VSS. As two-ports both bits meet their
-  budgets at tt (0.41 and 0.20 ps), so the excess is interaction with the neighbours, whose reflections the
-  new switch changed. b2's step is 1.32 ps flat in the line at tt against 0.38 ps before b4 and b5 were set
-  again. The search that set the bits ran on the bits alone; a search on the whole line at tt was started and
-  stopped unfinished (not kept).
-- b4 matches to -22.3 dB at slow_cold and -22.8 dB at fast_hot, and b5 to -23.2 dB at slow_cold, short of the
-  -24 dB budget for every corner. b5 matches to -26.3 dB at tt, short of -28 dB.
-- At slow_cold and fast_hot the RMS error stays near 7.7 ps, as before; the row was already out of reach at
-  those corners.
+- b4 matches to -25.6 dB at tt, short of the -28 dB target, and to -22.0 and -20.9 dB at slow_cold and
+  fast_hot, short of the -24 dB corner budget, and b5 to -23.2 dB at slow_cold. b4 and b5 were last set before
+  the deep n-well was tied to VDD (about 2 fF less on each arm) and before the fine bits were rematched, and
+  were not set again. The line keeps 21.2 dB of return loss or more at both ports.
+- In the line b4 is flat to 0.35 ps and b5 to 0.68 ps at tt, against budgets of 0.4 and 0.6 ps.
+- At slow_cold and fast_hot the RMS error is 8.66 and 7.54 ps; the row was already out of reach at those
+  corners.

@@ -4,8 +4,8 @@ Output dip at a code change
 Every SPDT gate is driven through its own 10 kOhm res_high_po from SEL or SEL_B. The shunt gates carry about a
 fifth of the series gate capacitance, so they cross mid-rail 0.5 to 0.8 ns after D, while the series gates cross
 1.8 to 2.5 ns after D. The new arm's series gate rises before the old arm's falls, so the series switches make
-before they break. The shunt of the old arm, however, is on about 1.3 ns before the old arm's series switch is
-off, and for that time the signal reaches the output only through partly-on series switches into a grounded
+before they break. The shunt gate of the old arm, however, crosses mid-rail 1.7 to 2.0 ns before the old arm's
+series gate (b5 at the three corners, below), and for that time the signal reaches the output only through partly-on series switches into a grounded
 arm. "Make before break" therefore holds for the series gates only, and every code change blanks the output.
 
 Measurement
@@ -21,8 +21,29 @@ a line that settles in 0.5 ns (synthetic transients of the unit tests), which is
 Figures
 -------
 
-The figures below belong to the SPDT with its body at VSS. The function bench follows the gate nodes inside
-``ttd_spdt_well`` now, and its runs on the floated-body switch are not finished.
+The figures are from the whole line at revision 5c73bf2b5136, with every SPDT's body floated in its isolated
+p-well (``function`` in ``make signoff``, extracted core). b5's gates, which the bench follows, cross mid-rail
+at these times after D:
+
+.. list-table:: b5's gates after D, ns (``function``, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - SEL / SEL_B
+     - Series gate on / off
+     - Shunt gate on / off
+   * - tt
+     - 0.21 / 0.19
+     - 1.83 / 2.34
+     - 0.55 / 0.64
+   * - slow_cold
+     - 0.26 / 0.28
+     - 1.85 / 2.56
+     - 0.59 / 0.75
+   * - fast_hot
+     - 0.18 / 0.15
+     - 1.77 / 2.17
+     - 0.51 / 0.57
 
 .. list-table:: Code changes of the whole line (``function``, extracted core)
    :header-rows: 1
@@ -32,17 +53,17 @@ The figures below belong to the SPDT with its body at VSS. The function bench fo
      - dropout_ns
      - dip_db
    * - tt
-     - 6.75
-     - 3.46
-     - 65.8
+     - 6.92
+     - 3.42
+     - 75.0
    * - slow_cold
-     - 6.00
+     - 6.42
      - 3.46
-     - 68.7
+     - 75.1
    * - fast_hot
-     - 7.42
-     - 3.79
-     - 80.6
+     - 7.50
+     - 3.67
+     - 64.7
 
 .. list-table:: Each change at tt (``function``, tt, extracted core, the same fits taken change by change)
    :header-rows: 1
@@ -52,42 +73,47 @@ The figures below belong to the SPDT with its body at VSS. The function bench fo
      - Time of the lowest fit after the change, ns
      - Dropout, ns
    * - 0 to 1
-     - 12.8
-     - 1.75
-     - 2.67
+     - 11.9
+     - 1.79
+     - 2.71
    * - 1 to 2
-     - 25.7
-     - 1.79
-     - 3.00
+     - 22.6
+     - 1.67
+     - 3.12
    * - 2 to 4
-     - 27.0
-     - 1.79
-     - 2.96
+     - 23.9
+     - 1.67
+     - 3.08
    * - 4 to 8
-     - 27.2
-     - 1.79
-     - 2.92
+     - 24.9
+     - 1.67
+     - 3.04
    * - 8 to 16
      - 27.8
-     - 1.79
-     - 2.92
-   * - 16 to 32
-     - 33.6
-     - 1.83
+     - 1.67
      - 3.04
+   * - 16 to 32
+     - 31.7
+     - 1.71
+     - 3.00
    * - 32 to 63
-     - 63.0
-     - 2.04
-     - 3.33
+     - 57.0
+     - 1.88
+     - 3.42
    * - 63 to 0
-     - 65.8
-     - 1.92
-     - 3.46
+     - 75.0
+     - 2.54
+     - 3.38
 
-The change of one bit (0 to 1) dips by 12.8 dB, the changes of two bits by 26 to 34 dB, and those of five
-and six bits (32 to 63, 63 to 0), which ground several arms at once, by 63 to 66 dB. The lowest level falls about 1.8 to 2.0 ns after the change, when the old series gates are
-near threshold. The deepest dips are 68.7 dB (32 to 63) at slow_cold and 80.6 dB (63 to 0) at fast_hot, where
-the output all but vanishes.
+The change of one bit (0 to 1) dips by 11.9 dB, the changes of two bits by 23 to 32 dB, and those of five
+and six bits (32 to 63, 63 to 0), which ground several arms at once, by 57 to 75 dB. The lowest level falls
+1.7 to 2.5 ns after the change, when the old series gates are near threshold. At slow_cold and fast_hot the
+deepest dips are 75.1 and 64.7 dB, both on the change from 63 to 0. The per-change figures come from the
+bench's own fits, printed change by change with a throwaway script around the project's measurement code.
+
+On the switch with its body at VSS the same bench gave 65.8, 68.7 and 80.6 dB of dip and 3.46, 3.46 and
+3.79 ns of dropout at tt, slow_cold and fast_hot (``function``, extracted core, earlier revision), so the
+floated body moved the dip by a few dB either way and left the dropout as it was.
 
 Why the gates stay
 ------------------

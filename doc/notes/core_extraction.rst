@@ -158,7 +158,7 @@ The b3 delay arm rests on its 8 um end MIMs, the size limit that the search was 
 sections leave a 1.3 ps ripple across the band. The cap corners move each step by about 7%, so b2 moves
 +0.9 and -0.85 ps.
 
-.. list-table:: Steps after the rematch, ps (extracted core)
+.. list-table:: Steps after the rematch, the b2 trim and the coarse bits' re-centring, ps (revision 5c73bf2b5136, extracted core)
    :header-rows: 1
 
    * - Run
@@ -169,29 +169,28 @@ sections leave a 1.3 ps ripple across the band. The cap corners move each step b
    * - ``core`` at tt, fine chain
      - 0.14
      - 0.12
-     - 0.10
+     - 0.17
      - 0.82
-   * - ``mismatch`` at tt, line, 3 sigma
-     - 0.24
-     - 0.38
-     - 0.53
-     - 2.02
+   * - ``mismatch`` at tt, line, mean + 3 sigma
+     - 0.12
+     - 0.11
+     - 0.20
+     - 0.71
    * - ``mismatch`` at slow_cold
-     - 0.45
-     - 0.75
-     - 1.26
-     - 3.45
+     - 0.36
+     - 0.58
+     - 0.94
+     - 2.52
    * - ``mismatch`` at fast_hot
-     - 0.39
-     - 0.52
-     - 0.87
-     - 2.49
+     - 0.33
+     - 0.48
+     - 0.93
+     - 2.07
 
-core_step_error is 0.82 ps at tt (``core``). In the line, b2 misses its 1 ps at slow_cold. The line's
-steps sit 0.1 to 0.45 ps above the block runs' at tt, which comes from the coarse bits around the fine
-chain (b4 and b5 match to -15.7 and -12.5 dB alone, ``bits`` at tt, before their re-centring), and b3
-in the line depends on them too, so the line's figures are to be read again once the coarse bits are
-re-centred.
+core_step_error is 0.815 ps at tt (``core`` in the core's configuration), set by b3. Right after the rematch,
+before the coarse bits were re-centred, the line gave b2 1.26 ps at slow_cold and b3 3.45 ps; the re-centred
+coarse bits and the shorter b2 delay coils (note on b2 at the cap corners) brought b2 inside 1 ps at every
+corner.
 
 Fingers joined after extraction
 -------------------------------
@@ -311,9 +310,17 @@ same question that the switch body note leaves open.
 b3 flatness on the merged line
 ------------------------------
 
-b3 keeps its 1.2 ps ripple (``states`` at tt, extracted core: -0.52 ps at 2 GHz, +0.69 ps at 4 GHz),
-so the line's RMS error is 0.847 ps at tt. Block runs with substituted sizes (not kept) showed little
-leverage in the MIM split. A 9 um end MIM on the delay arm, which the 12 um arm slot allows, with the
-middle MIM trimmed to keep the arm's capacitance, left the ripple at 1.28 ps. Moving the reference
-arm's capacitance into a middle MIM made it worse (1.45 ps at 5 um and 1.63 ps at 8 um). The ripple is
-unmet, and b3 is 0.707, 2.517 and 2.074 ps at tt, slow_cold and fast_hot (``mismatch``, extracted core).
+b3 keeps a 1.2 ps tilt across the band (``states`` at tt, extracted core: -0.52 ps at 2 GHz, +0.69 ps at 4 GHz),
+so the line's RMS error is 0.847 ps at tt, against 0.62 ps before the core was corrected. Block runs with
+substituted sizes (not kept) showed little leverage in the MIM split. A 9 um end MIM on the delay arm, which
+the 12 um arm slot allows, with the middle MIM trimmed to keep the arm's capacitance, left it at 1.28 ps.
+Moving the reference arm's capacitance into a middle MIM made it worse (1.45 ps at 5 um and 1.63 ps at 8 um).
+
+The cause is the dispersion of the lumped arms. A constant-k section of delay tau_s has a group delay of
+tau_s / sqrt(1 - (omega tau_s / 2)^2), so an arm of N sections gains about N tau_s^3 (omega_4^2 - omega_2^2) / 8
+between 2 and 4 GHz. b3's delay arm is two sections of about 22 ps and its reference arm one of about 20 ps,
+which gives 1.31 against 0.45 ps of rise, 0.86 ps of the 1.2 ps tilt (an estimate from the coil values and the
+arm capacitances, not a run). A middle MIM on the reference arm shortens its sections and lowers its rise
+further, which is why it made the tilt worse. Three delay sections of about 15 ps would rise by about 0.59 ps,
+within 0.15 ps of the reference arm. That needs a second middle node on b3's delay arm in the core, and it is
+not drawn yet. b3 is 0.707, 2.517 and 2.074 ps at tt, slow_cold and fast_hot (``mismatch``, extracted core).

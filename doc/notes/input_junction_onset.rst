@@ -2,25 +2,27 @@ Junction conduction at large input
 ==================================
 
 b4's input SPDT is the first device after RF_IN, so its COM and arm nodes carry the full input swing. In
-code 63 its delay arm (A) is on and its reference arm (B) is off and shunted. On the negative half cycle the
-node swings below VSS, and the drain- and source-to-body junctions of its nfets, whose bodies sit at VSS,
-become forward biased. Near input P1dB these junctions carry milliamperes, and the off devices turning on set
-the 1 dB point. P1dB (``input_p1db``) therefore lies past the onset of junction current, and the largest input
+code 63 its delay arm (A) is on and its reference arm (B) is off and shunted. At a large swing a junction of
+its nfets becomes forward biased. With the bodies at VSS, as first drawn, these were the drain and source
+junctions on the negative half cycle. With the bodies floated, as built now, it is the source junction of a
+shunt device, whose source is VSS, when the body rises with the swing. Near P1dB such a junction carries tens
+of microamperes or more, so P1dB (``input_p1db``) lies past the onset of junction current, and the largest input
 that leaves the junctions off is given as the maximum input power.
 
 Probe
 -----
 
-The p1db bench saves BSIM4's ``ibd`` and ``ibs`` of the four nfets of b4's input SPDT (series and shunt, both
-arms). They are the diode currents of the drain and source junctions alone, forward positive, without the
+The p1db bench saves BSIM4's ``ibd`` and ``ibs`` of every nfet of b4's input SPDT (the four series groups of
+each arm and both shunts). They are the diode currents of the drain and source junctions alone, forward positive, without the
 displacement current of the junction capacitance, so they stay at picoamperes until a junction conducts. For
-each power level the post takes the highest of the eight currents over the last 2 ns (the window of the P1dB
+each power level the post takes the highest of these currents over the last 2 ns (the window of the P1dB
 fit, after 18 ns of settling) and interpolates it exponentially in dBm between levels. The logarithm of a
 diode current is convex in dBm, so the interpolation errs toward a lower maximum. ``max_input_dbm`` is
 the available input power at which that peak reaches 10 uA. If no level reaches it, the highest level is
 printed with ``junction_onset_reached`` = 0. If the lowest level already passes it, the post fails.
 
-The onset is 10 uA for two reasons:
+The onset is 10 uA for two reasons, both seen with the bodies at VSS (``p1db``, tt to fast_hot, earlier
+revision):
 
 - A conducting junction passes current for a small part of each cycle, so its average is about a tenth of
   its peak (0.8 uA against 7.7 uA at 6 dBm and tt), and the peak is under a thousandth of the 12.6 mA peak
@@ -31,68 +33,84 @@ The onset is 10 uA for two reasons:
 Floated body
 ------------
 
-The SPDTs now sit in isolated p-wells with their bodies floated through 20 kOhm, and the p1db bench probes the
-four series groups of each arm, both shunts, and the p-well's own junction to the deep n-well. ngspice's diode
-``id`` includes the charging current of the junction capacitance (162 uA at -10 dBm here), so the bench takes
-``id`` less ``capcur`` for the well. On the floated body the drain and source junctions stay far from
-conduction up to 4 dBm: the highest is the source junction of the off series group (``series_b1_source``) at
-0.10 pA at -10 dBm and 20 pA at 4 dBm (``p1db``, tt, extracted core), against 0.21 uA at 4 dBm with the body at
-VSS, because the floated body follows the swing.
+The SPDTs now sit in isolated p-wells with their bodies floated through 20 kOhm and the deep n-well at VDD,
+and the p1db bench probes the four series groups of each arm, both shunts, and the p-well's own junction to
+the deep n-well. ngspice's diode ``id`` includes the charging current of the junction capacitance (162 uA at
+-10 dBm here), so the bench takes ``id`` less ``capcur`` for the well.
 
-At 6 dBm and above the transient stops with a timestep too small at b4's input body node
-(``xdut.xb4.xsw_in.body``), so ``p1db`` on the floated body gives neither ``ip1db_dbm`` nor
-``max_input_dbm`` and the row fails. The gain up to 4 dBm is -13.28 to -13.30 dB, so compression has not
-begun there. Whether the p-well junction conducts first is not known yet, since the run that saved the well
-current took its ``id`` with the charging current. The figures below belong to the SPDT with its body at VSS.
+The floated body follows the swing of the RF nodes through the junction capacitances, so the drain and source
+junctions of the series devices stay far from conduction. The junction that conducts first is now the source
+junction of the on arm's shunt device (``shunt_a_source``, arm A is the delay arm in code 63), whose source
+sits at VSS while the body rises on the positive half cycle. It is the highest current at every level and
+corner. The sweep stops at 15 dBm, because the transient does not converge at 16 dBm in the driver of b5
+(``p1db``, tt, one run). A P1dB above 15 dBm is printed as 15 dBm with ``p1db_compressed`` = 0, a lower bound.
 
 Figures
 -------
 
-.. list-table:: Input limits in code 63 at 3 GHz (``p1db``, extracted core)
+.. list-table:: Input limits in code 63 at 3 GHz (``p1db``, extracted core, revision 5c73bf2b5136)
    :header-rows: 1
 
    * - Corner
      - ip1db_dbm
      - max_input_dbm
-     - Peak junction current at 8 / 10 dBm, mA
+     - Small-signal gain, dB
+     - Peak junction current at 15 dBm, uA
    * - tt
-     - 10.47
-     - 6.14
-     - 0.34 / 1.97
+     - above 15 (gain down 0.84 dB at 15)
+     - 14.4
+     - -12.06
+     - 15.4
    * - slow_cold
-     - 11.10
-     - 8.27
-     - 0.005 / 1.01
+     - above 15 (gain down 0.54 dB at 15)
+     - above 15 (onset not reached)
+     - -11.57
+     - 8.1
    * - fast_hot
-     - 9.59
-     - 3.87
-     - 1.14 / 2.69
+     - 14.3
+     - 12.3
+     - -13.19
+     - 21.2
 
-.. list-table:: Peak junction current against input power (``p1db``, tt, extracted core)
+.. list-table:: Gain and peak junction current against input power (``p1db``, tt, extracted core)
    :header-rows: 1
 
    * - Available input, dBm
      - Gain, dB
      - Peak junction current
    * - -10
-     - -13.43
-     - 1.4 pA
-   * - 0
-     - -13.49
-     - 0.94 nA
-   * - 4
-     - -13.59
-     - 0.21 uA
+     - -12.06
+     - 0.12 pA
+   * - 2
+     - -12.08
+     - 14 pA
    * - 6
-     - -13.68
-     - 7.7 uA
-   * - 8
-     - -13.87
-     - 0.34 mA
+     - -12.09
+     - 0.44 nA
    * - 10
-     - -14.29
-     - 1.97 mA
+     - -12.13
+     - 41 nA
+   * - 12
+     - -12.22
+     - 0.89 uA
+   * - 13
+     - -12.34
+     - 1.8 uA
+   * - 14
+     - -12.57
+     - 7.5 uA
+   * - 15
+     - -12.90
+     - 15.4 uA
 
-At every level and corner the highest current is the source junction of the off series device
-(``series_b_source``), whose source is the COM node. The maximum input is lowest at fast_hot (3.87 dBm), where
-the hot junctions conduct at a lower forward voltage.
+The maximum input is lowest at fast_hot (12.3 dBm), where the hot junction conducts at a lower forward voltage,
+and P1dB there is 14.3 dBm. Both lie far above the specification's 0 dBm, and the maximum input lies 2 dB below
+P1dB at fast_hot. The per-level figures come from the bench's own files, read with a throwaway script around
+the project's measurement code.
+
+On the switch with its body at VSS the source junction of the off series device (``series_b_source``) conducted
+first, and the line gave ip1db_dbm 10.47, 11.10 and 9.59 with max_input_dbm 6.14, 8.27 and 3.87 at tt,
+slow_cold and fast_hot (``p1db``, extracted core, earlier revision).
+
+With the deep n-well first drawn at VSS the transient stopped at 6 dBm with a timestep too small at b4's input
+body node (see the switch body note). With it at VDD the sweep runs to 15 dBm at every corner.

@@ -9,8 +9,8 @@ benches handle it.
 The switch alone
 ----------------
 
-One series switch of ttd_spdt (200 um, gate at VDD through 10 kOhm, off with the gate at 0 V) between 50 Ohm
-ports gives at 3 GHz:
+One 200 um series switch (one nf = 40 device with its body at VSS, as the first line held it; gate at VDD
+through 10 kOhm, off with the gate at 0 V) between 50 Ohm ports gives at 3 GHz:
 
 .. list-table:: One 200 um switch at tt (``switch_mode``, schematic)
    :header-rows: 1
@@ -37,20 +37,21 @@ Benches
 -------
 
 Every bench puts 1 mV of DC on the input source, so every switch has a defined mode. The whole line is then
-non-reciprocal too. Over all 64 codes and 2 to 4 GHz the phase of S12 leads that of S21 by 1.96 to 3.90 deg at
-tt, 1.98 to 3.93 deg at slow_cold and 2.39 to 4.76 deg at fast_hot, and with -1 mV on the input it lags by the
-same amounts (``zero_bias``, extracted core). At 3 GHz the reverse delay of code 0 is 2.7 ps shorter at tt.
+non-reciprocal too. Over all 64 codes and 2 to 4 GHz the phase of S12 leads that of S21 by 0.77 to 1.54 deg at
+tt, 0.78 to 1.56 deg at slow_cold and 0.94 to 1.88 deg at fast_hot, and with -1 mV on the input it lags by the
+same amounts (``zero_bias``, extracted core). At 3 GHz the reverse delay of code 0 is 1.05 ps shorter at tt.
+With the switch bodies at VSS, before they were floated, S12 led by 1.96 to 3.90 deg at tt.
 
-The rows are all relative to code 0 and do not move with the mode. The RMS error taken from S12 equals the one
-from S21 within 0.0004 ps (0.622 ps at tt, 7.19 ps at slow_cold, 7.87 ps at fast_hot), and with -1 mV on the
-input it is 0.548, 7.19 and 7.65 ps (``zero_bias``, extracted core).
+The rows are all relative to code 0 and move little with the mode. The RMS error taken from S12 is 0.839 ps at
+tt against 0.847 ps from S21, 8.655 against 8.662 ps at slow_cold and 7.549 against 7.543 ps at fast_hot. With
+-1 mV on the input the RMS error from S21 is 0.793, 8.588 and 7.572 ps (``zero_bias``, extracted core).
 
 Absolute delay
 --------------
 
 Absolute delay is model-uncertain by the spread of the two modes. Code 0 at 3 GHz gives:
 
-.. list-table:: Code 0 group delay at 3 GHz, ps (``zero_bias``, extracted core)
+.. list-table:: Code 0 group delay at 3 GHz, ps (``zero_bias``, extracted core, revision 5c73bf2b5136)
    :header-rows: 1
 
    * - Taken from
@@ -58,26 +59,31 @@ Absolute delay is model-uncertain by the spread of the two modes. Code 0 at 3 GH
      - slow_cold
      - fast_hot
    * - S21, +1 mV on the input (the benches)
-     - 315.86
-     - 327.43
-     - 303.39
+     - 219.09
+     - 228.84
+     - 208.64
    * - S21, -1 mV on the input
-     - 310.94
-     - 324.41
-     - 293.88
+     - 218.56
+     - 227.93
+     - 208.63
    * - S12, +1 mV on the input
-     - 313.16
-     - 324.71
-     - 300.09
+     - 218.04
+     - 227.77
+     - 207.35
    * - S12, -1 mV on the input
-     - 313.63
-     - 327.13
-     - 297.17
+     - 219.62
+     - 229.00
+     - 209.92
 
-Wherever an absolute delay of the line is reported, it carries this spread: 313.4 +- 2.5 ps in code 0 at tt,
-325.9 +- 1.5 ps at slow_cold and 298.6 +- 4.8 ps at fast_hot. On the core's schematic code 0 spans 296.88 to
-301.85 ps at tt and the RMS error is 1.128 ps from either direction (``zero_bias``, tt, schematic), because the
-core's sizes are trimmed to its extraction.
+Wherever an absolute delay of the line is reported, it carries this spread: 218.8 +- 0.8 ps in code 0 at tt,
+228.4 +- 0.6 ps at slow_cold and 208.6 +- 1.3 ps at fast_hot. On the core's schematic code 0 spans 198.97 to
+200.70 ps at tt and the RMS error is 0.842 ps from S21 and 0.837 ps from S12 (``zero_bias``, tt, schematic).
+The schematic core holds neither the extracted wiring nor the p-well's junction to the deep n-well, which the
+extraction carries as wiring capacitance, so its code 0 is about 19 ps shorter.
+
+Code 0 was 315.86 ps at tt on the line before the switch bodies were floated, the fine bits rematched and the
+coarse reference arms redrawn (``zero_bias``, extracted core, earlier revision). Every fine bit's reference arm
+now has shorter coils, and only the steps are rows.
 
 The figures come from one bench outside CI, which runs all 64 codes with the input's DC set each way. ``make
 studies`` runs it at every corner and on the schematic, or one run at a time:

@@ -5,7 +5,8 @@ Code k (0 to 63) delays the signal by k x 3.125 ps against code 0, up to 196.875
 signal path. The four fine bits are differential pi-section bits: both arms of a bit carry a pi-section, and
 the step is the difference between them, so delay and loss track across the band. The two coarse bits (50 and
 100 ps) are cascaded pi-sections against a 50-75-50 Ohm reference line with a matched loss pad. Series-shunt
-nfet_01v8 SPDTs select the arms, and a six-bit serial register loads the code.
+nfet_01v8 SPDTs select the arms, each in its own isolated p-well with its body floated through 20 kOhm, and a
+six-bit serial register loads the code.
 
 ```
  RF_IN -> [b4 50] -> [b0 3.125] -> [b1 6.25] -> [b2 12.5] -> [b3 25] -> [b5 100] -> RF_OUT
@@ -21,74 +22,95 @@ links in the line.
 
 Every whole-line figure below comes from transistors, kit resistors and MIM capacitors and lumped coils of
 Q = 12, with the fine core simulated from its drawn layout (Magic's C-only extraction with each finger group
-joined into one device) and the coarse bits, drivers and coils from the schematic with estimated wire loads.
-Each was run by ngspice 45 through `signoff sim signoff/khudel.toml BENCH --corner CORNER`, and the bench is
-named in the last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The same
-benches run in `signoff run`, which judges the static current and the transient error in ps at tt alone. The
-model row compares the real-number model with the whole line (extracted core) at each corner, and the logic rows come from the
-control register's RTL bench and its OpenROAD flow, on which no corner bears. The datasheet (doc/datasheet.md)
-holds the same table with its plots.
+joined into one device and Magic's met4 over met3 count under the MIM plates taken off) and the coarse bits,
+drivers and coils from the schematic with estimated wire loads. Every figure comes from `make signoff`
+(`signoff run signoff/khudel.toml`) at revision 5c73bf2b5136, run by ngspice 45, and the bench is named in the
+last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The specification
+judges the static current and the transient error in ps at tt alone. The model row compares the real-number
+model with the whole line (extracted core) at each corner, and the logic rows come from the control register's
+RTL bench and its OpenROAD flow, on which no corner bears. The datasheet (doc/datasheet.md) holds the same
+table with its plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.622 | 7.19 (missed) | 7.87 (missed) | states |
-| Stretch RMS group-delay error | 1.5 ps max | 0.622 | 7.19 | 7.87 | states |
-| b0 step error, 3.125 ps | 1 ps max | 0.229 | 0.628 | 0.327 | mismatch |
-| b1 step error, 6.25 ps | 1 ps max | 0.094 | 0.364 | 0.480 | mismatch |
-| b2 step error, 12.5 ps | 1 ps max | 0.126 | 0.884 | 0.844 | mismatch |
-| b3 step error, 25 ps | 1 ps max | 0.218 | 1.73 (missed) | 1.65 (missed) | mismatch |
-| Insertion-loss spread, 64 codes | 2 dB max | 0.34 | 0.33 | 0.41 | states |
-| Input return loss | 10 dB min | 23.1 | 21.5 | 23.0 | states |
-| Output return loss | 10 dB min | 24.7 | 23.0 | 23.0 | states |
-| Reference-state loss at 4 GHz | 18 dB max | 14.1 | 13.8 | 15.2 | states |
-| Input P1dB at 3 GHz, code 63 | 0 dBm min | 10.5 | 11.1 | 9.6 | p1db |
-| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0020 | 0.0017 | 0.0074 | idd |
-| Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.326 | 12.4 | 13.1 | function |
-| The same, in % of full range | 10 % max | 0.166 | 6.31 | 6.65 | function |
-| Fine step error through the core alone | 1 ps max at tt | 0.279 | | | core |
-| Model against transistors, every code at 3 GHz, ps | 1 ps max | 0.046 | 0.018 | 0.095 | model |
+| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.847 | 8.66 (missed) | 7.54 (missed) | states |
+| Stretch RMS group-delay error | 1.5 ps max | 0.847 | 8.66 | 7.54 | states |
+| b0 step error, 3.125 ps | 1 ps max | 0.124 | 0.363 | 0.329 | mismatch |
+| b1 step error, 6.25 ps | 1 ps max | 0.113 | 0.580 | 0.476 | mismatch |
+| b2 step error, 12.5 ps | 1 ps max | 0.200 | 0.937 | 0.932 | mismatch |
+| b3 step error, 25 ps | 1 ps max | 0.707 | 2.52 (missed) | 2.07 (missed) | mismatch |
+| Insertion-loss spread, 64 codes | 2 dB max | 0.37 | 0.38 | 0.45 | states |
+| Input return loss | 10 dB min | 24.9 | 22.3 | 21.2 | states |
+| Output return loss | 10 dB min | 25.4 | 23.8 | 23.8 | states |
+| Reference-state loss at 4 GHz | 18 dB max | 12.0 | 11.5 | 13.4 | states |
+| Input P1dB at 3 GHz, code 63, dBm | 0 dBm min | above 15 | above 15 | 14.3 | p1db |
+| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0018 | | | idd |
+| Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.703 | 12.0 | 13.6 | function |
+| The same, in % of full range | 10 % max | 0.357 | 6.12 | 6.89 | function |
+| Fine step error through the core alone | 1 ps max at tt | 0.815 | | | core |
+| Model against transistors, every code at 3 GHz, ps | 1 ps max (goal 0.25) | 0.0058 | 0.0026 | 0.0113 | model |
 | Failed checks of the register around the model | 0 | 0 | | | ctrl_bench |
 | Outputs unknown after reset | 0 | 0 | | | ctrl_bench |
 | Routing and DRC violations of the register | 0 | 0 | | | ctrl_flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate, ns | 0 min | 6.694 | | | ctrl_flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate, ns | 0 min | 0.406 | | | ctrl_flow |
 
+The p1db sweep ends at 15 dBm, so "above 15" means that the gain had fallen by less than 1 dB there (0.84 dB
+at tt and 0.54 dB at slow_cold). The core row comes from the core's own configuration
+(`signoff run signoff/khudel_core.toml` at the same revision).
+
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
 b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
-row are in doc/attempts/. The rows that are missed stand in signoff/pending.
+row are in doc/attempts/. The rows that are missed stand in signoff/pending. b3's step also tilts by 1.2 ps
+across the band at tt (two delay sections against one reference section), which takes the RMS error at tt
+from the 0.62 ps of the line before the drawn core was corrected to 0.847 ps, and adds to b3's figure at the
+cap corners. A third delay section would flatten it (note on the extracted wiring of the drawn core).
+
+A code change blanks the 3 GHz output for a few nanoseconds, because the old arm's shunt turns on before its
+series switch turns off:
+
+| Code change (function bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Delay within 1 ps of its final value after D changes, ns (settle_ns) | 6.92 | 6.42 | 7.50 |
+| Longest time 3 dB or more below the settled level, ns (dropout_ns) | 3.42 | 3.46 | 3.67 |
+| Deepest fall below the settled level, dB (dip_db) | 75.0 | 75.1 | 64.7 |
 
 The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, with its cells extracted by
 Magic from the kit's layout (junctions and wiring capacitance), and the six drivers. The kit's Liberty gives a
-far higher leakage for the same cells hot (0.29 uA at ff, 100 C and 1.95 V, against 0.0074 uA from ngspice at
-fast_hot, 85 C and 1.98 V), and the two were not reconciled. The row is judged at tt, where both stay below
-0.002 uA.
+far higher leakage for the same cells hot (0.29 uA at ff, 100 C and 1.95 V), and the two were not reconciled.
+The row is judged at tt, where both stay below 0.002 uA.
 
 A cascade of the six bit runs (scikit-rf) predicts the whole line before the bits are joined. At tt it
-predicts 0.620 ps RMS error and 23.1 dB input return loss, against 0.622 ps and 23.1 dB from the line (bench
-bits against bench states, extracted core). Absolute delay is not a row, and the kit's switch model leaves it
-uncertain by about 2.5 ps at zero bias (see the zero-bias note).
+predicts 0.847 ps RMS error and 24.9 dB input return loss, as the line gives (bench bits against bench
+states, extracted core). Absolute delay is not a row, and the kit's switch model leaves it uncertain by about
+0.8 ps at zero bias (code 0 is 218.8 +- 0.8 ps at 3 GHz at tt, see the zero-bias note).
 
 ## Drawn core
 
 ttd_fine_core (the four fine bits, their eight SPDTs and MIM capacitors) is drawn by one klayout.db script,
-layout/ttd_fine_core.py, into build/layout/ttd_fine_core.gds. It measures 599.5 x 44.7 um (26,787 um2). Its
-own configuration, signoff/khudel_core.toml, checks KLayout and Magic DRC, LVS against the schematic, the C-only
-extraction, core_step_error through the core with its coils between 50 Ohm ports, and a planted layout slip (a
-route that loads b0's delay arm by about 57 fF, which passes LVS) that the core's row catches at 1.77 ps.
+layout/ttd_fine_core.py, into build/layout/ttd_fine_core.gds. It measures 756.0 x 45.4 um (34,305 um2). A met5 ground strap 11 um wide runs along the switch row below the MIM slots, and every MIM
+bottom plate, shunt source and tap reaches it by its own via stack, with a VSS pin at each SPDT. Each SPDT sits
+in its own isolated p-well over a deep n-well, whose n-well ring is tied to a met2 VDD rail with a VDD pin at
+each SPDT, and its body reaches VSS through a drawn 20 kOhm res_high_po (switch body note). The core's own
+configuration, signoff/khudel_core.toml, checks KLayout and Magic DRC, LVS against the schematic, the C-only
+extraction, core_step_error through the core with its coils between 50 Ohm ports (0.815 ps at tt), and a
+planted layout slip (a wide coil landing pad over a met3 plate that loads b0's delay arm by about 60 fF and
+passes LVS), which the core's row catches at 1.70 ps. The script asserts its fixed levels against the finger
+length, the pad sizes and the wells.
 
 ![ttd_fine_core](doc/ttd_fine_core.png)
 
 ## Planted faults
 
 Each is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
-failing one. The figures are those of the patched copy (signoff sim on the patched copy, extracted core; the
-layout slip through the core's own configuration), and `signoff run` prints each as caught.
+failing one. The figures are those of the patched copy in `make signoff` and in the core's configuration at
+revision 5c73bf2b5136 (extracted core), and `signoff run` prints each as caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/arm_load.patch | a route that loads b0's delay arm by about 57 fF and passes LVS | core_step_error, 1.77 ps (core, tt) |
-| tests/faults/b4_select_crossed.patch | SEL and SEL_B crossed at b4's input SPDT | reference_loss, 53.3 / 52.8 / 54.2 dB (states) |
-| tests/faults/route_coil.patch | a 0.2 nH route coil between the fine chain and b5 that no block run holds | model_agreement, 2.22 / 2.24 / 2.47 ps (model) |
+| tests/faults/arm_load.patch | a wide coil landing pad at the start of b0's delay arm, over a met3 plate, that adds about 60 fF and passes LVS | core_step_error, 1.70 ps (core, tt) |
+| tests/faults/b4_select_crossed.patch | SEL and SEL_B crossed at b4's input SPDT | reference_loss, 34.6 / 34.0 / 35.3 dB (states) |
+| tests/faults/route_coil.patch | a 0.2 nH route coil between the fine chain and b5 that no block run holds | model_agreement, 2.14 / 2.34 / 2.18 ps (model) |
 | tests/faults/reset_holding_only.patch | reset clears the holding register alone | logic_reset, 3 unknown outputs (ctrl_bench) |
 
 ## Running it
@@ -114,13 +136,15 @@ Other targets:
 |---|---|
 | `make bits CORNER=tt` | each bit as a two-port (S11, S22, step at 2 and 4 GHz, flatness, reference loss), SPDT loss and isolation at 4 GHz, and the line predicted from them; each bit's step against frequency (steps.csv) and Touchstone files go to build/bits/CORNER |
 | `make bits-corners` | the same at tt, slow_cold and fast_hot |
-| `make signoff` | `signoff run signoff/khudel.toml`, every bench at every corner |
+| `make signoff` | `signoff run signoff/khudel.toml`, every bench at every corner, with the source revision kept in revision.txt beside the run's values |
 | `make crossings` | states, bits, idd, driver and p1db once at each of the four crossings (outside CI); the table goes to build/crossings/summary.md, and the target fails while any row is missed there |
 | `make layout-png` | the picture of the drawn core in doc/ |
-| `make model CORNER=tt` | the model bench at one corner: block runs of the six bits, the model over 64 codes in Icarus, the whole line at 3 GHz |
+| `make model CORNER=tt` | the model bench at one corner: block runs of the six bits, the model over 64 codes in Icarus, the whole line at 3 GHz; the parameter file goes to build/model/ttd_model_CORNER.par with its corner, source revision and run in its first lines |
+| `make model-corners` | the same at tt, slow_cold and fast_hot |
+| `make studies` | the benches behind the MIM corner analysis and zero-bias notes (ladders, ladders_split, spdt_cap, zero_bias), outside CI; figures in build/studies/summary.md |
 | `make plots` | the datasheet's PNGs in doc/, from states at tt, slow_cold and fast_hot and p1db at tt |
 | `make touchstone CORNER=tt` | khudel_code_NN.s2p of every code from a states run, into build/touchstone/CORNER |
-| `make datasheet-table` | the datasheet's table of locked rows from the values of the last `signoff run` |
+| `make datasheet-table` | the datasheet's table of locked rows from the values of the last `make signoff` or CI run, naming the revision kept beside them |
 
 `.ci/run` installs the Python packages, builds (the control register and its gate netlist, the drawn core and
 its extraction),
@@ -136,7 +160,8 @@ runs `make test` and then `signoff run` on every configuration in signoff/ (the 
 | LE | input | latch enable |
 | RST_N | input | asynchronous reset, low clears both registers to code 0 |
 | SDO | output | last bit of the shift register, for daisy chains |
-| VDD, VSS | supply | control supply, 1.62 to 1.98 V |
+| VDD | supply | control supply, 1.62 to 1.98 V; also holds the deep n-well under every SPDT |
+| VSS | supply | ground of the control logic and of the RF line |
 
 ## Serial load
 
@@ -155,8 +180,9 @@ code first, and then one shared latch edge.
 | SDI and LE change | on the falling SCLK edge, half a period before the rising edge |
 | Shift edges for one code | 6, LE low |
 | Latch edge | the 7th rising edge, LE high |
-| RF delay within 1 ps of its final value after D changes | 6.8 ns at tt, 6.0 ns at slow_cold, 7.4 ns at fast_hot (function bench, settle_ns, extracted core) |
-| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.5 ns at tt, 3.4 ns at slow_cold, 3.8 ns at fast_hot (function bench, dropout_ns, extracted core) |
+| RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core) |
+| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core) |
+| Deepest fall of the 3 GHz output below its settled level after a change | 75.0 dB at tt, 75.1 dB at slow_cold, 64.7 dB at fast_hot (function bench, dip_db, extracted core) |
 
 ## Files
 
@@ -166,8 +192,8 @@ code first, and then one shared latch edge.
 | rtl/ | ttd_ctrl and the real-number model ttd_model in SystemVerilog |
 | flow/ | the OpenROAD flow script, configuration and constraints of ttd_ctrl |
 | layout/ | the klayout.db script of the drawn core, the finger join of its extraction and its extraction-only configuration, the PNG generator |
-| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; driver.sp and switch_mode.sp run in the crossings configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; bits_fixture.inc is the six bits between their ports with their drivers, shared by bits and the model bench; model_bits.sp, model_line.sp and model_codes.sv are the model bench's decks and its Icarus driver; function_stimulus.inc and idd_stimulus.inc are generated by `python3 -m khudel.stimulus` |
-| khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py), the model bench (model.py), the register's bench and flow figures (ctrl_bench.py, flow_figures.py), its gate netlist as SPICE (cells_spice.py), the plots, Touchstone files and datasheet table (plots.py, touchstone.py, datasheet.py) |
+| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; body.sp sweeps the switch body; driver.sp and switch_mode.sp run in the crossings configuration; ladders.sp, ladders_split.sp, spdt_cap.sp and zero_bias.sp in the studies configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; bits_fixture.inc is the six bits between their ports with their drivers, shared by bits and the model bench; model_bits.sp, model_line.sp and model_codes.sv are the model bench's decks and its Icarus driver; function_stimulus.inc and idd_stimulus.inc are generated by `python3 -m khudel.stimulus` |
+| khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py), the model bench (model.py), the register's bench and flow figures (ctrl_bench.py, flow_figures.py), its gate netlist as SPICE (cells_spice.py), the plots, Touchstone files and datasheet table (plots.py, touchstone.py, datasheet.py), the zero-bias study's figures (zero_bias.py) |
 | tests/ | tests of the measurement code and the model, and the ttd_ctrl testbench; their own inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings configuration (signoff/crossings/, outside CI) |
-| doc/ | the datasheet and its plots, the notes on the model and the control register, the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes |
+| signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings and studies configurations (signoff/crossings/ and signoff/studies/, outside CI) |
+| doc/ | the datasheet and its plots, the notes on the model and the control register, the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes (doc/notes/), one a design failure or study |
