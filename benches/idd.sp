@@ -16,7 +16,9 @@ xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
 
 .control
 save i(vsup) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 0.1n 1380n
+* The step is held to 50 ps: with ff devices hot the default step control stops on vsup#branch with a
+* timestep too small during a load.
+tran 0.1n 1380n 0 0.05n
 
 * HELD CODES
 * Each hold runs from 100 ns to 200 ns after its latch edge (150, 490, 830 and 1170 ns).

@@ -48,9 +48,11 @@ CROSSING_BENCHES=function``. The configuration also holds the switch_mode bench 
 Results
 -------
 
-The figures below come from the whole line with the fine core simulated from its extraction (fingers joined)
-and the rest from the schematic. The drivers' own figures come from the driver bench alone, which holds no part
-of the core.
+The figures below come from ``make crossings`` at revision 5c73bf2b5136 and, for the function bench, from
+``signoff sim signoff/crossings/khudel_crossings.toml function --corner CROSSING`` at the same revision, with
+the fine core simulated from its extraction (fingers joined) and the rest from the schematic. The idd figure
+at ff_hot_low_vdd comes from the bench with its step held to 50 ps (see Misses). The drivers' own figures come
+from the driver bench alone, which holds no part of the core.
 
 .. list-table:: Line and drivers (``states``, ``p1db``, ``function``, ``idd``, ``driver``)
    :header-rows: 1
@@ -63,58 +65,64 @@ of the core.
      - ss_hot_low_vdd
    * - RMS group-delay error, ps
      - 3 max
-     - 9.47 (missed)
-     - 8.00 (missed)
-     - 7.77 (missed)
-     - 7.33 (missed)
+     - 7.74 (missed)
+     - 8.61 (missed)
+     - 7.58 (missed)
+     - 9.21 (missed)
    * - Insertion-loss spread, dB
      - 2 max
-     - 0.60
-     - 1.07
-     - 0.41
-     - 1.09
+     - 0.65
+     - 1.19
+     - 0.43
+     - 1.15
    * - Input return loss, dB
      - 10 min
-     - 18.7
-     - 23.3
-     - 23.1
-     - 21.1
+     - 21.9
+     - 21.5
+     - 21.9
+     - 22.8
    * - Output return loss, dB
      - 10 min
-     - 19.7
-     - 22.2
-     - 23.3
-     - 24.5
+     - 22.3
+     - 22.9
+     - 24.7
+     - 22.0
    * - Reference-state loss at 4 GHz, dB
      - 18 max
-     - 14.52
-     - 14.82
-     - 15.79
-     - 16.64
+     - 12.52
+     - 12.81
+     - 14.07
+     - 14.02
    * - Input P1dB at 3 GHz, code 63, dBm
      - 0 min
-     - 10.6
-     - 10.3
-     - 9.4
-     - 10.0
+     - above 15
+     - 14.8
+     - 14.4
+     - above 15
+   * - Maximum input below junction conduction, dBm
+     -
+     - 14.8
+     - 12.1
+     - 13.9
+     - 13.3
    * - Transient delay error, % of full range
      - 10 max
-     - 6.99
-     - 7.11
-     - 6.59
-     - 6.40
-   * - settle_ns / dropout_ns
+     - 7.10
+     - 6.47
+     - @FN_FL_PCT@
+     - 6.20
+   * - settle_ns / dropout_ns / dip_db
      -
-     - 4.83 / 2.63
-     - 9.42 / 4.92
-     - 7.08 / 3.38
-     - 8.42 / 4.17
-   * - Static control current, uA (drivers)
+     - 5.08 / 2.63 / 60.5
+     - 9.33 / 4.92 / 75.1
+     - @FN_FL_SDD@
+     - 8.58 / 4.17 / 69.2
+   * - Static control current, uA (register and drivers)
      - 1 max at tt
-     - 0.000049
-     - 0.00041
-     - 0.00034
-     - 0.00018
+     - 0.0016
+     - 0.0071
+     - @IDD_FL@
+     - 0.0020
    * - Driver output, pfet / nfet, Ohm
      -
      - 304 / 140
@@ -123,10 +131,10 @@ of the core.
      - 294 / 225
    * - SEL minus SEL_B, D rising / falling, ps
      -
-     - -23 / +35
+     - -23 / +34
      - +33 / +24
-     - +28 / +27
-     - +12 / -4
+     - +29 / +27
+     - +13 / -4
 
 .. list-table:: Bits (``bits``), worst of S11 and S22 in both states over 2 to 4 GHz, dB
    :header-rows: 1
@@ -137,52 +145,59 @@ of the core.
      - ff_hot_low_vdd
      - ss_hot_low_vdd
    * - b0
-     - -21.8
-     - -23.1
-     - -26.3
-     - -18.2
+     - -30.8
+     - -29.3
+     - -33.3
+     - -26.8
    * - b1
-     - -27.9
-     - -27.6
-     - -29.6
-     - -23.6
+     - -30.7
+     - -28.7
+     - -31.2
+     - -26.2
    * - b2
-     - -26.1
-     - -23.6
-     - -25.1
-     - -22.1
+     - -29.4
+     - -27.5
+     - -29.8
+     - -25.3
    * - b3
-     - -24.3
-     - -24.8
-     - -25.9
-     - -22.0
+     - -28.2
+     - -26.1
+     - -28.7
+     - -24.4
    * - b4
-     - -24.3
-     - -23.6
-     - -23.8
-     - -22.0
-   * - b5
+     - -23.9
      - -21.5
-     - -21.7
-     - -24.1
-     - -22.3
+     - -21.1
+     - -22.2
+   * - b5
+     - -26.0
+     - -22.8
+     - -24.2
+     - -21.6
    * - SPDT loss / isolation at 4 GHz (schematic)
-     - 1.25 / 47.3
-     - 1.07 / 47.1
-     - 1.22 / 46.5
-     - 1.33 / 47.0
+     - 0.88 / 30.2
+     - 0.80 / 29.9
+     - 0.95 / 29.3
+     - 0.91 / 27.8
 
 Misses
 ------
 
 - The RMS group-delay error misses 3 ps at every crossing, as at slow_cold and fast_hot, because every matched
   arm follows half of the MIM and junction capacitance change (see the MIM corner analysis note). The worst is
-  ss_cold_cap_low at 9.47 ps, above both locked corners (7.19 and 7.87 ps). It stands in the pending list with
+  ss_hot_low_vdd at 9.21 ps, above both locked corners (8.66 and 7.54 ps). It stands in the pending list with
   rms_delay_error. The delay error of the function run is beyond 3 ps for the same reason. That row is judged
   at tt alone, and its percentage row is met.
-- The reference loss is met everywhere. Its worst point is ss_hot_low_vdd at 16.64 dB, 1.36 dB under the limit.
+- The idd transient first stopped at ff_hot_low_vdd with a timestep too small on vsup#branch at 0.73 us,
+  during the third load, and at the locked fast_hot at 1.18 us, so ``make crossings`` failed on it. Cause:
+  with the switch bodies floated over deep n-wells at VDD, ngspice's default step control takes steps too
+  long for the fast hot devices while the register loads, and then cannot recover. Tighter tolerances (reltol
+  1e-4) and a larger gmin did not help, and the gear method ran through but read a positive average supply
+  current in every hold, which the bench rejects. Fix: the bench holds the step to 50 ps, which gives
+  @IDD_FL@ uA at ff_hot_low_vdd and @IDD_FH@ uA at fast_hot.
+- The reference loss is met everywhere. Its worst point is ff_hot_low_vdd at 14.07 dB, 3.9 dB under the limit.
 - Every other row of the specification is met at every crossing.
-- The plan budgets each bit's match at -24 dB at every crossing. Every bit misses it at one or more crossings,
-  down to -18.2 dB (b0 at ss_hot_low_vdd), while the line keeps 18.7 dB of return loss or more. The loss
-  spread rises to about 1.1 dB where high resistors meet fast or hot devices, against 0.3 to 0.4 dB at the
-  locked corners.
+- The plan budgets each bit's match at -24 dB at every crossing. b4 misses it at every crossing, down to
+  -21.1 dB at ff_hot_low_vdd, and b5 at ff_hot_cap_high and ss_hot_low_vdd, while the fine bits meet it
+  everywhere and the line keeps 21.5 dB of return loss or more. The loss spread rises to about 1.2 dB where high resistors meet fast or hot devices, against
+  0.37 to 0.45 dB at the locked corners.

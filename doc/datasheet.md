@@ -132,8 +132,10 @@ extracted core).
 
 The specification judges the static current at tt alone. The idd bench holds the six drivers and the control
 register as yosys maps it on sky130_fd_sc_hd, its cells extracted by Magic from the kit's layout, and gives
-0.0018 uA at tt, @IDD_SC@ uA at slow_cold and @IDD_FH@ uA at fast_hot (idd, extracted core and extracted
-cells, revision 5c73bf2b5136).
+0.0018 uA at tt and 0.0014 uA at slow_cold (idd, extracted core and extracted cells, revision 5c73bf2b5136).
+At fast_hot the transient stops with a timestep too small at 1.18 us, during the fourth load, and gives no
+figure (idd, fast_hot, one run); with ff devices at 85 C, 1.98 V and high passives it gives 0.0071 uA (idd at
+the crossing ff_hot_cap_high).
 For the same 24 cells the kit's Liberty gives 0.1 nA at tt but 0.29 uA at ff, 100 C and 1.95 V, far above the
 ngspice figure at fast_hot (85 C, 1.98 V). The two were not reconciled, so a chip budget should take the
 Liberty figure at the hot corner. The routed register adds 33 buffers and clock-tree
