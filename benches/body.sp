@@ -64,12 +64,12 @@ xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
 + B0_DS B0_DE B0_RS B0_RE
 + B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE
 + B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE
-+ B3_DS B3_DM B3_DE B3_RS B3_RM B3_RE
++ B3_DS B3_DM B3_DN B3_DE B3_RS B3_RM B3_RE
 + SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
 xb0 IN B0_OUT B0_DS B0_DE B0_RS B0_RE SEL0 SEL_B0 VSS ttd_fine_b0
 xb1 B1_IN B1_OUT B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE SEL1 SEL_B1 VSS ttd_fine_b1
 xb2 B2_IN B2_OUT B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE SEL2 SEL_B2 VSS ttd_fine_b2
-xb3 B3_IN OUT B3_DS B3_DM B3_DE B3_RS B3_RM B3_RE SEL3 SEL_B3 VSS ttd_fine_b3
+xb3 B3_IN OUT B3_DS B3_DM B3_DN B3_DE B3_RS B3_RM B3_RE SEL3 SEL_B3 VSS ttd_fine_b3
 .ends body_core
 
 .subckt body_chain IN OUT SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS
@@ -77,12 +77,12 @@ xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
 + b0_ds b0_de b0_rs b0_re
 + b1_ds b1_dm b1_de b1_rs b1_rm b1_re
 + b2_ds b2_dm b2_de b2_rs b2_rm b2_re
-+ b3_ds b3_dm b3_de b3_rs b3_rm b3_re
++ b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re
 + SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VSS body_core
 xcoils0 IN b0_in b0_out j01 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
 xcoils1 j01 b1_in b1_out j12 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
 xcoils2 j12 b2_in b2_out j23 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2
-xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
+xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
 .ends body_chain
 
 .subckt body_line RF_IN RF_OUT D0 D1 D2 D3 D4 D5 VDD VSS

@@ -20,24 +20,27 @@ xlr2 RM RE ttd_coil lc=0.5608n
 .ends ttd_fine_coils_b1
 
 * B2 COILS
-* delay coils 4.1 pH short of the matched 0.9051 nH to centre b2 between slow_cold and fast_hot
+* delay coils 6.6 pH short of the matched 0.9051 nH to centre b2 between slow_cold and fast_hot
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
 xlin LIN IN ttd_coil lc=0.3371n
 xlout OUT LOUT ttd_coil lc=0.3371n
-xld1 DS DM ttd_coil lc=0.901n
-xld2 DM DE ttd_coil lc=0.901n
+xld1 DS DM ttd_coil lc=0.8985n
+xld2 DM DE ttd_coil lc=0.8985n
 xlr1 RS RM ttd_coil lc=0.5839n
 xlr2 RM RE ttd_coil lc=0.5839n
 .ends ttd_fine_coils_b2
 
 * B3 COILS
-.subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.4092n
-xlout OUT LOUT ttd_coil lc=0.4092n
-xld1 DS DM ttd_coil lc=1.1292n
-xld2 DM DE ttd_coil lc=1.1292n
-xlr1 RS RM ttd_coil lc=0.5161n
-xlr2 RM RE ttd_coil lc=0.5161n
+* delay coils set so that the line's b3 sits centred between the cap corners, 1.70 ps at slow_cold and
+* fast_hot (mismatch, extracted core)
+.subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DN DE RS RM RE
+xlin LIN IN ttd_coil lc=0.4155n
+xlout OUT LOUT ttd_coil lc=0.4155n
+xld1 DS DM ttd_coil lc=0.8412n
+xld2 DM DN ttd_coil lc=0.8412n
+xld3 DN DE ttd_coil lc=0.8412n
+xlr1 RS RM ttd_coil lc=0.6228n
+xlr2 RM RE ttd_coil lc=0.6228n
 .ends ttd_fine_coils_b3
 
 * FINE BITS IN LINE
@@ -47,12 +50,12 @@ xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
 + b0_ds b0_de b0_rs b0_re
 + b1_ds b1_dm b1_de b1_rs b1_rm b1_re
 + b2_ds b2_dm b2_de b2_rs b2_rm b2_re
-+ b3_ds b3_dm b3_de b3_rs b3_rm b3_re
++ b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re
 + SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS ttd_fine_core
 xcoils0 IN b0_in b0_out j01 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
 xcoils1 j01 b1_in b1_out j12 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
 xcoils2 j12 b2_in b2_out j23 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2
-xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
+xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
 .ends ttd_fine_chain
 
 * BLOCK RUNS
@@ -64,10 +67,10 @@ xcore b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
 + b0_ds b0_de b0_rs b0_re
 + b1_ds b1_dm b1_de b1_rs b1_rm b1_re
 + b2_ds b2_dm b2_de b2_rs b2_rm b2_re
-+ b3_ds b3_dm b3_de b3_rs b3_rm b3_re
++ b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re
 + SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS ttd_fine_core
 xcoils0 IN0 b0_in b0_out OUT0 b0_ds b0_de b0_rs b0_re ttd_fine_coils_b0
 xcoils1 IN1 b1_in b1_out OUT1 b1_ds b1_dm b1_de b1_rs b1_rm b1_re ttd_fine_coils_b1
 xcoils2 IN2 b2_in b2_out OUT2 b2_ds b2_dm b2_de b2_rs b2_rm b2_re ttd_fine_coils_b2
-xcoils3 IN3 b3_in b3_out OUT3 b3_ds b3_dm b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
+xcoils3 IN3 b3_in b3_out OUT3 b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re ttd_fine_coils_b3
 .ends ttd_fine_bits

@@ -29,9 +29,9 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
-* matched to -40.6, -27.8 and -29.0 dB at tt, slow_cold and fast_hot (bits, extracted); delay coils
-* set 0.2 ps short so that the line's b2 sits centred between the cap corners, 0.937 and 0.932 ps at
-* slow_cold and fast_hot and 0.200 ps at tt (mismatch, extracted core)
+* matched to -40.6, -27.3 and -30.1 dB at tt, slow_cold and fast_hot (bits, extracted); delay coils
+* set short so that the line's b2 sits centred between the cap corners, 0.945 and 0.948 ps at
+* slow_cold and fast_hot and 0.231 ps at tt (mismatch, extracted core)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=537
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=537
@@ -44,17 +44,19 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
-* matched to -36.7, -26.0 and -28.5 dB at tt, slow_cold and fast_hot; two sections leave a 1.3 ps
-* ripple across the band, -0.50 to +0.78 ps at tt (bits, extracted), 0.82 ps in the fine chain
-* (core, tt). The reference mid node needs no MIM of its own
-.subckt ttd_fine_b3 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
+* three sections on the delay arm and one on the reference arm, both arms about 4 ps longer than the
+* step needs, so that the reference arm's dispersion offsets the delay arm's. Matched to -33.2, -23.4
+* and -28.7 dB at tt, slow_cold and fast_hot, step -0.08 to +0.23 ps at tt (bits, extracted), 0.26 ps
+* in the fine chain (core, tt). The reference mid node needs no MIM of its own
+.subckt ttd_fine_b3 IN OUT DS DM DN DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=543
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=543
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94
+xcdn DN VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
 .ends ttd_fine_b3
 
 * CORE
@@ -62,10 +64,10 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 + B0_DS B0_DE B0_RS B0_RE
 + B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE
 + B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE
-+ B3_DS B3_DM B3_DE B3_RS B3_RM B3_RE
++ B3_DS B3_DM B3_DN B3_DE B3_RS B3_RM B3_RE
 + SEL0 SEL_B0 SEL1 SEL_B1 SEL2 SEL_B2 SEL3 SEL_B3 VDD VSS
 xb0 IN B0_OUT B0_DS B0_DE B0_RS B0_RE SEL0 SEL_B0 VSS ttd_fine_b0
 xb1 B1_IN B1_OUT B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE SEL1 SEL_B1 VSS ttd_fine_b1
 xb2 B2_IN B2_OUT B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE SEL2 SEL_B2 VSS ttd_fine_b2
-xb3 B3_IN OUT B3_DS B3_DM B3_DE B3_RS B3_RM B3_RE SEL3 SEL_B3 VSS ttd_fine_b3
+xb3 B3_IN OUT B3_DS B3_DM B3_DN B3_DE B3_RS B3_RM B3_RE SEL3 SEL_B3 VSS ttd_fine_b3
 .ends ttd_fine_core

@@ -9,7 +9,7 @@ MIM_SIDE = {
     "B0_DS": 5.54, "B0_DE": 5.54, "B0_RS": 3.99, "B0_RE": 3.99,
     "B1_DS": 2.06, "B1_DM": 11.69, "B1_DE": 2.06, "B1_RS": 2.7, "B1_RM": 8.47, "B1_RE": 2.7,
     "B2_DS": 5.91, "B2_DM": 13.33, "B2_DE": 5.91, "B2_RS": 7.84, "B2_RM": 2.81, "B2_RE": 7.84,
-    "B3_DS": 8.0, "B3_DM": 15.15, "B3_DE": 8.0, "B3_RS": 7.94, "B3_RM": 0, "B3_RE": 7.94,
+    "B3_DS": 5.75, "B3_DM": 12.94, "B3_DN": 12.94, "B3_DE": 5.75, "B3_RS": 9.14, "B3_RM": 0, "B3_RE": 9.14,
 }
 
 # COM pad length from the schematic's l = (rpad - 137) / 115
@@ -42,7 +42,7 @@ TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
 SPDT_PITCH = 74.0
-MID_SPAN = 56.0  # room for the two mid slots of a two-section bit
+MID_PITCH = 28.0  # one mid slot and the gap to the next
 
 # Y LEVELS
 COM_BUS = (-2.0, -1.0)
@@ -90,10 +90,12 @@ assert VDD_RAIL[0] - VSS_RAIL[1] >= 0.5, "VDD rail on the VSS rail"
 assert VDD_TAP[0] - WELL_CLEARANCE >= 0.18 and VDD_TAP[1] - VDD_TAP[0] >= 0.41, "VDD tap out of the ring"
 assert RING[0] < COM_BUS[1] and BODY_BUS[0] > 0 and BODY_BUS[1] < GROUND_VIA[1], \
     "COM bus must cross the ring, body bus must stay within the finger row"
+assert MID_PITCH - MID_SLOT >= 2.0, "mid slots touch"
 for node, mim_side in MIM_SIDE.items():
-    slot = MID_SLOT if node.endswith("M") else ARM_SLOT
+    slot = MID_SLOT if node[3:] in ("DM", "DN", "RM") else ARM_SLOT
     assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > GROUND[1], f"ground strap under {node}"
     assert SLOT_BASE + slot / 2 - mim_side / 2 - 0.2 > VDD_RAIL[1], f"VDD rail under {node}"
+    assert slot == ARM_SLOT or mim_side / 2 + TAB_CLEARANCE + STACK <= MID_SLOT / 2, f"tab of {node} leaves its slot"
 
 
 def snap(value):
@@ -429,8 +431,8 @@ def draw():
         com_in = "IN" if bit == 0 else f"{name}_IN"
         com_out = "OUT" if bit == 3 else f"{name}_OUT"
         sel = (f"SEL{bit}", f"SEL_B{bit}")
-        sections = 1 if bit == 0 else 2
-        out_axis = axis + SPDT_PITCH + (MID_SPAN if sections == 2 else 0)
+        mids = ([], ["DM", "RM"], ["DM", "RM"], ["DM", "DN", "RM"])[bit]
+        out_axis = axis + SPDT_PITCH + MID_PITCH * len(mids)
 
         spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), RPAD[bit], -1)
         edge = spdt(core, out_axis, com_out, (f"{name}_DE", f"{name}_RE"), RPAD[bit], 1)
@@ -439,11 +441,10 @@ def draw():
             "SPDT pitch too small for the isolated p-wells"
 
         # mid slots side by side, delay arm first
-        if sections == 2:
-            middle = (axis + out_axis) / 2
-            for sign, node in ((-1, "DM"), (1, "RM")):
-                mim(core, f"{name}_{node}", middle + sign * (MID_SLOT / 2 + 1),
-                    SLOT_BASE + MID_SLOT / 2, sign)
+        middle = (axis + out_axis) / 2
+        for index, node in enumerate(mids):
+            offset = (index - (len(mids) - 1) / 2) * MID_PITCH
+            mim(core, f"{name}_{node}", middle + offset, SLOT_BASE + MID_SLOT / 2, -1 if offset < 0 else 1)
 
         # select lines of the bit
         left, right = axis - edge, out_axis + edge

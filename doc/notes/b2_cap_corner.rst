@@ -23,6 +23,11 @@ and sat 0.08 ps off the centre between the corners. Its delay coils were shorten
 0.901 nH, which moves the step by -0.09 ps and leaves the match as it was. b2 is now 0.200, 0.937 and
 0.932 ps at tt, slow_cold and fast_hot (``mismatch``, extracted core). The margin is 63 fs.
 
+b3's three-section rematch lengthened its reference arm by about 4 ps, and that moved b2 in the line to
+0.994 and 0.899 ps at slow_cold and fast_hot (``mismatch``, extracted core). The delay coils were
+shortened again to 0.8985 nH, which puts b2 at 0.231, 0.945 and 0.948 ps at tt, slow_cold and fast_hot
+(``mismatch``, extracted core). The margin is 52 fs.
+
 A lean like the earlier one was tried in block runs and not kept. Moving 40 fF of MIM per ps of lean
 from the delay arm to the reference arm, with the coils moved the other way, cut b2's shift at 2 GHz
 by about 0.09 ps per ps of lean at slow_cold but raised it at 4 GHz (0.92 to 0.98 ps at 1 ps of lean),

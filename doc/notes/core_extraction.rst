@@ -108,12 +108,16 @@ extracted again with them.
      - 0.5839 (was 0.7364)
      - 0.3371 (was 0.7448)
    * - b3
-     - 543 (was 344)
-     - 8.00 / 15.15 (was 3.39 / 15.33)
-     - 7.94 (was 4.56)
-     - 1.1292 (was 1.4789)
-     - 0.5161 (was 0.8593)
-     - 0.4092 (was 0.4051)
+     - 543
+     - 5.75 / 12.94 / 12.94 (was 8.00 / 15.15)
+     - 9.14 (was 7.94)
+     - 0.8412, three coils (was 1.1292, two)
+     - 0.6228 (was 0.5161)
+     - 0.4155 (was 0.4092)
+
+The b3 row holds the three-section sizes of the section on b3 flatness below, and its "was" column
+the two-section sizes of this rematch. b2's delay coils were later set short of the 0.9051 nH in the
+table (see the note on b2 and the cap corners).
 
 .. list-table:: Each bit alone after the rematch (``bits``, extracted core)
    :header-rows: 1
@@ -311,9 +315,99 @@ same question that the switch body note leaves open.
 b3 flatness on the merged line
 ------------------------------
 
-b3 keeps its 1.2 ps ripple (``states`` at tt, extracted core: -0.52 ps at 2 GHz, +0.69 ps at 4 GHz),
-so the line's RMS error is 0.847 ps at tt. Block runs with substituted sizes (not kept) showed little
-leverage in the MIM split. A 9 um end MIM on the delay arm, which the 12 um arm slot allows, with the
-middle MIM trimmed to keep the arm's capacitance, left the ripple at 1.28 ps. Moving the reference
-arm's capacitance into a middle MIM made it worse (1.45 ps at 5 um and 1.63 ps at 8 um). The ripple is
-unmet, and b3 is 0.707, 2.517 and 2.074 ps at tt, slow_cold and fast_hot (``mismatch``, extracted core).
+With two sections per arm b3 kept a 1.2 ps tilt across the band (``states`` at tt, extracted core:
+-0.52 ps at 2 GHz, +0.69 ps at 4 GHz), so the line's RMS error was 0.847 ps at tt. Block runs with
+substituted sizes (not kept) showed little leverage in the MIM split. A 9 um end MIM on the delay arm,
+with the middle MIM trimmed to keep the arm's capacitance, left the tilt at 1.28 ps. Moving the
+reference arm's capacitance into a middle MIM made it worse (1.45 ps at 5 um and 1.63 ps at 8 um).
+
+The tilt is the dispersion of the lumped ladders. A constant-k section of delay tau_s has a group delay
+of about tau_s (1 + (omega tau_s)^2 / 8), so an arm of N sections gains N tau_s^3 (omega4^2 - omega2^2) / 8
+from 2 to 4 GHz. The two 22 ps sections of the delay arm gain about 1.3 ps against 0.45 ps for the single
+20 ps section of the reference arm. In the block run the delay state's group delay rose 1.87 ps and the
+reference state's 0.57 ps over the band (``bits`` at tt, extracted core).
+
+The delay arm now has three sections. The core carries a third mid slot for the new node B3_DN, which
+lengthens the core by 28 um (34,862 um2, ``khudel_core``), and three delay coils lie outside it. We
+rematched b3 in its block run at tt with a throwaway Nelder-Mead search (not kept) over the MIM sides,
+the coils and the half links, on the drawn and extracted core at every step. The COM pad stayed at 543 Ohm,
+because 30 Ohm more moved the match by 0.1 dB and the step by 3 fs.
+
+.. list-table:: b3 block runs on the way (``bits`` at tt, extracted core)
+   :header-rows: 1
+
+   * - Design
+     - Match, dB
+     - Step error, ps
+     - Flatness, ps
+   * - Two sections, as rematched above
+     - -36.3
+     - -0.51 to 0.80
+     - 1.31
+   * - Three 15.4 ps sections, reference arm as it was
+     - -29.8
+     - -0.09 to 0.39
+     - 0.49
+   * - Three sections matched, reference arm as it was
+     - -33.9
+     - -0.15 to 0.39
+     - 0.54
+   * - Three sections, both arms about 4 ps longer (kept)
+     - -33.2
+     - -0.08 to 0.23
+     - 0.31
+
+The third section took most of the tilt away, but with the reference arm as it was the delay state still
+rose 1.04 ps against the reference state's 0.56 ps. The switches, COM nodes and half links add dispersion
+of their own that the closed form leaves out, and b0 to b2 show 0.15 to 0.25 ps of tilt in their block runs
+for the same reason. The tilt came down only where the arm's impedance fell below 50 Ohm, which cost the
+match (-23 dB at 0.3 ps of flatness). Lengthening both arms by about 4 ps instead grows the reference
+arm's dispersion faster than the delay arm's, because it has one section against three. The kept b3
+has a reference arm of 2 x 0.6228 nH on 9.14 um end MIMs, close to the 9.2 um that the arm slot allows
+beside the VDD rail. Its delay coils were then set 0.9 pH short of the search's value so that the line's
+b3 sits midway between the cap corners.
+
+b3's new reference delay moved b2 in the line by about +0.05 ps, to 0.994 and 0.899 ps at slow_cold and
+fast_hot (``mismatch``, extracted core), 6 fs inside its 1 ps. b2's delay coils were therefore shortened
+from 0.901 to 0.8985 nH, which re-centres it.
+
+.. list-table:: The line with three-section b3, ps (extracted core)
+   :header-rows: 1
+
+   * - Run
+     - b0
+     - b1
+     - b2
+     - b3
+   * - ``states`` at tt, flatness (two-section b3)
+     - 0.23 (0.23)
+     - 0.20 (0.20)
+     - 0.09 (0.05)
+     - 0.19 (1.20)
+   * - ``core`` at tt, fine chain
+     - 0.13
+     - 0.11
+     - 0.21
+     - 0.26
+   * - ``mismatch`` at tt, 3 sigma
+     - 0.12
+     - 0.11
+     - 0.23
+     - 0.12
+   * - ``mismatch`` at slow_cold, 3 sigma
+     - 0.36
+     - 0.56
+     - 0.94
+     - 1.70
+   * - ``mismatch`` at fast_hot, 3 sigma
+     - 0.33
+     - 0.47
+     - 0.95
+     - 1.70
+
+The line's RMS error is 0.498 ps at tt (``states``, extracted core), against 0.847 ps with two
+sections. b3 still misses its 1 ps at the cap corners, now by 0.70 ps on each side, because the step
+follows the MIM corner by about 7%. Its block-run match at slow_cold fell from -26.0 to -23.4 dB, and it
+is -28.7 dB at fast_hot (``bits``, extracted core). b2 sits 0.05 ps further from zero at tt than before
+(-0.21 to -0.12 ps in ``states``), which is the price of its re-centring. In the same run b4's step is
+0.41 ps flat against 0.35 ps before, just over its 0.4 ps flatness budget, and b5's 0.66 ps against 0.68 ps.
