@@ -333,7 +333,7 @@ rematched b3 in its block run at tt with a throwaway Nelder-Mead search (not kep
 the coils and the half links, on the drawn and extracted core at every step. The COM pad stayed at 543 Ohm,
 because 30 Ohm more moved the match by 0.1 dB and the step by 3 fs.
 
-.. list-table:: b3 block runs on the way (``bits`` at tt, extracted core)
+.. list-table:: b3 block runs (``bits`` at tt, extracted core)
    :header-rows: 1
 
    * - Design
@@ -406,8 +406,9 @@ from 0.901 to 0.8985 nH, which re-centres it.
      - 1.70
 
 The line's RMS error is 0.498 ps at tt (``states``, extracted core), against 0.847 ps with two
-sections. b3 still misses its 1 ps at the cap corners, now by 0.70 ps on each side, because the step
-follows the MIM corner by about 7%. Its block-run match at slow_cold fell from -26.0 to -23.4 dB, and it
+sections. At slow_cold and fast_hot it falls from 8.66 to 8.23 ps and from 7.54 to 7.37 ps, where the
+cap corner's common scale dominates it. b3 still misses its 1 ps at the cap corners, now by 0.70 ps on
+each side, because the step follows the MIM corner by about 7%. Its block-run match at slow_cold fell from -26.0 to -23.4 dB, and it
 is -28.7 dB at fast_hot (``bits``, extracted core). b2 sits 0.05 ps further from zero at tt than before
 (-0.21 to -0.12 ps in ``states``), which is the price of its re-centring. In the same run b4's step is
 0.41 ps flat against 0.35 ps before, just over its 0.4 ps flatness budget, and b5's 0.66 ps against 0.68 ps.
