@@ -17,7 +17,7 @@ point.
 Bits
 ----
 
-.. list-table:: Each bit as a two-port (``bits`` at each corner, revision 5c73bf2b5136, extracted core)
+.. list-table:: Each bit as a two-port (``bits`` at each corner, revision ceec456d5172, extracted core)
    :header-rows: 1
 
    * - Bit
@@ -36,15 +36,15 @@ Bits
      - 0.21
      - 1.89
    * - b2, 12.5 ps
-     - -40.6 / -27.4 / -29.9
-     - -0.15 / -0.00
+     - -40.6 / -27.3 / -30.1
+     - -0.20 / -0.06
      - 0.15
      - 1.95
    * - b3, 25 ps
-     - -36.3 / -26.0 / -28.8
-     - -0.51 / +0.80
-     - 1.31
-     - 1.94
+     - -33.2 / -23.4 / -28.7
+     - -0.08 / +0.23
+     - 0.31
+     - 1.98
    * - b4, 50 ps
      - -25.6 / -22.0 / -20.9
      - -0.06 / +0.38
@@ -60,14 +60,14 @@ The SPDT alone (``ttd_spdt_well``, schematic) loses 0.80 dB at 4 GHz with its pa
 30.6 dB at tt.
 
 Against the -28 dB target at tt, b4 and b5 sit 2.4 and 1.4 dB short, and against -24 dB at the corners b4 sits
-up to 3.1 dB short and b5 0.8 dB short at slow_cold (see the note on coarse reference arms). b3's step tilts
-across the band because its delay arm has two sections against one on its reference arm (note on the core's
-extracted wiring). The line's return loss keeps 11 dB of margin on its rows, so these are recorded here.
+up to 3.1 dB short and b5 0.8 dB short at slow_cold (see the note on coarse reference arms). b3 sits 0.6 dB
+short at slow_cold since its arms were lengthened against their dispersion (note on the core's extracted
+wiring). The line's return loss keeps 11 dB of margin on its rows, so these are recorded here.
 
 Cascade against the line
 ------------------------
 
-.. list-table:: Cascade of the bit runs against the line (``bits`` beside ``states``, revision 5c73bf2b5136)
+.. list-table:: Cascade of the bit runs against the line (``bits`` beside ``states``, revision ceec456d5172)
    :header-rows: 1
 
    * - Figure
@@ -75,25 +75,25 @@ Cascade against the line
      - slow_cold, cascade / line
      - fast_hot, cascade / line
    * - RMS delay error, ps
-     - 0.847 / 0.847
-     - 8.662 / 8.662
-     - 7.543 / 7.543
+     - 0.498 / 0.498
+     - 8.229 / 8.229
+     - 7.372 / 7.372
    * - Loss spread, dB
      - 0.37 / 0.37
      - 0.38 / 0.38
      - 0.45 / 0.45
    * - Input return loss, dB
-     - 24.9 / 24.9
+     - 24.8 / 24.8
      - 22.3 / 22.3
      - 21.2 / 21.2
    * - Output return loss, dB
      - 25.4 / 25.4
-     - 23.8 / 23.8
-     - 23.8 / 23.8
+     - 23.7 / 23.7
+     - 23.9 / 23.9
    * - Reference loss at 4 GHz, dB
-     - 12.05 / 12.05
-     - 11.53 / 11.53
-     - 13.43 / 13.43
+     - 12.08 / 12.08
+     - 11.57 / 11.56
+     - 13.46 / 13.46
 
 The cascade holds every figure of the line to within 0.001 ps and 0.002 dB. What the cascade leaves out is the
 DC bias of each bit's switches in the line, where the 1 mV of the input reaches every bit through the ones

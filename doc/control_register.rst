@@ -84,28 +84,30 @@ cell library and supplies the cells that the deck uses. The two cells are listed
 with C-only parasitics, so they come from Magic's extraction of the kit's layout, with the junction areas and
 perimeters that the kit's cell subcircuits lack.
 
-.. list-table:: idd (static_ua, extracted core, drivers and the register's cells extracted from the kit's layout)
+.. list-table:: idd (static_ua, extracted core, drivers and the register's cells extracted from the kit's layout, revision ceec456d5172; drivers alone from an earlier revision)
    :header-rows: 1
 
    * - Corner
      - static_ua, register and drivers
      - drivers alone, before the register was added
    * - tt
-     - 0.0020
+     - 0.0022
      - 0.00006
    * - slow_cold
-     - 0.0017
+     - 0.0016
      - 0.00005
    * - fast_hot
-     - 0.0074
+     - 0.0078
      - 0.00041
 
 With the kit's cell subcircuits, which carry no junction areas, the same runs gave 0.0016, 0.0012 and
-0.0065 uA, so the junctions add little. The kit's Liberty gives 0.1 nA for the 24 cells at tt but 0.29 uA at
+0.0065 uA on an earlier revision, so the junctions add little. Since the switch bodies were floated the bench
+holds its transient step to 50 ps (see the Crossings note), which reads 0.0022 uA at tt where the default step
+read 0.0018 uA on the same design. The kit's Liberty gives 0.1 nA for the 24 cells at tt but 0.29 uA at
 ff, 100 C, 1.95 V, far above the ngspice figure at fast_hot (85 C, 1.98 V). We have not reconciled the two, and
 a chip budget should take the Liberty figure hot. ngspice's gmin adds about 0.44 nA at tt (a run of the kit's
 cell subcircuits with gmin at 1e-15 gave 0.0012 uA against 0.0016 uA). The specification judges the static
-current at tt, where both the run and the Liberty figure stay below 0.002 uA against 1 uA. The routed block adds 33 buffers and
+current at tt, where both the run and the Liberty figure stay below 0.003 uA against 1 uA. The routed block adds 33 buffers and
 clock-tree cells, which are not in the idd run.
 
 Planted fault

@@ -121,7 +121,7 @@ from the driver bench alone, which holds no part of the core.
      - 1 max at tt
      - 0.0016
      - 0.0071
-     - @IDD_FL@
+     - 0.0087
      - 0.0020
    * - Driver output, pfet / nfet, Ohm
      -
@@ -189,12 +189,13 @@ Misses
   rms_delay_error. The delay error of the function run is beyond 3 ps for the same reason. That row is judged
   at tt alone, and its percentage row is met.
 - The idd transient first stopped at ff_hot_low_vdd with a timestep too small on vsup#branch at 0.73 us,
-  during the third load, and at the locked fast_hot at 1.18 us, so ``make crossings`` failed on it. Cause:
-  with the switch bodies floated over deep n-wells at VDD, ngspice's default step control takes steps too
-  long for the fast hot devices while the register loads, and then cannot recover. Tighter tolerances (reltol
-  1e-4) and a larger gmin did not help, and the gear method ran through but read a positive average supply
-  current in every hold, which the bench rejects. Fix: the bench holds the step to 50 ps, which gives
-  @IDD_FL@ uA at ff_hot_low_vdd and @IDD_FH@ uA at fast_hot.
+  during the third load, and at the locked fast_hot at 1.18 us, so ``make crossings`` failed on it. It ran
+  through at both before the switch bodies were floated over deep n-wells at VDD. We did not isolate the
+  node that forces the step down. A gmin of 1e-15 with rshunt stopped at the same point, and the gear method
+  ran through but read a positive average supply current in every hold, which the bench rejects (one-off
+  runs of the crossing's deck, not kept). Fix: the bench holds the transient's step to 50 ps, which gives
+  0.0087 uA at ff_hot_low_vdd and 0.0078 uA at fast_hot, and 0.0022 against 0.0018 uA at tt on the same
+  design (``idd``, extracted core, revision ceec456d5172).
 - The reference loss is met everywhere. Its worst point is ff_hot_low_vdd at 14.07 dB, 3.9 dB under the limit.
 - Every other row of the specification is met at every crossing.
 - The plan budgets each bit's match at -24 dB at every crossing. b4 misses it at every crossing, down to

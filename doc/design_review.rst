@@ -8,7 +8,7 @@ The table keeps each finding, its severity, what was done about it, and the test
 Runs named ``bits``, ``states``, ``mismatch``, ``p1db``, ``idd`` and ``function`` are the benches of the same
 names in the sign-off configuration, and ``core`` is the drawn core's bench in its own configuration. Figures
 say whether they come from the schematic or the extracted core. Unless a row names another, the figures come
-from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as extracted.
+from ``make signoff`` at revision ceec456d5172, the line with the drawn core as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +23,15 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - Bits matched to -20 dB give about 4 ps of delay ripple and a line that fails return loss.
      - Serious
      - Each bit with its switches and half links is sized as one matched two-port, and the line is predicted
-       from a scikit-rf cascade of the bit runs. At tt, through the extracted core, the fine bits reach -36.3
-       (b3) to -44.1 dB (b0), and b4 and b5 -25.6 and -26.6 dB, short of the -28 dB target. The cascade
-       predicts 0.847 ps RMS and 24.9 dB input return loss, as the line gives.
+       from a scikit-rf cascade of the bit runs. At tt, through the extracted core, the fine bits reach -33.2 (b3) to -44.1 dB (b0),
+       and b4 and b5 -25.6 and -26.6 dB, short of the -28 dB target. The cascade predicts 0.498 ps RMS
+       and 24.8 dB input return loss, against 0.498 ps and 24.8 dB from the line.
      - ``bits`` at tt beside ``states`` at tt
    * - R2
      - Bare switch resistance at the junctions reflects -16 dB, and large gate resistors settle slowly.
      - Serious
      - 200 um series switches with a res_high_po pad at each common node, 10 kOhm gate resistors. The line
-       gives 24.9 dB input and 25.4 dB output return loss at tt. The delay settles within 1 ps 6.9, 6.4 and
+       gives 24.8 dB input and 25.4 dB output return loss at tt. The delay settles within 1 ps 6.9, 6.4 and
        7.5 ns after D changes at tt, slow_cold and fast_hot.
      - ``states`` at tt, ``function`` at every corner (settle_ns)
    * - R3
@@ -46,21 +46,21 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - Serious
      - Closed form, the in-band law and the 110 to 120 ps of lean that 3 ps would need are in the MIM corner
        analysis note, with three recorded attempts (matched arms, fine leans, coarse leans). The kept line
-       gives 8.66 ps at slow_cold and 7.54 ps at fast_hot, a common scale of 1.065 and 0.940 with 1.31 and
-       0.80 ps left over. Pending with that figure.
+       gives 8.23 ps at slow_cold and 7.37 ps at fast_hot, a common scale of 1.064 and 0.940 with 0.90 and
+       0.60 ps left over. Pending with that figure.
      - ``states`` at slow_cold and fast_hot, attempt records
    * - R5
      - Fine-step rows judged at tt alone miss the cap corners.
      - Serious
      - The locked rows run 30 seeds at each of the three corners. b0, b1 and b2 hold 1 ps at every corner
-       (worst 0.363, 0.580 and 0.937 ps).
+       (worst 0.363, 0.564 and 0.948 ps).
      - ``mismatch`` at every corner in the sign-off run
    * - R6
      - b3 with one pi-section per arm leaves 0.9 to 1.75 ps of step error over the band.
      - Serious
-     - Two sections per arm in b1 and b2, and two on b3's delay arm against one on its reference arm. After
-       the rematch on the floated-body switch b3's step tilts from -0.52 ps at 2 GHz to +0.69 ps at 4 GHz in
-       the line at tt, which a third delay section would flatten (see E1).
+     - Two sections per arm in b1 and b2. b3 has three sections on its delay arm against one on its
+       reference arm, both about 4 ps longer than the step needs, so that their dispersion cancels (E1). b3
+       is flat to 0.31 ps in its block run and to 0.19 ps in the line at tt.
      - ``bits`` and ``states`` at tt
    * - R7
      - A signed worst error goes bimodal under mismatch.
@@ -70,8 +70,8 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
    * - R8
      - The worst loss point (ss, 85 C, 1.62 V, res high) is not a locked corner.
      - Minor
-     - Run as the crossing ss_hot_low_vdd: reference loss 14.0 dB against 18 dB (extracted core). Recorded
-       in the crossings note.
+     - Run as the crossing ss_hot_low_vdd: reference loss @X_SSHOT_REF@ dB against 18 dB (extracted core).
+       Recorded in the crossings note.
      - ``make crossings`` (``states`` at ss_hot_low_vdd)
    * - R9
      - P1dB budget was optimistic at fast_hot.
@@ -93,31 +93,30 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
    * - R12
      - -15 dB per bit at the corners cannot give 10 dB of line return loss.
      - Serious
-     - Same sizing as R1. Through the extracted core the bits reach -22.0 (b4) to -35.0 dB (b0) at slow_cold
-       and -20.9 (b4) to -33.6 dB (b0) at fast_hot, so b4 at both corners and b5 at slow_cold sit short of the
-       -24 dB corner budget.
+     - Same sizing as R1. Through the extracted core the bits reach -22.0 (b4) to -35.0 dB (b0) at slow_cold and -20.9 (b4) to -33.6 dB (b0) at
+       fast_hot, so b3, b4 and b5 at slow_cold and b4 at fast_hot sit short of the -24 dB corner budget.
        The line still gives 21.2 dB or better at both ports, and the cascade predicts it within 0.002 dB.
      - ``bits`` at slow_cold and fast_hot beside ``states``
    * - R13
      - b3 misses its step row at the cap corners.
      - Serious
      - Three recorded attempts (matched, leaned to -19.6 dB, leaned to -15 dB). A lean helps at 2 GHz but tilts
-       the step at 4 GHz and moves b2 in the line. The kept matched b3 gives 2.52 ps at slow_cold and 2.07 ps
-       at fast_hot, of which about 1.2 ps is its tilt across the band (E1). Pending with that figure.
+       the step at 4 GHz and moves b2 in the line. The kept matched b3, now with three delay sections (E1),
+       gives 1.70 ps at slow_cold and at fast_hot, centred between them. Pending with that figure.
      - ``bits`` and ``mismatch`` at slow_cold and fast_hot, attempt records
    * - R14
      - Band-edge errors of every bit add coherently and use up the stretch budget.
      - Minor
-     - Flat steps and the band-edge step of each bit printed by the states bench. b0, b1 and b2 are flat to
-       0.05 to 0.23 ps at tt, b3 to 1.20 ps (E1). RMS error at tt is 0.847 ps against 1.5 ps.
+     - Flat steps and the band-edge step of each bit printed by the states bench. The fine bits are flat to
+       0.09 to 0.23 ps at tt, b4 and b5 to 0.41 and 0.66 ps. RMS error at tt is 0.498 ps against 1.5 ps.
      - ``states`` at tt (step_bK_2ghz_ps, step_bK_4ghz_ps)
    * - S1
      - Rows are judged on the schematic core, so a layout that loads one arm of b0 more than the other would
        pass unseen.
      - Serious
      - Closed. The drawn core's extraction replaces the schematic core in every whole-line bench and in the
-       block runs, and the core's own configuration judges core_step_error (0.815 ps at tt). A planted pad
-       that loads b0's delay arm by about 60 fF passes DRC and LVS and is caught at 1.70 ps.
+       block runs, and the core's own configuration judges core_step_error (0.261 ps at tt). A planted pad
+       that loads b0's delay arm by about 60 fF passes DRC and LVS and is caught at 1.72 ps.
      - ``core`` at tt, fault arm_load in the core's configuration
    * - S2
      - The serial load leaves bit order, the latch edge and shifting under LE open, so a controller can set the
@@ -149,9 +148,9 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - Minor
      - The idd bench holds the register's synthesised sky130_fd_sc_hd netlist at transistor level with the
        drivers, loading each code serially, with its cells extracted from the kit's layout, and gives
-       0.0018 uA at tt. The kit's Liberty gives 0.29 uA for the cells at ff and 100 C, not reconciled with
-       ngspice (note on the control register). At the crossing ff_hot_low_vdd the transient stops with a
-       timestep too small (crossings note).
+       0.0022 uA at tt. The kit's Liberty gives 0.29 uA for the cells at ff and 100 C, not reconciled with
+       ngspice (note on the control register). The transient stopped with a timestep too small at fast_hot
+       and at the crossing ff_hot_low_vdd until its step was held to 50 ps (crossings note).
      - ``idd`` at tt, ``make crossings``
    * - D4
      - Sizing comments state what the runs contradict.
@@ -162,7 +161,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - The kit's nfet_01v8 is non-reciprocal at Vds = 0 within one mode.
      - Minor
      - The zero-bias note names the cause. Absolute delay carries the spread of +1 mV, -1 mV and S12 as model
-       uncertainty: code 0 is 218.8 +- 0.8 ps at 3 GHz (extracted core, tt). The RMS error moves by under
+       uncertainty: code 0 is 223.5 +- 0.8 ps at 3 GHz (extracted core, tt). The RMS error moves by under
        0.08 ps with the mode.
      - ``zero_bias`` in the studies configuration, ``switch_mode`` in the crossings configuration
    * - D6
@@ -173,7 +172,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
    * - D7
      - Reference loss at ss, 85 C, 1.62 V, res and cap high is 17.5 dB against 18 dB.
      - Minor
-     - Same crossing as R8: 14.0 dB (extracted core).
+     - Same crossing as R8: @X_SSHOT_REF@ dB (extracted core).
      - ``make crossings``
    * - A1
      - The out-of-reach arithmetic was stated wrongly.
@@ -206,11 +205,12 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - Magic counts met4 over met3 under each MIM plate, and the fine bits were trimmed to that count.
      - Serious
      - The finger join (layout/merge_fingers.py) takes the count off as a documented step, 0.08403 fF/um2
-       under each plate, 56.9 fF over the 21 MIMs. Every fine bit was rematched on the corrected extraction.
-       core_step_error is 0.815 ps at tt, and b0 to b2 hold 1 ps at every corner with mismatch (R5). The RMS
-       error at tt is 0.847 ps, not back at 0.62 ps: b3's two delay sections against one reference section
-       tilt its step by 1.2 ps across the band (constant-k estimate 0.86 ps), and the MIM splits tried did
-       not flatten it. A third delay section is the fix, not yet drawn (core extraction note).
+       under each plate. Every fine bit was rematched on the corrected extraction. b3 then tilted by 1.2 ps
+       across the band (RMS error 0.847 ps at tt), because its two delay sections had more dispersion than
+       its one reference section. Its delay arm now has three sections in a core 28 um longer, and both arms
+       were lengthened by about 4 ps so that the dispersion cancels (core extraction note). core_step_error
+       is 0.261 ps at tt, b0 to b2 hold 1 ps at every corner with mismatch (R5), and the RMS error at tt is
+       0.498 ps, below the 0.62 ps before the correction.
      - ``core`` at tt, ``mismatch`` and ``states`` at three corners
    * - E2
      - The switch body resistance is unbounded, and the drawn taps sit far from the fingers.
@@ -235,7 +235,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
    * - E4
      - Every code change blanks the output.
      - Serious for a user
-     - The function bench prints dip_db: 75.0, 75.1 and 64.7 dB at tt, slow_cold and fast_hot, for 3.42 to
+     - The function bench prints dip_db: 68.8, 91.1 and 67.1 dB at tt, slow_cold and fast_hot, for 3.42 to
        3.67 ns of dropout (code-change note). The review's "make before break" is corrected in D1. Equal
        gate time constants would not cure it, so the gates are kept, and the README and datasheet give
        settle, dropout and dip at the three corners.
@@ -244,7 +244,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - P1dB lies past the onset of junction current.
      - Minor
      - The p1db bench probes every junction of b4's input SPDT and the p-well's well junction and prints
-       max_input_dbm at 10 uA: 14.4 dBm at tt, above 15 dBm at slow_cold and 12.3 dBm at fast_hot, beside
+       max_input_dbm at 10 uA: 14.5 dBm at tt, above 15 dBm at slow_cold and 12.4 dBm at fast_hot, beside
        P1dB of above 15, above 15 and 14.3 dBm (junction note). The datasheet gives both.
      - ``p1db`` at three corners
    * - E6
@@ -265,7 +265,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - The 1 ps model row can't tell the cascade from a crude model.
      - Minor
      - A [[goal]] of 0.25 ps on model_agreement. The model gives 0.011 ps at worst. The crude models now miss
-       by 0.21 to 0.40 ps (sum of steps) and 0.37 to 0.44 ps (index order), so the goal still fails both at
+       by 0.19 to 0.39 ps (sum of steps) and 0.41 to 0.49 ps (index order), so the goal still fails both at
        their worst corner, with less room than before (model note).
      - ``model`` at three corners, goal in the sign-off configuration
    * - E9
@@ -278,7 +278,7 @@ from ``make signoff`` at revision 5c73bf2b5136, the line with the drawn core as 
      - Figures are stamped with the revision at the time of the table, not of the run.
      - Minor
      - ``make signoff`` and .ci/run keep revision.txt beside the run's values, and ``make datasheet-table``
-       names that revision. The zero-bias note was rerun: code 0 is 218.8 +- 0.8 ps at tt.
+       names that revision. The zero-bias note was rerun: code 0 is 223.5 +- 0.8 ps at tt.
      - ``make datasheet-table``, ``zero_bias`` at three corners and on the schematic
    * - E11
      - Notes and comments that the kit or the runs contradict.

@@ -213,11 +213,11 @@ The kept design on the extracted core
 -------------------------------------
 
 The records above are from the schematic. The kept design was then trimmed on the extracted core (see the note
-on the core's extracted wiring), its switches floated in isolated p-wells and its coarse reference arms made
-50-75-50 Ohm lines, and it was run on the whole line with the core's extraction, fingers joined. The common
+on the core's extracted wiring), its switches floated in isolated p-wells, its coarse reference arms made
+50-75-50 Ohm lines and b3 given a third delay section, and it was run on the whole line with the core's extraction, fingers joined. The common
 scale is fitted as in the first record, with a throwaway script around the project's group-delay code.
 
-.. list-table:: Kept design, revision 5c73bf2b5136 (``make signoff``, extracted core)
+.. list-table:: Kept design, revision ceec456d5172 (``make signoff``, extracted core)
    :header-rows: 1
 
    * - Figure (run)
@@ -225,34 +225,33 @@ scale is fitted as in the first record, with a throwaway script around the proje
      - slow_cold
      - fast_hot
    * - rms_error_ps (``states``)
-     - 0.847
-     - 8.66
-     - 7.54
+     - 0.498
+     - 8.23
+     - 7.37
    * - band-wide a
      - 1.002
-     - 1.065
+     - 1.064
      - 0.940
    * - error left after the band-wide a, ps
-     - 0.69
-     - 1.31
-     - 0.80
+     - 0.36
+     - 0.90
+     - 0.60
    * - code 63 error over the band, ps
-     - -0.78 to +1.47
-     - +11.3 to +15.0
-     - -13.1 to -11.0
+     - -0.47 to +0.93
+     - +11.7 to +14.1
+     - -12.8 to -11.4
    * - fine_step_b2, mean + 3 sigma (``mismatch``, 30 seeds), ps
-     - 0.200
-     - 0.937
-     - 0.932
+     - 0.231
+     - 0.945
+     - 0.948
    * - fine_step_b3, the same, ps
-     - 0.707
-     - 2.52
-     - 2.07
+     - 0.116
+     - 1.70
+     - 1.70
 
 The extraction moves the cap-corner share of each step a little, because part of every node's capacitance is now
-wiring, which Magic's C-only extraction holds fixed at the cap corners. More is left after the common scale than
-on the schematic, because b3's step tilts by 1.2 ps across the band at tt and b4 and b5 lose flatness at the
-corners (1.17 and 1.00 ps at slow_cold, ``states``). None of this changes the conclusion: rms_delay_error and
-fine_step_b3 stay pending with these figures. On the line before the bodies were floated the same figures were
-0.622, 7.19 and 7.87 ps, with a of 0.998, 1.062 and 0.935 and 0.40, 0.62 and 0.58 ps left (``states``, extracted
-core, earlier revision).
+wiring, which Magic's C-only extraction holds fixed at the cap corners. More is left after the common scale at
+slow_cold than on the schematic, because b4 and b5 lose flatness at the corners (1.09 and 1.13 ps at slow_cold,
+``states``). None of this changes the conclusion: rms_delay_error and fine_step_b3 stay pending with these
+figures. On the line before the bodies were floated the same figures were 0.622, 7.19 and 7.87 ps, with a of
+0.998, 1.062 and 0.935 and 0.40, 0.62 and 0.58 ps left (``states``, extracted core, earlier revision).

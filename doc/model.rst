@@ -43,12 +43,12 @@ A comment line may hold up to 4096 characters, and a longer one stops the simula
 and delivers its file as build/model/ttd_model_CORNER.par, which is the file a chip simulation loads. The bench's
 own copy lives in the sign-off run folder, which the next run empties. The delivered file names the corner, the
 source revision (with -dirty when the tree held changes or files that were not committed) and the run, as
-in the file that ``make model CORNER=slow_cold`` wrote at revision 5c73bf2b5136:
+in the file that ``make model CORNER=slow_cold`` wrote at revision ceec456d5172:
 
 .. code-block:: text
 
    # KHUDEL real-number model parameters, corner slow_cold
-   # source revision 5c73bf2b5136
+   # source revision ceec456d5172
    # run: signoff sim signoff/khudel.toml model --corner slow_cold (make model CORNER=slow_cold)
    # corner slow_cold (process ss, vdd 1.62, temp -40, res high, cap high)
    # made by the model bench (python3 -m khudel.model) from block runs of the six bits, with the fine core ...
@@ -83,7 +83,7 @@ model bench prints both crude models beside the cascade, from the same block run
 - sum_of_steps_error_ps: code 0 of the cascade plus the steps of the bits that are set, each from its own run
 - index_order_error_ps: the six bits cascaded as b0 to b5 in place of the line's order
 
-Model against transistors, extracted core, bench ``model`` in ``make signoff`` at revision 5c73bf2b5136:
+Model against transistors, extracted core, bench ``model`` in ``make signoff`` at revision ceec456d5172:
 
 .. list-table::
    :header-rows: 1
@@ -93,33 +93,33 @@ Model against transistors, extracted core, bench ``model`` in ``make signoff`` a
      - slow_cold
      - fast_hot
    * - Worst absolute delay error, ps (limit 1, goal 0.25)
-     - 0.0058 (code 35)
-     - 0.0026 (code 62)
-     - 0.0113 (code 3)
+     - 0.0059 (code 35)
+     - 0.0026 (code 55)
+     - 0.0114 (code 3)
    * - Sum of per-bit steps, worst delay error, ps
-     - 0.21
-     - 0.40
-     - 0.26
+     - 0.19
+     - 0.39
+     - 0.33
    * - Bits in index order, worst delay error, ps
+     - 0.41
+     - 0.49
      - 0.44
-     - 0.37
-     - 0.43
    * - Worst gain error, dB
      - 0.0003
      - 0.0006
      - 0.0001
    * - Code 0 delay, model / line, ps
-     - 219.09 / 219.09
-     - 228.83 / 228.84
-     - 208.62 / 208.64
+     - 223.77 / 223.77
+     - 233.83 / 233.84
+     - 212.97 / 212.99
    * - Code 63 delay, model / line, ps
-     - 416.45 / 416.45
-     - 438.02 / 438.02
-     - 393.62 / 393.63
+     - 421.11 / 421.11
+     - 442.95 / 442.95
+     - 397.97 / 397.98
 
 Both crude models miss by less than on the line before the bodies were floated (0.64 to 1.12 ps), because the
-bits now match better and interact less. The goal still fails each of them at its worst corner, by 0.15 ps
-(sum of steps, slow_cold) and 0.19 ps (index order, tt), but the sum of steps alone would pass it at tt.
+bits now match better and interact less. The goal still fails each of them at its worst corner, by 0.14 ps
+(sum of steps, slow_cold) and 0.24 ps (index order, slow_cold), but the sum of steps alone would pass it at tt.
 
 The absolute delay carries the switch model's zero-bias spread (see the zero-bias note: in code 0, +-0.8 ps at
 tt, +-0.6 ps at slow_cold and +-1.3 ps at fast_hot). The block runs and the line both set each switch's mode
@@ -131,8 +131,8 @@ Planted fault
 
 tests/faults/route_coil.patch adds a 0.2 nH coil between the fine core and b5 to ttd_line alone, as if the
 route there were drawn into the line and not taken out of the half links. No block run holds it, and the
-model's worst delay error becomes 2.14 ps at tt, 2.34 ps at slow_cold and 2.18 ps at fast_hot (``model`` on
-the patched copy in ``make signoff`` at revision 5c73bf2b5136, extracted core).
+model's worst delay error becomes 2.17 ps at tt, 2.31 ps at slow_cold and 2.23 ps at fast_hot (``model`` on
+the patched copy in ``make signoff`` at revision ceec456d5172, extracted core).
 
 Tests
 -----

@@ -99,4 +99,4 @@ The tables above belong to the first reference arm, a single pi-section of about
 On the SPDT with its body floated in an isolated p-well the pad is unchanged. The delay arm is then 0.003 dB
 less (b4) and 0.04 dB more (b5) lossy than the reference arm at 3 GHz (``bits``, tt, schematic), and the loss
 spread of the whole line is 0.37, 0.38 and 0.45 dB at tt, slow_cold and fast_hot (``states`` in ``make
-signoff``, revision 5c73bf2b5136, extracted core).
+signoff``, revision ceec456d5172, extracted core).

@@ -78,7 +78,7 @@ b5's inner sections 7.3 ps at 50.2 Ohm.
 Figures
 -------
 
-.. list-table:: b4 and b5 as two-ports on the floated-body SPDT (``bits``, revision 5c73bf2b5136)
+.. list-table:: b4 and b5 as two-ports on the floated-body SPDT (``bits``, revision ceec456d5172)
    :header-rows: 1
 
    * - Corner
@@ -114,7 +114,7 @@ The midpoints of the slow_cold and fast_hot errors are -0.22 / +0.42 ps for b4 a
 at 2 / 4 GHz. The reference loss of b4 and b5 at 4 GHz is 2.16 and 2.32 dB at tt (``bits``). On the schematic
 bits, before the deep n-well was tied to VDD, b4 and b5 matched to -28.1 and -26.3 dB at tt.
 
-.. list-table:: Whole line (``states`` in ``make signoff``, revision 5c73bf2b5136, extracted core)
+.. list-table:: Whole line (``states`` in ``make signoff``, revision ceec456d5172, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -125,26 +125,26 @@ bits, before the deep n-well was tied to VDD, b4 and b5 matched to -28.1 and -26
      - il_ref_4ghz_db
      - b4 / b5 flatness, ps
    * - tt
-     - 0.847
+     - 0.498
      - 0.37
-     - 24.9
+     - 24.8
      - 25.4
-     - 12.05
-     - 0.35 / 0.68
+     - 12.08
+     - 0.41 / 0.66
    * - slow_cold
-     - 8.66
+     - 8.23
      - 0.38
      - 22.3
-     - 23.8
-     - 11.53
-     - 1.17 / 1.00
+     - 23.7
+     - 11.56
+     - 1.09 / 1.13
    * - fast_hot
-     - 7.54
+     - 7.37
      - 0.45
      - 21.2
-     - 23.8
-     - 13.43
-     - 0.87 / 1.16
+     - 23.9
+     - 13.46
+     - 0.94 / 1.21
 
 Open points
 -----------
@@ -153,6 +153,8 @@ Open points
   fast_hot, short of the -24 dB corner budget, and b5 to -23.2 dB at slow_cold. b4 and b5 were last set before
   the deep n-well was tied to VDD (about 2 fF less on each arm) and before the fine bits were rematched, and
   were not set again. The line keeps 21.2 dB of return loss or more at both ports.
-- In the line b4 is flat to 0.35 ps and b5 to 0.68 ps at tt, against budgets of 0.4 and 0.6 ps.
-- At slow_cold and fast_hot the RMS error is 8.66 and 7.54 ps; the row was already out of reach at those
+- In the line b4 is flat to 0.41 ps and b5 to 0.66 ps at tt, against budgets of 0.4 and 0.6 ps. Both run
+  just over. b4 is 0.44 ps flat already as a two-port, and b5, flat to 0.34 ps alone, gains its excess from
+  its neighbours in the line.
+- At slow_cold and fast_hot the RMS error is 8.23 and 7.37 ps; the row was already out of reach at those
   corners.

@@ -21,7 +21,7 @@ a line that settles in 0.5 ns (synthetic transients of the unit tests), which is
 Figures
 -------
 
-The figures are from the whole line at revision 5c73bf2b5136, with every SPDT's body floated in its isolated
+The figures are from the whole line at revision ceec456d5172, with every SPDT's body floated in its isolated
 p-well (``function`` in ``make signoff``, extracted core). b5's gates, which the bench follows, cross mid-rail
 at these times after D:
 
@@ -55,15 +55,15 @@ at these times after D:
    * - tt
      - 6.92
      - 3.42
-     - 75.0
+     - 68.8
    * - slow_cold
      - 6.42
      - 3.46
-     - 75.1
+     - 91.1
    * - fast_hot
      - 7.50
      - 3.67
-     - 64.7
+     - 67.1
 
 .. list-table:: Each change at tt (``function``, tt, extracted core, the same fits taken change by change)
    :header-rows: 1
@@ -74,7 +74,7 @@ at these times after D:
      - Dropout, ns
    * - 0 to 1
      - 11.9
-     - 1.79
+     - 1.83
      - 2.71
    * - 1 to 2
      - 22.6
@@ -85,30 +85,30 @@ at these times after D:
      - 1.67
      - 3.08
    * - 4 to 8
-     - 24.9
-     - 1.67
+     - 25.5
+     - 1.54
      - 3.04
    * - 8 to 16
-     - 27.8
+     - 28.1
      - 1.67
-     - 3.04
+     - 3.00
    * - 16 to 32
      - 31.7
      - 1.71
      - 3.00
    * - 32 to 63
-     - 57.0
-     - 1.88
+     - 55.0
+     - 1.92
      - 3.42
    * - 63 to 0
-     - 75.0
+     - 68.8
      - 2.54
      - 3.38
 
 The change of one bit (0 to 1) dips by 11.9 dB, the changes of two bits by 23 to 32 dB, and those of five
-and six bits (32 to 63, 63 to 0), which ground several arms at once, by 57 to 75 dB. The lowest level falls
-1.7 to 2.5 ns after the change, when the old series gates are near threshold. At slow_cold and fast_hot the
-deepest dips are 75.1 and 64.7 dB, both on the change from 63 to 0. The per-change figures come from the
+and six bits (32 to 63, 63 to 0), which ground several arms at once, by 55 to 69 dB. The lowest level falls
+1.5 to 2.5 ns after the change, when the old series gates are near threshold. At slow_cold and fast_hot the
+deepest dips are 91.1 and 67.1 dB, both on the change from 63 to 0, where the output all but vanishes. The per-change figures come from the
 bench's own fits, printed change by change with a throwaway script around the project's measurement code.
 
 On the switch with its body at VSS the same bench gave 65.8, 68.7 and 80.6 dB of dip and 3.46, 3.46 and

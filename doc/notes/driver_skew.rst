@@ -96,8 +96,8 @@ ns after D5:
      - 0.52 / 0.57
      - 1.78 / 2.15
 
-The series gate of the new arm crosses mid-rail before that of the old arm, so the switch makes before it
-breaks. The shunt gates carry a fifth of the series gate capacitance behind the same 10 kOhm, so they move
+The series gate of the new arm crosses mid-rail before that of the old arm, so the series switches make before
+they break. The shunts do not (see the note on the output dip at a code change). The shunt gates carry a fifth of the series gate capacitance behind the same 10 kOhm, so they move
 first: the new arm's shunt turns the old arm to ground about 1.3 ns before the new arm's series switch is on.
 In that window the signal passes only through partly-on switches, and then through both arms at once, 108
 degrees apart at 3 GHz for b5, so this is where a b5 change loses its level. A larger shunt gate resistor would slow the shunts to the series gates' pace. No row limits the dropout, so the

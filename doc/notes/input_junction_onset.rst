@@ -48,7 +48,7 @@ corner. The sweep stops at 15 dBm, because the transient does not converge at 16
 Figures
 -------
 
-.. list-table:: Input limits in code 63 at 3 GHz (``p1db``, extracted core, revision 5c73bf2b5136)
+.. list-table:: Input limits in code 63 at 3 GHz (``p1db``, extracted core, revision ceec456d5172)
    :header-rows: 1
 
    * - Corner
@@ -58,19 +58,19 @@ Figures
      - Peak junction current at 15 dBm, uA
    * - tt
      - above 15 (gain down 0.84 dB at 15)
-     - 14.4
-     - -12.06
-     - 15.4
+     - 14.5
+     - -12.09
+     - 14.3
    * - slow_cold
-     - above 15 (gain down 0.54 dB at 15)
+     - above 15 (gain down 0.55 dB at 15)
      - above 15 (onset not reached)
-     - -11.57
-     - 8.1
+     - -11.60
+     - 7.1
    * - fast_hot
      - 14.3
-     - 12.3
-     - -13.19
-     - 21.2
+     - 12.4
+     - -13.22
+     - 21.7
 
 .. list-table:: Gain and peak junction current against input power (``p1db``, tt, extracted core)
    :header-rows: 1
@@ -79,31 +79,31 @@ Figures
      - Gain, dB
      - Peak junction current
    * - -10
-     - -12.06
+     - -12.09
      - 0.12 pA
    * - 2
-     - -12.08
-     - 14 pA
+     - -12.11
+     - 13 pA
    * - 6
-     - -12.09
-     - 0.44 nA
+     - -12.12
+     - 0.46 nA
    * - 10
-     - -12.13
-     - 41 nA
+     - -12.16
+     - 40 nA
    * - 12
-     - -12.22
-     - 0.89 uA
+     - -12.25
+     - 0.77 uA
    * - 13
-     - -12.34
+     - -12.37
      - 1.8 uA
    * - 14
-     - -12.57
-     - 7.5 uA
+     - -12.60
+     - 7.1 uA
    * - 15
-     - -12.90
-     - 15.4 uA
+     - -12.92
+     - 14.3 uA
 
-The maximum input is lowest at fast_hot (12.3 dBm), where the hot junction conducts at a lower forward voltage,
+The maximum input is lowest at fast_hot (12.4 dBm), where the hot junction conducts at a lower forward voltage,
 and P1dB there is 14.3 dBm. Both lie far above the specification's 0 dBm, and the maximum input lies 2 dB below
 P1dB at fast_hot. The per-level figures come from the bench's own files, read with a throwaway script around
 the project's measurement code.

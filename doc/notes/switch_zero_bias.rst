@@ -42,16 +42,16 @@ tt, 0.78 to 1.56 deg at slow_cold and 0.94 to 1.88 deg at fast_hot, and with -1 
 same amounts (``zero_bias``, extracted core). At 3 GHz the reverse delay of code 0 is 1.05 ps shorter at tt.
 With the switch bodies at VSS, before they were floated, S12 led by 1.96 to 3.90 deg at tt.
 
-The rows are all relative to code 0 and move little with the mode. The RMS error taken from S12 is 0.839 ps at
-tt against 0.847 ps from S21, 8.655 against 8.662 ps at slow_cold and 7.549 against 7.543 ps at fast_hot. With
--1 mV on the input the RMS error from S21 is 0.793, 8.588 and 7.572 ps (``zero_bias``, extracted core).
+The rows are all relative to code 0 and move little with the mode. The RMS error taken from S12 is 0.491 ps at
+tt against 0.498 ps from S21, 8.222 against 8.229 ps at slow_cold and 7.378 against 7.373 ps at fast_hot. With
+-1 mV on the input the RMS error from S21 is 0.437, 8.154 and 7.399 ps (``zero_bias``, extracted core).
 
 Absolute delay
 --------------
 
 Absolute delay is model-uncertain by the spread of the two modes. Code 0 at 3 GHz gives:
 
-.. list-table:: Code 0 group delay at 3 GHz, ps (``zero_bias``, extracted core, revision 5c73bf2b5136)
+.. list-table:: Code 0 group delay at 3 GHz, ps (``zero_bias``, extracted core, revision ceec456d5172)
    :header-rows: 1
 
    * - Taken from
@@ -59,25 +59,25 @@ Absolute delay is model-uncertain by the spread of the two modes. Code 0 at 3 GH
      - slow_cold
      - fast_hot
    * - S21, +1 mV on the input (the benches)
-     - 219.09
-     - 228.84
-     - 208.64
+     - 223.77
+     - 233.84
+     - 212.99
    * - S21, -1 mV on the input
-     - 218.56
-     - 227.93
-     - 208.63
+     - 223.24
+     - 232.93
+     - 212.98
    * - S12, +1 mV on the input
-     - 218.04
-     - 227.77
-     - 207.35
+     - 222.72
+     - 232.77
+     - 211.70
    * - S12, -1 mV on the input
-     - 219.62
-     - 229.00
-     - 209.92
+     - 224.29
+     - 234.00
+     - 214.27
 
-Wherever an absolute delay of the line is reported, it carries this spread: 218.8 +- 0.8 ps in code 0 at tt,
-228.4 +- 0.6 ps at slow_cold and 208.6 +- 1.3 ps at fast_hot. On the core's schematic code 0 spans 198.97 to
-200.70 ps at tt and the RMS error is 0.842 ps from S21 and 0.837 ps from S12 (``zero_bias``, tt, schematic).
+Wherever an absolute delay of the line is reported, it carries this spread: 223.5 +- 0.8 ps in code 0 at tt,
+233.4 +- 0.6 ps at slow_cold and 213.0 +- 1.3 ps at fast_hot. On the core's schematic code 0 spans 203.56 to
+205.29 ps at tt and the RMS error is 0.674 ps from S21 and 0.668 ps from S12 (``zero_bias``, tt, schematic).
 The schematic core holds neither the extracted wiring nor the p-well's junction to the deep n-well, which the
 extraction carries as wiring capacitance, so its code 0 is about 19 ps shorter.
 

@@ -24,7 +24,7 @@ Every whole-line figure below comes from transistors, kit resistors and MIM capa
 Q = 12, with the fine core simulated from its drawn layout (Magic's C-only extraction with each finger group
 joined into one device and Magic's met4 over met3 count under the MIM plates taken off) and the coarse bits,
 drivers and coils from the schematic with estimated wire loads. Every figure comes from `make signoff`
-(`signoff run signoff/khudel.toml`) at revision 5c73bf2b5136, run by ngspice 45, and the bench is named in the
+(`signoff run signoff/khudel.toml`) at revision ceec456d5172, run by ngspice 45, and the bench is named in the
 last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The specification
 judges the static current and the transient error in ps at tt alone. The model row compares the real-number
 model with the whole line (extracted core) at each corner, and the logic rows come from the control register's
@@ -33,22 +33,22 @@ table with its plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.847 | 8.66 (missed) | 7.54 (missed) | states |
-| Stretch RMS group-delay error | 1.5 ps max | 0.847 | 8.66 | 7.54 | states |
-| b0 step error, 3.125 ps | 1 ps max | 0.124 | 0.363 | 0.329 | mismatch |
-| b1 step error, 6.25 ps | 1 ps max | 0.113 | 0.580 | 0.476 | mismatch |
-| b2 step error, 12.5 ps | 1 ps max | 0.200 | 0.937 | 0.932 | mismatch |
-| b3 step error, 25 ps | 1 ps max | 0.707 | 2.52 (missed) | 2.07 (missed) | mismatch |
+| RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.498 | 8.23 (missed) | 7.37 (missed) | states |
+| Stretch RMS group-delay error | 1.5 ps max | 0.498 | 8.23 | 7.37 | states |
+| b0 step error, 3.125 ps | 1 ps max | 0.122 | 0.363 | 0.329 | mismatch |
+| b1 step error, 6.25 ps | 1 ps max | 0.111 | 0.564 | 0.474 | mismatch |
+| b2 step error, 12.5 ps | 1 ps max | 0.231 | 0.945 | 0.948 | mismatch |
+| b3 step error, 25 ps | 1 ps max | 0.116 | 1.70 (missed) | 1.70 (missed) | mismatch |
 | Insertion-loss spread, 64 codes | 2 dB max | 0.37 | 0.38 | 0.45 | states |
-| Input return loss | 10 dB min | 24.9 | 22.3 | 21.2 | states |
-| Output return loss | 10 dB min | 25.4 | 23.8 | 23.8 | states |
-| Reference-state loss at 4 GHz | 18 dB max | 12.0 | 11.5 | 13.4 | states |
+| Input return loss | 10 dB min | 24.8 | 22.3 | 21.2 | states |
+| Output return loss | 10 dB min | 25.4 | 23.7 | 23.9 | states |
+| Reference-state loss at 4 GHz | 18 dB max | 12.1 | 11.6 | 13.5 | states |
 | Input P1dB at 3 GHz, code 63, dBm | 0 dBm min | above 15 | above 15 | 14.3 | p1db |
-| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0018 | | | idd |
-| Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.703 | 12.0 | 13.6 | function |
-| The same, in % of full range | 10 % max | 0.357 | 6.12 | 6.89 | function |
-| Fine step error through the core alone | 1 ps max at tt | 0.815 | | | core |
-| Model against transistors, every code at 3 GHz, ps | 1 ps max (goal 0.25) | 0.0058 | 0.0026 | 0.0113 | model |
+| Static control current, uA (drivers and register) | 1 uA max at tt | 0.0022 | | | idd |
+| Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.401 | 12.5 | 13.2 | function |
+| The same, in % of full range | 10 % max | 0.204 | 6.36 | 6.69 | function |
+| Fine step error through the core alone | 1 ps max at tt | 0.261 | | | core |
+| Model against transistors, every code at 3 GHz, ps | 1 ps max (goal 0.25) | 0.0059 | 0.0026 | 0.0114 | model |
 | Failed checks of the register around the model | 0 | 0 | | | ctrl_bench |
 | Outputs unknown after reset | 0 | 0 | | | ctrl_bench |
 | Routing and DRC violations of the register | 0 | 0 | | | ctrl_flow |
@@ -56,15 +56,14 @@ table with its plots.
 | Worst hold slack, slow and fast Liberty, 5 % derate, ns | 0 min | 0.406 | | | ctrl_flow |
 
 The p1db sweep ends at 15 dBm, so "above 15" means that the gain had fallen by less than 1 dB there (0.84 dB
-at tt and 0.54 dB at slow_cold). The core row comes from the core's own configuration
+at tt and 0.55 dB at slow_cold). The core row comes from the core's own configuration
 (`signoff run signoff/khudel_core.toml` at the same revision).
 
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
 b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
-row are in doc/attempts/. The rows that are missed stand in signoff/pending. b3's step also tilts by 1.2 ps
-across the band at tt (two delay sections against one reference section), which takes the RMS error at tt
-from the 0.62 ps of the line before the drawn core was corrected to 0.847 ps, and adds to b3's figure at the
-cap corners. A third delay section would flatten it (note on the extracted wiring of the drawn core).
+row are in doc/attempts/. The rows that are missed stand in signoff/pending. b3's delay arm has three
+sections against one on its reference arm, both arms a few picoseconds longer than the step needs, so that
+their dispersion across the band cancels (note on the extracted wiring of the drawn core).
 
 A code change blanks the 3 GHz output for a few nanoseconds, because the old arm's shunt turns on before its
 series switch turns off:
@@ -73,29 +72,30 @@ series switch turns off:
 |---|---|---|---|
 | Delay within 1 ps of its final value after D changes, ns (settle_ns) | 6.92 | 6.42 | 7.50 |
 | Longest time 3 dB or more below the settled level, ns (dropout_ns) | 3.42 | 3.46 | 3.67 |
-| Deepest fall below the settled level, dB (dip_db) | 75.0 | 75.1 | 64.7 |
+| Deepest fall below the settled level, dB (dip_db) | 68.8 | 91.1 | 67.1 |
 
 The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, with its cells extracted by
 Magic from the kit's layout (junctions and wiring capacitance), and the six drivers. The kit's Liberty gives a
 far higher leakage for the same cells hot (0.29 uA at ff, 100 C and 1.95 V), and the two were not reconciled.
-The row is judged at tt, where both stay below 0.002 uA.
+The row is judged at tt, where both stay below 0.003 uA.
 
 A cascade of the six bit runs (scikit-rf) predicts the whole line before the bits are joined. At tt it
-predicts 0.847 ps RMS error and 24.9 dB input return loss, as the line gives (bench bits against bench
-states, extracted core). Absolute delay is not a row, and the kit's switch model leaves it uncertain by about
-0.8 ps at zero bias (code 0 is 218.8 +- 0.8 ps at 3 GHz at tt, see the zero-bias note).
+predicts 0.498 ps RMS error and 24.8 dB input return loss, against 0.498 ps and 24.8 dB from the line
+(bench bits against bench states, extracted core). Absolute delay is not a row, and the kit's switch model
+leaves it uncertain by about 0.8 ps at zero bias (code 0 is 223.5 +- 0.8 ps at 3 GHz at tt, see the
+zero-bias note).
 
 ## Drawn core
 
 ttd_fine_core (the four fine bits, their eight SPDTs and MIM capacitors) is drawn by one klayout.db script,
-layout/ttd_fine_core.py, into build/layout/ttd_fine_core.gds. It measures 756.0 x 45.4 um (34,305 um2). A met5 ground strap 11 um wide runs along the switch row below the MIM slots, and every MIM
+layout/ttd_fine_core.py, into build/layout/ttd_fine_core.gds. It measures 784.0 x 44.5 um (34,862 um2). A met5 ground strap 11 um wide runs along the switch row below the MIM slots, and every MIM
 bottom plate, shunt source and tap reaches it by its own via stack, with a VSS pin at each SPDT. Each SPDT sits
 in its own isolated p-well over a deep n-well, whose n-well ring is tied to a met2 VDD rail with a VDD pin at
 each SPDT, and its body reaches VSS through a drawn 20 kOhm res_high_po (switch body note). The core's own
 configuration, signoff/khudel_core.toml, checks KLayout and Magic DRC, LVS against the schematic, the C-only
-extraction, core_step_error through the core with its coils between 50 Ohm ports (0.815 ps at tt), and a
+extraction, core_step_error through the core with its coils between 50 Ohm ports (0.261 ps at tt), and a
 planted layout slip (a wide coil landing pad over a met3 plate that loads b0's delay arm by about 60 fF and
-passes LVS), which the core's row catches at 1.70 ps. The script asserts its fixed levels against the finger
+passes LVS), which the core's row catches at 1.72 ps. The script asserts its fixed levels against the finger
 length, the pad sizes and the wells.
 
 ![ttd_fine_core](doc/ttd_fine_core.png)
@@ -104,13 +104,13 @@ length, the pad sizes and the wells.
 
 Each is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
 failing one. The figures are those of the patched copy in `make signoff` and in the core's configuration at
-revision 5c73bf2b5136 (extracted core), and `signoff run` prints each as caught.
+revision ceec456d5172 (extracted core), and `signoff run` prints each as caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/arm_load.patch | a wide coil landing pad at the start of b0's delay arm, over a met3 plate, that adds about 60 fF and passes LVS | core_step_error, 1.70 ps (core, tt) |
-| tests/faults/b4_select_crossed.patch | SEL and SEL_B crossed at b4's input SPDT | reference_loss, 34.6 / 34.0 / 35.3 dB (states) |
-| tests/faults/route_coil.patch | a 0.2 nH route coil between the fine chain and b5 that no block run holds | model_agreement, 2.14 / 2.34 / 2.18 ps (model) |
+| tests/faults/arm_load.patch | a wide coil landing pad at the start of b0's delay arm, over a met3 plate, that adds about 60 fF and passes LVS | core_step_error, 1.72 ps (core, tt) |
+| tests/faults/b4_select_crossed.patch | SEL and SEL_B crossed at b4's input SPDT | reference_loss, 34.7 / 34.1 / 35.3 dB (states) |
+| tests/faults/route_coil.patch | a 0.2 nH route coil between the fine chain and b5 that no block run holds | model_agreement, 2.17 / 2.31 / 2.23 ps (model) |
 | tests/faults/reset_holding_only.patch | reset clears the holding register alone | logic_reset, 3 unknown outputs (ctrl_bench) |
 
 ## Running it
@@ -182,7 +182,7 @@ code first, and then one shared latch edge.
 | Latch edge | the 7th rising edge, LE high |
 | RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core) |
 | Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core) |
-| Deepest fall of the 3 GHz output below its settled level after a change | 75.0 dB at tt, 75.1 dB at slow_cold, 64.7 dB at fast_hot (function bench, dip_db, extracted core) |
+| Deepest fall of the 3 GHz output below its settled level after a change | 68.8 dB at tt, 91.1 dB at slow_cold, 67.1 dB at fast_hot (function bench, dip_db, extracted core) |
 
 ## Files
 
