@@ -120,22 +120,7 @@ class ModelArithmeticTest(ModelRun):
     def test_unequal_bits_cascade_in_line_order(self):
         # non-reciprocal, unmatched and unequal at each end, so a swapped port, a swapped
         # S21 and S12 or a wrong bit order moves the answer
-        generator = np.random.default_rng(7)
-        bits = {}
-        networks = {}
-        for bit in range(measure.BITS):
-            for state in (0, 1):
-                delay = (15 + 7 * bit + 11 * state) * PS
-                through = np.exp(-1j * OMEGA * delay)
-                s = [0.15 * (generator.normal() + 1j * generator.normal()) * through,
-                     0.9 * through,
-                     0.8 * np.exp(-1j * OMEGA * (delay + 2 * PS)),
-                     0.2 * (generator.normal() + 1j * generator.normal()) * through ** 2]
-                bits[(bit, state)] = s
-                matrix = np.empty((FREQ.size, 2, 2), dtype=complex)
-                matrix[:, 0, 0], matrix[:, 1, 0], matrix[:, 0, 1], matrix[:, 1, 1] = s
-                networks[(bit, state)] = skrf.Network(
-                    frequency=skrf.Frequency.from_f(FREQ, unit="hz"), s=matrix)
+        bits, networks = unequal_bits()
         table = self.run_bits(bits)
         for code in range(measure.CODES):
             chain = [networks[(bit, (code >> bit) & 1)] for bit in LINE_ORDER]
