@@ -48,10 +48,9 @@ CROSSING_BENCHES=function``. The configuration also holds the switch_mode bench 
 Results
 -------
 
-The figures below come from ``make crossings`` at revision 5c73bf2b5136 and, for the function bench, from
+The figures below come from ``make crossings`` at revision ceec456d5172 and, for the function bench, from
 ``signoff sim signoff/crossings/khudel_crossings.toml function --corner CROSSING`` at the same revision, with
-the fine core simulated from its extraction (fingers joined) and the rest from the schematic. The idd figure
-at ff_hot_low_vdd comes from the bench with its step held to 50 ps (see Misses). The drivers' own figures come
+the fine core simulated from its extraction (fingers joined) and the rest from the schematic. The drivers' own figures come
 from the driver bench alone, which holds no part of the core.
 
 .. list-table:: Line and drivers (``states``, ``p1db``, ``function``, ``idd``, ``driver``)
@@ -65,10 +64,10 @@ from the driver bench alone, which holds no part of the core.
      - ss_hot_low_vdd
    * - RMS group-delay error, ps
      - 3 max
-     - 7.74 (missed)
-     - 8.61 (missed)
      - 7.58 (missed)
-     - 9.21 (missed)
+     - 8.24 (missed)
+     - 7.40 (missed)
+     - 8.70 (missed)
    * - Insertion-loss spread, dB
      - 2 max
      - 0.65
@@ -80,49 +79,49 @@ from the driver bench alone, which holds no part of the core.
      - 21.9
      - 21.5
      - 21.9
-     - 22.8
+     - 22.9
    * - Output return loss, dB
      - 10 min
-     - 22.3
-     - 22.9
-     - 24.7
-     - 22.0
+     - 22.5
+     - 22.5
+     - 24.5
+     - 21.8
    * - Reference-state loss at 4 GHz, dB
      - 18 max
-     - 12.52
-     - 12.81
-     - 14.07
-     - 14.02
+     - 12.55
+     - 12.86
+     - 14.10
+     - 14.06
    * - Input P1dB at 3 GHz, code 63, dBm
      - 0 min
-     - above 15
+     - not measured above 13 (0.23 dB at 13)
      - 14.8
-     - 14.4
+     - not measured above 13 (0.54 dB at 13)
      - above 15
    * - Maximum input below junction conduction, dBm
      -
-     - 14.8
+     - above 13
      - 12.1
-     - 13.9
+     - above 13
      - 13.3
    * - Transient delay error, % of full range
      - 10 max
-     - 7.10
-     - 6.47
-     - @FN_FL_PCT@
-     - 6.20
+     - 6.92
+     - 6.74
+     - 6.19
+     - 6.45
    * - settle_ns / dropout_ns / dip_db
      -
-     - 5.08 / 2.63 / 60.5
-     - 9.33 / 4.92 / 75.1
-     - @FN_FL_SDD@
-     - 8.58 / 4.17 / 69.2
+     - 5.08 / 2.63 / 58.8
+     - 9.33 / 4.92 / 72.4
+     - 7.00 / 3.46 / 68.2
+     - 8.58 / 4.17 / 71.3
    * - Static control current, uA (register and drivers)
      - 1 max at tt
-     - 0.0016
-     - 0.0071
+     - 0.0018
+     - 0.0077
      - 0.0087
-     - 0.0020
+     - 0.0019
    * - Driver output, pfet / nfet, Ohm
      -
      - 304 / 140
@@ -156,14 +155,14 @@ from the driver bench alone, which holds no part of the core.
      - -26.2
    * - b2
      - -29.4
-     - -27.5
-     - -29.8
+     - -27.4
+     - -30.1
      - -25.3
    * - b3
-     - -28.2
-     - -26.1
-     - -28.7
+     - -28.5
      - -24.4
+     - -28.4
+     - -23.6
    * - b4
      - -23.9
      - -21.5
@@ -185,7 +184,7 @@ Misses
 
 - The RMS group-delay error misses 3 ps at every crossing, as at slow_cold and fast_hot, because every matched
   arm follows half of the MIM and junction capacitance change (see the MIM corner analysis note). The worst is
-  ss_hot_low_vdd at 9.21 ps, above both locked corners (8.66 and 7.54 ps). It stands in the pending list with
+  ss_hot_low_vdd at 8.70 ps, above both locked corners (8.23 and 7.37 ps). It stands in the pending list with
   rms_delay_error. The delay error of the function run is beyond 3 ps for the same reason. That row is judged
   at tt alone, and its percentage row is met.
 - The idd transient first stopped at ff_hot_low_vdd with a timestep too small on vsup#branch at 0.73 us,
@@ -196,9 +195,13 @@ Misses
   runs of the crossing's deck, not kept). Fix: the bench holds the transient's step to 50 ps, which gives
   0.0087 uA at ff_hot_low_vdd and 0.0078 uA at fast_hot, and 0.0022 against 0.0018 uA at tt on the same
   design (``idd``, extracted core, revision ceec456d5172).
-- The reference loss is met everywhere. Its worst point is ff_hot_low_vdd at 14.07 dB, 3.9 dB under the limit.
+- The reference loss is met everywhere. Its worst point is ff_hot_low_vdd at 14.10 dB, 3.9 dB under the limit.
+- The p1db transient stops at 14 and 15 dBm at ss_cold_cap_low and ff_hot_low_vdd, with a timestep too small
+  in a driver of the coarse bits, so P1dB is not measured there above 13 dBm, where the line had compressed
+  by 0.23 and 0.54 dB. The gear method ran through there but stopped at tt and damps the junction currents
+  (note on junction conduction at large input). It stands in the pending list.
 - Every other row of the specification is met at every crossing.
 - The plan budgets each bit's match at -24 dB at every crossing. b4 misses it at every crossing, down to
-  -21.1 dB at ff_hot_low_vdd, and b5 at ff_hot_cap_high and ss_hot_low_vdd, while the fine bits meet it
-  everywhere and the line keeps 21.5 dB of return loss or more. The loss spread rises to about 1.2 dB where high resistors meet fast or hot devices, against
+  -21.1 dB at ff_hot_low_vdd, b5 at ff_hot_cap_high and ss_hot_low_vdd, and b3 at ss_hot_low_vdd (-23.6 dB),
+  while the line keeps 21.5 dB of return loss or more. The loss spread rises to about 1.2 dB where high resistors meet fast or hot devices, against
   0.37 to 0.45 dB at the locked corners.

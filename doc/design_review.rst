@@ -70,15 +70,16 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
    * - R8
      - The worst loss point (ss, 85 C, 1.62 V, res high) is not a locked corner.
      - Minor
-     - Run as the crossing ss_hot_low_vdd: reference loss @X_SSHOT_REF@ dB against 18 dB (extracted core).
+     - Run as the crossing ss_hot_low_vdd: reference loss 14.1 dB against 18 dB (extracted core).
        Recorded in the crossings note.
      - ``make crossings`` (``states`` at ss_hot_low_vdd)
    * - R9
      - P1dB budget was optimistic at fast_hot.
      - Minor
      - Input P1dB is 14.3 dBm at fast_hot and above 15 dBm at tt and slow_cold (extracted core), with the
-       SPDT bodies floated over a deep n-well held at VDD.
-     - ``p1db`` at every corner
+       SPDT bodies floated over a deep n-well held at VDD. At the crossings ss_cold_cap_low and ff_hot_low_vdd
+       the transient stops above 13 dBm in a coarse bit's driver, so P1dB there is open (pending).
+     - ``p1db`` at every corner, ``make crossings``
    * - R10
      - Reset of the holding register alone leaves SDO unknown.
      - Minor
@@ -172,7 +173,7 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
    * - D7
      - Reference loss at ss, 85 C, 1.62 V, res and cap high is 17.5 dB against 18 dB.
      - Minor
-     - Same crossing as R8: @X_SSHOT_REF@ dB (extracted core).
+     - Same crossing as R8: 14.1 dB (extracted core).
      - ``make crossings``
    * - A1
      - The out-of-reach arithmetic was stated wrongly.

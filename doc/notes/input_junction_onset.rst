@@ -114,3 +114,28 @@ slow_cold and fast_hot (``p1db``, extracted core, earlier revision).
 
 With the deep n-well first drawn at VSS the transient stopped at 6 dBm with a timestep too small at b4's input
 body node (see the switch body note). With it at VDD the sweep runs to 15 dBm at every corner.
+
+Open: the transient at two crossings
+------------------------------------
+
+After b3 was given its third delay section, ``make crossings`` at revision ceec456d5172 lost the 14 and 15 dBm
+levels at ss_cold_cap_low and ff_hot_low_vdd: the transient stopped with a timestep too small on an internal
+junction node of an output nfet of b4's or b5's driver, whose SEL lines the large swing reaches through the
+SPDTs' 10 kOhm gate resistors. Those runs gave no P1dB, and the same crossings had run through on the line
+before. The three locked corners run through.
+
+Two changes were tried on the crossing's deck and on the bench, and neither is kept:
+
+- A step held to 1 ps stopped in the same way at ss_cold_cap_low.
+- The gear method ran every level through at all four crossings, but stopped at tt (timestep too small in
+  b1's driver at 8.1 ns of one level), so the bench would fail at a locked corner. It also damps the junction
+  currents: at fast_hot with a 1 ps step it gave 1.7, 0.7 and 0.2 uA at 12, 13 and 14 dBm, falling as the
+  swing grows, where the trapezoidal rule gives 8.8 and 12.4 uA at 12 and 13 dBm with a 1 ps step and 8.5
+  and 12.9 uA with the bench's 2 ps (one-off runs of the fast_hot deck, not kept). The trapezoidal figures
+  agree between the two steps, so the bench keeps the trapezoidal rule and its figures.
+
+P1dB at those two crossings stays unmeasured above 13 dBm and stands in the pending list. At 13 dBm, the
+highest level that ran, the line had compressed by 0.23 dB at ss_cold_cap_low and 0.54 dB at ff_hot_low_vdd,
+and no junction had reached 10 uA (0.40 and 6.3 uA), so both P1dB and the maximum input lie above 13 dBm
+there (the complete levels of those runs, read with a throwaway script around the project's measurement
+code).

@@ -54,9 +54,10 @@ Every row is judged at three locked corners:
 The other pairings that these ranges allow (slow devices with low passives, fast devices with high passives,
 and both hot at 1.62 V) run once outside CI with the states, bits, idd, driver and p1db benches (`make
 crossings` at revision ceec456d5172, extracted core). Every row of those benches holds there apart from the
-RMS delay error, which misses for the same cause as at slow_cold and fast_hot (see the Crossings note). The
-closest other rows are the loss spread, @X_ILV@ dB against 2 dB with fast devices and high passives, and the
-reference-state loss, @X_REF@ dB against 18 dB with fast devices at 85 C and 1.62 V.
+RMS delay error, which misses for the same cause as at slow_cold and fast_hot, and P1dB, whose transient stops
+above 13 dBm at two crossings (see the Crossings note). The closest other rows are the loss spread, 1.19 dB
+against 2 dB with fast devices and high passives, and the reference-state loss, 14.1 dB against 18 dB with fast
+devices at 85 C and 1.62 V.
 
 ## Serial load
 
