@@ -229,9 +229,9 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
      - Serious
      - A met5 ground strap 11 um wide along the switch row, below the MIM slots; every MIM bottom plate,
        shunt source and tap lands on it by its own via stack, with a VSS pin at each SPDT. Magic's "rc"
-       extraction was tried once: 19,699 resistors, code 0 losing 15.57 dB at 4 GHz against 8.39 dB C-only,
-       most of it in the tap and substrate pieces; its netlist can't be joined, so it is not used (core
-       extraction note).
+       extraction was tried once, on the tapped core: 19,699 resistors, code 0 losing 15.57 dB at 4 GHz
+       against 8.39 dB C-only, most of it in the tap and substrate pieces. Its netlist can't be joined, so
+       it is not used (core extraction note).
      - ``core`` and ``states`` on the extraction, core extraction note
    * - E4
      - Every code change blanks the output.
