@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 * JUNCTION CURRENTS OF B4'S INPUT SPDT
 * BSIM4's ibd and ibs are the drain- and source-to-body diode currents, forward positive, and id
-* of the well diode less its capcur is the floated p-well's junction to the deep n-well at VSS, since
+* of the well diode less its capcur is the floated p-well's junction to the deep n-well at VDD, since
 * ngspice's diode id includes the charging current of the junction capacitance. The post takes
 * the highest input power whose peak stays below 10 uA as the maximum input.
 save src rf_out

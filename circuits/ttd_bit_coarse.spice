@@ -4,7 +4,7 @@
 * L and C between two outer sections of about 42 Ohm that hold the SPDT's arm capacitance. The middle
 * section carries the matched loss pad, whose series part is a compact poly resistor, since a met5 strip of
 * that resistance would be a 0.3 or 0.8 nH coil.
-* In the line b4 is flat to 0.35 ps and b5 to 0.68 ps at tt, and the loss spread is 0.37, 0.38 and 0.45 dB
+* In the line b4 is flat to 0.41 ps and b5 to 0.66 ps at tt, and the loss spread is 0.37, 0.38 and 0.45 dB
 * at tt, slow_cold and fast_hot (states, extracted core).
 
 * B4, 50 PS

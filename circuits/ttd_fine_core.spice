@@ -4,7 +4,7 @@
 * B0 SHARE, 3.125 PS
 * one pi-section per arm; COM pads, MIM sides, coils and half links matched with the deep n-well at
 * VDD: -44.1, -35.0 and -33.6 dB at tt, slow_cold and fast_hot, step within 0.14 ps at tt (bits,
-* extracted); 0.14 ps in the fine chain (core, tt, extracted)
+* extracted); 0.13 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=600
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=600
@@ -16,7 +16,7 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 
 * B1 SHARE, 6.25 PS
 * two pi-sections per arm, matched to -43.8, -30.3 and -31.4 dB at tt, slow_cold and fast_hot, step
-* within 0.11 ps at tt (bits, extracted); 0.12 ps in the fine chain (core, tt, extracted)
+* within 0.11 ps at tt (bits, extracted); 0.11 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
 xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=554
 xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=554

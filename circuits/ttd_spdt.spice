@@ -27,7 +27,7 @@ xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrhb SEL_A hb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
 
 * COM pad: G = Ron / Z0^2 cancels the series reflection at tt. The pad is poly and Ron is the
-* channel, so they part at the corners, where the fine bits match to -26.0 dB or better (b3, bits,
+* channel, so they part at the corners, where the fine bits match to -23.4 dB or better (b3, bits,
 * slow_cold)
 xrpad COM VSS VSS sky130_fd_pr__res_high_po w=2.85 l={(rpad-137)/115}
 

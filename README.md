@@ -55,6 +55,26 @@ table with its plots.
 | Worst setup slack, slow and fast Liberty, 5 % derate, ns | 0 min | 6.694 | | | ctrl_flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate, ns | 0 min | 0.406 | | | ctrl_flow |
 
+What the extraction leaves out, and how far each part is bounded:
+
+- Wire and ground resistance. The sign-off extraction is C-only. The ground is a met5 strap 11 um wide with
+  its own via stack to every MIM plate, shunt source and tap. Magic's "rc" extraction was run once, on the
+  earlier core with tied bodies, and there code 0 lost 15.57 dB at 4 GHz against 8.39 dB C-only, most of the
+  resistance lying in the tap and substrate pieces that the present floated-body core no longer has. It has
+  not been rerun on the present core, so the resistance is not bounded for it (note on the extracted wiring
+  of the drawn core).
+- The switch body. The extraction holds each SPDT's p-well as one net with the drawn 20 kOhm resistor and
+  Magic's 45.4 fF of p-well to deep n-well, but not the well's own sheet resistance between the fingers. The
+  body sweep bounds it: with the body floated the line's loss changes by about 0.1 dB from 10 kOhm to
+  100 kOhm (``body``, tt, schematic core, earlier revision; switch body note).
+- Inductance. The core's own routes carry no inductance in the extraction, and the coils outside it are
+  lumped models of Q = 12 without coupling between them. No run bounds either.
+- Counts that silicon lacks. Magic's met4 over met3 count under each MIM plate is taken off in the join, so
+  no MIM is sized to it.
+- Finger groups. Each group of ten fingers is joined into one device for the transients. On one earlier
+  extraction the join moved the RMS error by 0.001 ps and the reference loss from 13.36 to 14.13 dB
+  (``states``, one-off comparison).
+
 The p1db sweep ends at 15 dBm, so "above 15" means that the gain had fallen by less than 1 dB there (0.84 dB
 at tt and 0.55 dB at slow_cold). The core row comes from the core's own configuration
 (`signoff run signoff/khudel_core.toml` at the same revision).
@@ -95,7 +115,8 @@ each SPDT, and its body reaches VSS through a drawn 20 kOhm res_high_po (switch 
 configuration, signoff/khudel_core.toml, checks KLayout and Magic DRC, LVS against the schematic, the C-only
 extraction, core_step_error through the core with its coils between 50 Ohm ports (0.261 ps at tt), and a
 planted layout slip (a wide coil landing pad over a met3 plate that loads b0's delay arm by about 60 fF and
-passes LVS), which the core's row catches at 1.72 ps. The script asserts its fixed levels against the finger
+passes LVS), which the core's row catches at 1.72 ps (both figures from `signoff run signoff/khudel_core.toml`
+at revision ceec456d5172, extracted core). The script asserts its fixed levels against the finger
 length, the pad sizes and the wells.
 
 ![ttd_fine_core](doc/ttd_fine_core.png)
@@ -180,9 +201,9 @@ code first, and then one shared latch edge.
 | SDI and LE change | on the falling SCLK edge, half a period before the rising edge |
 | Shift edges for one code | 6, LE low |
 | Latch edge | the 7th rising edge, LE high |
-| RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core) |
-| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core) |
-| Deepest fall of the 3 GHz output below its settled level after a change | 68.8 dB at tt, 91.1 dB at slow_cold, 67.1 dB at fast_hot (function bench, dip_db, extracted core) |
+| RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core, make signoff at ceec456d5172) |
+| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core, make signoff at ceec456d5172) |
+| Deepest fall of the 3 GHz output below its settled level after a change | 68.8 dB at tt, 91.1 dB at slow_cold, 67.1 dB at fast_hot (function bench, dip_db, extracted core, make signoff at ceec456d5172) |
 
 ## Files
 
