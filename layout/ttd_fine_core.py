@@ -431,7 +431,9 @@ def draw():
         com_in = "IN" if bit == 0 else f"{name}_IN"
         com_out = "OUT" if bit == 3 else f"{name}_OUT"
         sel = (f"SEL{bit}", f"SEL_B{bit}")
-        mids = ([], ["DM", "RM"], ["DM", "RM"], ["DM", "DN", "RM"])[bit]
+        # mid nodes of the bit, delay arm first, in the order of MIM_SIDE
+        mids = [key.split("_")[1] for key in MIM_SIDE
+                if key.startswith(f"{name}_") and key.split("_")[1] not in ("DS", "DE", "RS", "RE")]
         out_axis = axis + SPDT_PITCH + MID_PITCH * len(mids)
 
         spdt(core, axis, com_in, (f"{name}_DS", f"{name}_RS"), RPAD[bit], -1)
