@@ -64,7 +64,20 @@ def bit_figures(bits):
         figures[f"step_b{bit}_4ghz_ps"] = float(error[-1])
         figures[f"step_b{bit}_flat_ps"] = float(error.max() - error.min())
         figures[f"il_ref_b{bit}_4ghz_db"] = float(measure.loss_db(off.s[band, 1, 0])[-1])
+    figures["match_worst_db"] = worst_match(figures)
     return figures
+
+
+def worst_match(figures):
+    """The worst match of every bit, both states, S11 and S22, over the band, in dB."""
+    names = [f"match_b{bit}_db" for bit in range(measure.BITS)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"no {missing[0]} to take the worst match from")
+    values = [figures[name] for name in names]
+    if not all(np.isfinite(values)):
+        raise MeasureError("a bit's match is not finite")
+    return float(max(values))
 
 
 def reverse_phase_deg(network):

@@ -30,13 +30,15 @@ def write_bit(folder, bit, state, delay, reflection=1e-6, loss_db=1.0):
                header=" ".join(header), comments="", fmt="%.16e")
 
 
-def write_line(folder, step_errors=None, reflection=1e-6):
+def write_line(folder, step_errors=None, reflection=1e-6, reflections=None):
+    """reflections maps (bit, state) to the reflection of that bit state alone."""
     step_errors = step_errors or {}
+    reflections = reflections or {}
     for bit in range(6):
         base = 40 * PS
-        write_bit(folder, bit, 0, base, reflection)
+        write_bit(folder, bit, 0, base, reflections.get((bit, 0), reflection))
         step = (1 << bit) * 3.125 * PS + step_errors.get(bit, 0.0) * PS
-        write_bit(folder, bit, 1, base + step, reflection)
+        write_bit(folder, bit, 1, base + step, reflections.get((bit, 1), reflection))
 
 
 def run(folder):
@@ -81,6 +83,49 @@ class CascadeTest(unittest.TestCase):
             _, figures, _ = run(folder)
         self.assertGreater(figures["cascade_rms_error_ps"], 0.5)
         self.assertAlmostEqual(figures["match_b0_db"], -20.0, places=6)
+
+    def test_worst_match_known_answer(self):
+        # b4's delay state alone reflects 0.1, so the worst match of the line's bits is -20 dB
+        with tempfile.TemporaryDirectory() as folder:
+            write_line(Path(folder), reflections={(4, 1): 0.1})
+            code, figures, _ = run(folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["match_b4_db"], -20.0, places=6)
+        self.assertAlmostEqual(figures["match_worst_db"], -20.0, places=6)
+        self.assertLess(figures["match_b0_db"], -100.0)
+
+    def test_worst_match_in_either_order(self):
+        # -20 dB on one bit and -26 dB on another, then the other way round
+        for worse, better in ((1, 5), (5, 1)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_line(Path(folder), reflections={(worse, 0): 0.1, (better, 1): 0.05})
+                _, figures, _ = run(folder)
+            self.assertAlmostEqual(figures["match_worst_db"], -20.0, places=6)
+            self.assertAlmostEqual(figures[f"match_b{better}_db"], 20 * np.log10(0.05), places=6)
+
+    def test_worst_match_of_direct_figures(self):
+        figures = {f"match_b{bit}_db": -30.0 - bit for bit in range(6)}
+        self.assertEqual(cascade.worst_match(figures), -30.0)
+        figures["match_b0_db"], figures["match_b5_db"] = -35.0, -21.5
+        self.assertEqual(cascade.worst_match(figures), -21.5)
+        del figures["match_b3_db"]
+        with self.assertRaises(MeasureError):
+            cascade.worst_match(figures)
+        figures["match_b3_db"] = float("nan")
+        with self.assertRaises(MeasureError):
+            cascade.worst_match(figures)
+
+    def test_garbled_bit_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_line(Path(folder))
+            path = Path(folder) / "bit4_1.dat"
+            lines = path.read_text().splitlines()
+            lines[10] = lines[10].replace("e", "x", 1)
+            path.write_text("\n".join(lines) + "\n")
+            code, figures, error = run(folder)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("match_worst_db", figures)
+        self.assertIn("bit4_1.dat", error)
 
     def test_block_files_state_their_reverse_phase_and_missing_dc(self):
         # S12 of b2's state 1 leads S21 by 2 degrees, so its file says so
