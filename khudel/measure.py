@@ -424,6 +424,10 @@ def onset_power(power_in, peaks, onset=JUNCTION_ONSET):
 
 DEFAULT_SEQUENCE = (0, 1, 2, 4, 8, 16, 32, 63, 0)
 
+# Below about 60 dB the fitted level is the solver's residue and not the line's (80 dB with default
+# tolerances, 84.5 dB with tightened ones), so a deeper dip is printed as the floor with a flag.
+DIP_FLOOR_DB = 60.0
+
 
 def decode_windows(time, bits, threshold, shortest=20 * NS, edge=0.5 * NS):
     """Runs of constant code as (code, first index, index after the last).
@@ -561,7 +565,8 @@ def function_figures(time, source, output, bits, threshold, sequence=DEFAULT_SEQ
             figures[f"delay_code{code}_ps"] = delay / PS
     figures["settle_ns"] = settle / NS
     figures["dropout_ns"] = dropout / NS
-    figures["dip_db"] = dip
+    figures["dip_db"] = min(dip, DIP_FLOOR_DB)
+    figures["dip_floor_reached"] = int(dip >= DIP_FLOOR_DB)
     return figures
 
 

@@ -754,7 +754,7 @@ class FunctionTest(unittest.TestCase):
         self.assertAlmostEqual(figures["delay_return_ps"], 0.0, places=3)
         names = [f"delay_code{code}_ps" for code in (1, 2, 4, 8, 16, 32, 63)]
         self.assertEqual(list(figures), ["worst_error_ps", "worst_error_fs_pct"] + names
-                         + ["delay_return_ps", "settle_ns", "dropout_ns", "dip_db"])
+                         + ["delay_return_ps", "settle_ns", "dropout_ns", "dip_db", "dip_floor_reached"])
 
     def test_short_line_with_full_range(self):
         # 150 ps of line plus 196.875 ps passes a whole period, so the raw phase wraps
@@ -840,8 +840,25 @@ class FunctionTest(unittest.TestCase):
         # notches of 20 dB and 14 dB against a level of 0.2 that every code shares
         deep = function_figures(dips={4: (1 * NS, 5 * NS, 0.1)})
         self.assertAlmostEqual(deep["dip_db"], 20.0, delta=0.05)
+        self.assertEqual(deep["dip_floor_reached"], 0)
         shallow = function_figures(dips={4: (1 * NS, 5 * NS, 0.2)})
         self.assertAlmostEqual(shallow["dip_db"], 20 * math.log10(5), delta=0.05)
+
+    def test_dip_below_the_floor(self):
+        # notches of 40 and 80 dB: the first is printed as it is, the second at the floor
+        above = function_figures(dips={4: (1 * NS, 5 * NS, 0.01)})
+        self.assertAlmostEqual(above["dip_db"], 40.0, delta=0.5)
+        self.assertEqual(above["dip_floor_reached"], 0)
+        below = function_figures(dips={4: (1 * NS, 5 * NS, 1e-4)})
+        self.assertEqual(below["dip_db"], measure.DIP_FLOOR_DB)
+        self.assertEqual(below["dip_floor_reached"], 1)
+
+    def test_dip_floor_in_either_order(self):
+        for dips in ({2: (1 * NS, 2 * NS, 1e-4), 7: (1 * NS, 2 * NS, 0.1)},
+                     {2: (1 * NS, 2 * NS, 0.1), 7: (1 * NS, 2 * NS, 1e-4)}):
+            figures = function_figures(dips=dips)
+            self.assertEqual(figures["dip_db"], 60.0)
+            self.assertEqual(figures["dip_floor_reached"], 1)
 
     def test_dip_takes_the_deepest_in_either_order(self):
         # the deeper notch is the shorter one, so depth and length pick different changes
