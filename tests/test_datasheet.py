@@ -45,6 +45,12 @@ name = "agreement"
 figure = "model.worst_delay_error_ps"
 max = 1
 unit = "ps"
+
+[[spec]]
+name = "compression"
+figure = "p1db.ip1db_dbm"
+min = 0
+unit = "dBm"
 '''
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -56,8 +62,10 @@ def values_text(records):
 
 
 def records(delay=(("tt", 0.6), ("slow", 7.2), ("fast", 2.0)), loss=(("tt", 23.0), ("slow", 21.5),
-            ("fast", 9.5)), current=0.00006, agreement=(("tt", 0.05), ("slow", 0.02), ("fast", 0.1))):
+            ("fast", 9.5)), current=0.00006, agreement=(("tt", 0.05), ("slow", 0.02), ("fast", 0.1)),
+            compression=(("tt", 15.0), ("slow", 15.0), ("fast", 14.3))):
     out = [("delay_error", corner, value, "configured") for corner, value in delay]
+    out += [("compression", corner, value, "configured") for corner, value in compression]
     out += [("agreement", corner, value, "configured") for corner, value in agreement]
     out += [("return_loss", corner, value, "configured") for corner, value in loss]
     if current is not None:
@@ -73,6 +81,14 @@ class DatasheetTest(unittest.TestCase):
         self.limits.write_text(LIMITS)
         self.sheet = self.root / "sheet.md"
         self.sheet.write_text(f"# Sheet\n\nbefore\n{datasheet.BEGIN}\nold table\n{datasheet.END}\nafter\n")
+        self.write_flags({"tt": 0, "slow": 0, "fast": 1})
+
+    def write_flags(self, flags):
+        """p1db_compressed of each corner's p1db run beside the values."""
+        for corner, flag in flags.items():
+            folder = self.root / "p1db" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "post.log").write_text(f"ip1db_dbm = 15.0\np1db_compressed = {flag}\n")
 
     def tearDown(self):
         self.folder.cleanup()
@@ -112,6 +128,33 @@ class DatasheetTest(unittest.TestCase):
         # a second run replaces the block and keeps the rest
         status, again, error = self.run_table(values_text(records()))
         self.assertEqual((status, again), (0, text))
+
+    def test_uncompressed_p1db_is_a_lower_bound(self):
+        status, text, error = self.run_table(values_text(records()))
+        self.assertEqual(status, 0, error)
+        self.assertEqual(self.row(text, "compression")[4:7], ["above 15.0", "above 15.0", "14.3"])
+        self.assertEqual(self.row(text, "delay_error")[4], "0.600")
+
+    def test_lower_bound_follows_its_own_corner(self):
+        for flags, expected in (({"tt": 1, "slow": 0, "fast": 1}, ["15.0", "above 15.0", "14.3"]),
+                                ({"tt": 0, "slow": 1, "fast": 1}, ["above 15.0", "15.0", "14.3"])):
+            self.write_flags(flags)
+            status, text, error = self.run_table(values_text(records()))
+            self.assertEqual(status, 0, error)
+            self.assertEqual(self.row(text, "compression")[4:7], expected)
+
+    def test_missing_or_garbled_flag_fails(self):
+        (self.root / "p1db" / "slow" / "post.log").unlink()
+        status, text, error = self.run_table(values_text(records()))
+        self.assertEqual(status, 1)
+        self.assertIn("p1db_compressed is not known", error)
+        self.assertIn("old table", text)
+        for garbled in ("ip1db_dbm = 15.0\n", "p1db_compressed = maybe\n",
+                        "p1db_compressed = 0\np1db_compressed = 1\n"):
+            (self.root / "p1db" / "slow" / "post.log").write_text(garbled)
+            status, _, error = self.run_table(values_text(records()))
+            self.assertEqual(status, 1, garbled)
+            self.assertIn("needs one line", error)
 
     def test_worst_of_several_values_in_either_order(self):
         for pair in ((0.2, 0.9), (0.9, 0.2)):
