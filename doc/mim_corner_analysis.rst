@@ -2,8 +2,8 @@ MIM corner analysis
 ===================
 
 This note holds the closed form behind the two rows that the cap corners break, rms_delay_error and
-fine_step_b3. Each attempt on them has a record of its own (the fine_step_b3 and rms_delay_error attempt
-records, 1 to 3). Figures are from the schematic.
+fine_step_b3. Each attempt on them has a record of its own (the fine_step_b3 attempt records 1 to 3 and the
+rms_delay_error attempt records 1 to 4). Figures are from the schematic unless a table names the extracted core.
 
 Closed form
 -----------
@@ -130,6 +130,9 @@ Attempts
    * - rms_delay_error, attempt 3
      - coarse delay arms leaned by 12 %
      - 8.15 (fast_hot)
+   * - rms_delay_error, attempt 4
+     - b4 and b5 reference arms of 1 um squares (extracted core)
+     - 2.16 (fast_hot), 4.57 with dw alone at 3 sigma
 
 The kept circuit has b2 leaned and b3 matched: fine_step_b2 0.140 / 0.897 / 0.861 ps and fine_step_b3
 0.229 / 1.94 / 1.63 ps at tt / slow_cold / fast_hot (``mismatch``, mean + 3 sigma of 30 seeds). The levers that
@@ -165,11 +168,11 @@ step, outside the line:
      - +3.04 / +2.98 / +3.28
      - -3.42 / -3.32 / -3.16
 
-At the locked corners the lever works. By the closed form above, a common scale of 0.8 to 1.3 % gives about
-1 to 1.5 ps RMS on the line, an estimate that was not run on the line. The price is reference loss, because each
-coarse reference arm must then be about 0.45 of its delay arm's length rather than a short line: 0.29 dB at
-4 GHz for this 43 ps ladder alone, twice that for b5, so about 0.9 dB from the coils and about 1.2 dB with the
-longer arms' wiring (estimated).
+At the locked corners the lever works. On the line (the fourth rms_delay_error attempt, b4 and b5 with
+reference arms of 1 um squares, extracted core) the RMS error falls to 1.94 ps at slow_cold and 2.16 ps at
+fast_hot, and what is left is mostly the fine bits, which still follow the corner. The price is the match of
+b4 and b5 (-17.7 and -18.0 dB at fast_hot, against -20.9 dB for the kept b4), b5's flatness (1.25 ps at tt),
+0.7 to 0.8 dB more reference loss at 4 GHz, and a b5 of 27 delay sections and 682 squares.
 
 It holds only because the corners move :math:`C_a` and :math:`d_w` together. The second bench sets each apart at
 tt through the MIM sides: :math:`C_a` alone at its corner values, :math:`d_w` alone at 3 sigma of the kit's
@@ -200,8 +203,10 @@ process statistics (sigma 24 nm), and :math:`C_a` high with :math:`d_w` low.
 No choice of sizes makes a step independent of :math:`C_a`, which belongs to the dielectric and is common to
 every capacitor. Against :math:`d_w` alone the compensated step moves six times as far as today's: a die at
 3 sigma of :math:`d_w` at tt would err by about 4 ps on b5 alone, and a die with :math:`C_a` high and
-:math:`d_w` low by about 9 %, twice today's. The matched design is therefore kept as the most robust untrimmed
-design, and its cap corners stay its worst case.
+:math:`d_w` low by about 9 %, twice today's. The line of the fourth attempt confirms both at tt: 6.85 ps with
+:math:`C_a` alone at +11.5 % (6.95 ps for the kept design) and 4.57 ps with :math:`d_w` alone at +72 nm (1.30 ps
+for the kept design), from the split corners of signoff/studies/khudel_mim_split.toml. The matched design is
+therefore kept as the most robust untrimmed design, and its cap corners stay its worst case.
 
 The benches are rerun with ``make studies`` (every run, figures in build/studies/summary.md) or one at a time::
 
