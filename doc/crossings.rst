@@ -94,9 +94,9 @@ from the driver bench alone, which holds no part of the core.
      - 14.06
    * - Input P1dB at 3 GHz, code 63, dBm
      - 0 min
-     - not measured above 13 (0.23 dB at 13)
+     - at least 13 (0.23 dB at 13)
      - 14.8
-     - not measured above 13 (0.54 dB at 13)
+     - at least 13 (0.54 dB at 13)
      - above 15
    * - Maximum input below junction conduction, dBm
      -
@@ -113,9 +113,9 @@ from the driver bench alone, which holds no part of the core.
    * - settle_ns / dropout_ns / dip_db
      -
      - 5.08 / 2.63 / 58.8
-     - 9.33 / 4.92 / 72.4
-     - 7.00 / 3.46 / 68.2
-     - 8.58 / 4.17 / 71.3
+     - 9.33 / 4.92 / deeper than 60
+     - 7.00 / 3.46 / deeper than 60
+     - 8.58 / 4.17 / deeper than 60
    * - Static control current, uA (register and drivers)
      - 1 max at tt
      - 0.0018
@@ -196,12 +196,15 @@ Misses
   0.0087 uA at ff_hot_low_vdd and 0.0078 uA at fast_hot, and 0.0022 against 0.0018 uA at tt on the same
   design (``idd``, extracted core, revision ceec456d5172).
 - The reference loss is met everywhere. Its worst point is ff_hot_low_vdd at 14.10 dB, 3.9 dB under the limit.
-- The p1db transient stops at 14 and 15 dBm at ss_cold_cap_low and ff_hot_low_vdd, with a timestep too small
-  in a driver of the coarse bits, so P1dB is not measured there above 13 dBm, where the line had compressed
-  by 0.23 and 0.54 dB. The gear method ran through there but stopped at tt and damps the junction currents
-  (note on junction conduction at large input). It stands in the pending list.
+- The p1db transient stops at 14 and 15 dBm at ss_cold_cap_low and ff_hot_low_vdd, on a positive peak at
+  b4's input while that SPDT's p-well conducts to VSS, with the timestep collapsing in a driver node. P1dB
+  there is at least 13 dBm, the last level that ran, where the line had compressed by 0.23 and 0.54 dB. No
+  integration setting that was tried runs both crossings without moving the locked corners' figures: xmu=0.49
+  reaches 14.4 dBm at ff_hot_low_vdd but stops at 15 dBm at ss_cold_cap_low (note on junction conduction at
+  large input). It stands in the pending list.
 - Every other row of the specification is met at every crossing.
 - The plan budgets each bit's match at -24 dB at every crossing. b4 misses it at every crossing, down to
   -21.1 dB at ff_hot_low_vdd, b5 at ff_hot_cap_high and ss_hot_low_vdd, and b3 at ss_hot_low_vdd (-23.6 dB),
-  while the line keeps 21.5 dB of return loss or more. The loss spread rises to about 1.2 dB where high resistors meet fast or hot devices, against
+  while the line keeps 21.5 dB of return loss or more. The project's bits row (-20 dB), which the crossings
+  configuration now judges with the bits bench, holds at every crossing by the figures above (worst -21.1 dB). The loss spread rises to about 1.2 dB where high resistors meet fast or hot devices, against
   0.37 to 0.45 dB at the locked corners.

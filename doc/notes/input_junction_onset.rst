@@ -119,23 +119,35 @@ Open: the transient at two crossings
 ------------------------------------
 
 After b3 was given its third delay section, ``make crossings`` at revision ceec456d5172 lost the 14 and 15 dBm
-levels at ss_cold_cap_low and ff_hot_low_vdd: the transient stopped with a timestep too small on an internal
-junction node of an output nfet of b4's or b5's driver, whose SEL lines the large swing reaches through the
-SPDTs' 10 kOhm gate resistors. Those runs gave no P1dB, and the same crossings had run through on the line
-before. The three locked corners run through.
+levels at ss_cold_cap_low and ff_hot_low_vdd: the transient stopped with a timestep too small, and ngspice
+named an internal node of an output nfet of b4's or b5's driver. The design review traced the stop to a
+positive peak of the swing at b4's input COM, where that SPDT's p-well conducts to VSS through the source
+junction of its on shunt device (the junction that conducts first, above), and the step collapses in the
+driver node that the swing reaches through the 10 kOhm gate resistors. The same crossings had run through on
+the line before, and the three locked corners run through.
 
-Two changes were tried on the crossing's deck and on the bench, and neither is kept:
+These changes were tried on the crossing's deck, and none is kept:
 
 - A step held to 1 ps stopped in the same way at ss_cold_cap_low.
 - The gear method ran every level through at all four crossings, but stopped at tt (timestep too small in
   b1's driver at 8.1 ns of one level), so the bench would fail at a locked corner. It also damps the junction
   currents: at fast_hot with a 1 ps step it gave 1.7, 0.7 and 0.2 uA at 12, 13 and 14 dBm, falling as the
   swing grows, where the trapezoidal rule gives 8.8 and 12.4 uA at 12 and 13 dBm with a 1 ps step and 8.5
-  and 12.9 uA with the bench's 2 ps (one-off runs of the fast_hot deck, not kept). The trapezoidal figures
-  agree between the two steps, so the bench keeps the trapezoidal rule and its figures.
+  and 12.9 uA with the bench's 2 ps (one-off runs of the fast_hot deck, not kept).
+- In the design review's trials, 10 pF holding every select line did not help, the coarse drivers replaced
+  by resistors moved the stop into b2's driver, and ".option xmu=0.45" ran through but moved the gain at
+  -10 dBm by 0.13 dB.
+- ".option xmu=0.49" ran every level at ff_hot_low_vdd (P1dB 14.37 dBm, maximum input 13.2 dBm) but stopped
+  at 15 dBm at ss_cold_cap_low, 0.48 ns into the level with the step collapsing in b4's driver, after
+  0.42 dB of compression at 14 dBm. At tt it moved the gain at -10 dBm from -12.087 to -12.120 dB and left
+  the compression at every level within 0.01 dB of the default, with a maximum input of 14.24 against
+  14.48 dBm (p1db on a copy of the deck with the option added, at those crossings and at tt, this branch at
+  revision c9252e1, not kept; the default at tt from the bench itself at the same revision).
 
-P1dB at those two crossings stays unmeasured above 13 dBm and stands in the pending list. At 13 dBm, the
-highest level that ran, the line had compressed by 0.23 dB at ss_cold_cap_low and 0.54 dB at ff_hot_low_vdd,
-and no junction had reached 10 uA (0.40 and 6.3 uA), so both P1dB and the maximum input lie above 13 dBm
-there (the complete levels of those runs, read with a throwaway script around the project's measurement
+The trapezoidal figures agree between the two steps, and xmu=0.49 still fails one crossing and moves the
+locked corners' figures, so the bench keeps ngspice's default integration and its figures. P1dB at those
+two crossings is given as at least 13 dBm, the last level that ran with the bench as it is, and it stands in
+the pending list. At 13 dBm the line had compressed by 0.23 dB at ss_cold_cap_low and 0.54 dB at
+ff_hot_low_vdd, and no junction had reached 10 uA (0.40 and 6.3 uA), so the maximum input lies above 13 dBm
+there too (the complete levels of those runs, read with a throwaway script around the project's measurement
 code).
