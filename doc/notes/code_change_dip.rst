@@ -18,6 +18,11 @@ level over the lowest fit, in dB, the worst over the changes of the bench. A del
 of a period within one fit also reads as a fall of level, by up to 2.3 dB over the changes of the bench for
 a line that settles in 0.5 ns (synthetic transients of the unit tests), which is small against the dips below.
 
+Below about 60 dB the lowest fit no longer measures the line. The same fall reads 80 dB with ngspice's
+default tolerances and 84.5 dB with tightened ones, and 91 dB is 0.7 uV, below vntol. ``dip_db`` is
+therefore capped at 60 dB, and ``dip_floor_reached`` = 1 says that the dip was at least that deep. Deeper
+than 60 dB (the simulation floor) is all that a figure there means.
+
 Figures
 -------
 
@@ -55,15 +60,15 @@ at these times after D:
    * - tt
      - 6.92
      - 3.42
-     - 68.8
+     - deeper than 60
    * - slow_cold
      - 6.42
      - 3.46
-     - 91.1
+     - deeper than 60
    * - fast_hot
      - 7.50
      - 3.67
-     - 67.1
+     - deeper than 60
 
 .. list-table:: Each change at tt (``function``, tt, extracted core, the same fits taken change by change)
    :header-rows: 1
@@ -101,19 +106,22 @@ at these times after D:
      - 1.92
      - 3.42
    * - 63 to 0
-     - 68.8
+     - deeper than 60
      - 2.54
      - 3.38
 
-The change of one bit (0 to 1) dips by 11.9 dB, the changes of two bits by 23 to 32 dB, and those of five
-and six bits (32 to 63, 63 to 0), which ground several arms at once, by 55 to 69 dB. The lowest level falls
-1.5 to 2.5 ns after the change, when the old series gates are near threshold. At slow_cold and fast_hot the
-deepest dips are 91.1 and 67.1 dB, both on the change from 63 to 0, where the output all but vanishes. The per-change figures come from the
-bench's own fits, printed change by change with a throwaway script around the project's measurement code.
+Every change blanks the output for about 3.5 ns, the change of one LSB as well as that of six bits: the
+dropout lies between 2.7 and 3.4 ns at tt whatever the change. The change of one bit (0 to 1) dips by
+11.9 dB, the changes of two bits by 23 to 32 dB, and those of five and six bits (32 to 63, 63 to 0), which
+ground several arms at once, by 55 dB and by more than 60 dB (the simulation floor). The lowest level
+falls 1.5 to 2.5 ns after the change, when the old series gates are near threshold. At slow_cold and
+fast_hot the deepest dip is also on the change from 63 to 0, where the output all but vanishes, and it
+lies below the floor too. The per-change figures come from the bench's own fits, printed change by change
+with a throwaway script around the project's measurement code.
 
-On the switch with its body at VSS the same bench gave 65.8, 68.7 and 80.6 dB of dip and 3.46, 3.46 and
-3.79 ns of dropout at tt, slow_cold and fast_hot (``function``, extracted core, earlier revision), so the
-floated body moved the dip by a few dB either way and left the dropout as it was.
+On the switch with its body at VSS the same bench gave dips deeper than 60 dB at every corner and 3.46,
+3.46 and 3.79 ns of dropout at tt, slow_cold and fast_hot (``function``, extracted core, earlier revision),
+so the floated body left the dropout as it was.
 
 Why the gates stay
 ------------------
