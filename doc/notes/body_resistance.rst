@@ -25,9 +25,9 @@ the schematic of the fine core. It has two options:
 - floated: all ten devices of an SPDT on one body node, that node to VSS through the swept resistor,
   with the p-well's junction to the deep n-well (pw2dn, 370.9 um2, 139.5 um) to VDD.
 
-Figures at 4 GHz, b3's step error as its largest magnitude over 2 to 4 GHz (``body`` at tt, schematic
-core with the deep n-well at VDD, fine bits as rematched on that core, coarse bits not yet re-centred
-on it).
+Figures at 4 GHz, b3's step error as its largest magnitude over 2 to 4 GHz (``body`` at tt in the studies
+configuration, schematic core with the deep n-well at VDD, this branch at revision c9252e1). The bench
+builds the fine core from its schematic, because the sweep needs its body network in every SPDT.
 
 .. list-table:: Tied body, resistance added per instance
    :header-rows: 1
@@ -39,39 +39,39 @@ on it).
      - b3 step error, ps
    * - 0
      - 1.01
-     - 12.33
-     - 12.72
-     - 2.14
+     - 12.34
+     - 12.96
+     - 1.74
    * - 30
      - 1.10
-     - 13.32
-     - 13.74
-     - 1.75
+     - 13.27
+     - 13.95
+     - 1.99
    * - 100
      - 1.27
-     - 15.52
-     - 15.99
-     - 0.93
+     - 15.35
+     - 16.10
+     - 2.46
    * - 300
      - 1.58
-     - 20.26
-     - 20.65
-     - 0.79
+     - 19.77
+     - 20.46
+     - 2.97
    * - 1k
      - 1.52
-     - 22.52
-     - 22.38
-     - 1.91
+     - 21.68
+     - 21.64
+     - 2.18
    * - 3k
      - 1.08
-     - 17.67
-     - 17.71
-     - 3.24
+     - 16.93
+     - 16.81
+     - 2.41
    * - 10k
      - 0.84
-     - 14.19
-     - 14.67
-     - 2.55
+     - 13.60
+     - 13.77
+     - 1.79
 
 .. list-table:: Floated body, resistance from the p-well to VSS
    :header-rows: 1
@@ -83,47 +83,51 @@ on it).
      - b3 step error, ps
    * - 300
      - 1.02
-     - 15.21
-     - 15.55
-     - 1.25
+     - 14.80
+     - 15.05
+     - 0.56
    * - 1k
      - 0.87
+     - 12.93
      - 13.25
-     - 13.72
-     - 1.43
+     - 0.20
    * - 3k
      - 0.83
-     - 12.67
-     - 13.18
-     - 1.51
+     - 12.39
+     - 12.72
+     - 0.17
    * - 10k
      - 0.82
-     - 12.49
-     - 13.01
-     - 1.54
+     - 12.22
+     - 12.56
+     - 0.17
    * - 20k
      - 0.82
-     - 12.43
-     - 12.96
-     - 1.55
+     - 12.16
+     - 12.51
+     - 0.17
    * - 30k
      - 0.82
-     - 12.43
-     - 12.96
-     - 1.55
+     - 12.16
+     - 12.51
+     - 0.17
    * - 100k
      - 0.81
-     - 12.37
-     - 12.90
-     - 1.56
+     - 12.11
+     - 12.46
+     - 0.18
 
 A tied body loses most where its resistance meets 1 / (omega C) of the junctions, 300 Ohm to 1 kOhm. One
-SPDT then loses 0.5 dB more, and the line about 8 to 10 dB more, because the arm nodes see their
+SPDT then loses 0.5 to 0.6 dB more, and the line about 7 to 9 dB more, because the arm nodes see their
 junction capacitance through a resistor and the arms detune and reflect. A floated body has no such
-point: its loss falls as the resistor grows and levels out above 10 kOhm, 0.1 dB over the model's tied
-body on code 0 of the line. The line's b3 figure (1.55 ps at 20 kOhm) comes from b3 against the coarse
-bits, whose trim is not part of this sweep; the fine chain alone gives 0.82 ps on b3 (``core`` at tt,
-extracted core).
+point: its loss falls as the resistor grows and levels out above 10 kOhm, 0.18 dB under the model's tied
+body on code 0 of the line. b3 errs by 0.17 ps in the line at 20 kOhm, and by 0.26 ps in the drawn core
+alone (``core`` at tt, extracted core, revision c9252e1). The 20 and 30 kOhm points agree to the last
+printed digit although the resistor itself changes as set (21.2 and 31.8 kOhm as the kit models it,
+read back in a trial of the same deck that was not kept), and we did not find why.
+
+Earlier runs of this bench gave 12.43 dB and 1.55 ps at 20 kOhm, on the line before b3 had its third delay
+section and the coarse reference arms their 75 Ohm middle sections.
 
 Choice
 ------
