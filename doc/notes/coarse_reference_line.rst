@@ -46,8 +46,8 @@ reference state at -17.5 dB (b4) and -17.9 dB (b5) (``bits``, tt, trial not kept
 by a search over the link coils, COM pads, delay-arm ends, outer coils and rs MIMs at tt (not kept).
 
 The pad is unchanged: a series res_generic_po of 1.93 Ohm (b4) or 4.59 Ohm (b5) at 27 C between the middle
-coil and r2, and res_high_po shunts at r1 and r2. The delay arm is 0.003 dB (b4) less and 0.04 dB (b5) more
-lossy than the reference arm at 3 GHz (``bits``, tt).
+coil and r2, and res_high_po shunts at r1 and r2. The delay arm is 0.015 dB (b4) less and 0.044 dB (b5) more
+lossy than the reference arm at 3 GHz (``bits``, tt, extracted core, this branch at revision c9252e1).
 
 Cause
 -----
