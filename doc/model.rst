@@ -23,7 +23,9 @@ code as scattering transfer matrices in the line's order (b4 b0 b1 b2 b3 b5), an
 
 Both outputs are not a number until the parameter file is read and while the code holds an unknown bit. A
 missing, short, garbled or repeated entry stops the simulation with $fatal. The cascade keeps the reflections
-between bits, which a sum of per-bit steps would lose.
+between bits, which a sum of per-bit steps would lose. The delay comes from the phase of S21 at 3.025 GHz
+against 2.975 GHz, taken as one argument of their product, so it does not wrap for any delay below 10 ns
+(half a period of the 50 MHz spacing), far above the line's 450 ps.
 
 Parameters
 ----------
@@ -77,8 +79,8 @@ Agreement
 
 The specification holds the model within 1 ps of the transistors in every code at 3 GHz. That limit would also
 pass a model that adds up per-bit steps or cascades the bits in the wrong order, so we hold the cascade to a goal
-of our own, 0.25 ps on the worst corner (a [[goal]] on spec.model_agreement in the sign-off configuration). The
-model bench prints both crude models beside the cascade, from the same block runs:
+of our own, 0.05 ps on the worst corner (a [[goal]] on spec.model_agreement in the sign-off configuration). The
+cascade reaches 0.011 ps. The model bench prints two crude models beside the cascade, from the same block runs:
 
 - sum_of_steps_error_ps: code 0 of the cascade plus the steps of the bits that are set, each from its own run
 - index_order_error_ps: the six bits cascaded as b0 to b5 in place of the line's order
@@ -92,7 +94,7 @@ Model against transistors, extracted core, bench ``model`` in ``make signoff`` a
      - tt
      - slow_cold
      - fast_hot
-   * - Worst absolute delay error, ps (limit 1, goal 0.25)
+   * - Worst absolute delay error, ps (limit 1, goal 0.05)
      - 0.0059 (code 35)
      - 0.0026 (code 55)
      - 0.0114 (code 3)
@@ -118,8 +120,13 @@ Model against transistors, extracted core, bench ``model`` in ``make signoff`` a
      - 397.97 / 397.98
 
 Both crude models miss by less than on the line before the bodies were floated (0.64 to 1.12 ps), because the
-bits now match better and interact less. The goal still fails each of them at its worst corner, by 0.14 ps
-(sum of steps, slow_cold) and 0.24 ps (index order, slow_cold), but the sum of steps alone would pass it at tt.
+bits now match better and interact less, and the goal fails each of them at every corner. The goal was
+0.25 ps until the design review found wrong models that passed it: b0 and b1 swapped miss by 0.10 ps and b1
+and b2 swapped by 0.22 ps, and the sum of steps would pass at tt (0.19 ps). At 0.05 ps the goal fails all of
+these. A reversed bit order or S11 and S22 swapped in every bit leave only 0.04 ps, because the bits are nearly
+matched and nearly symmetric, so these errors move a delay only through products of small reflections, and
+no figure of the line separates them from the cascade. The model's unit test test_unequal_bits_cascade_in_line_order catches both, with bits
+that are unmatched, unequal at each end and non-reciprocal.
 
 The absolute delay carries the switch model's zero-bias spread (see the zero-bias note: in code 0, +-0.8 ps at
 tt, +-0.6 ps at slow_cold and +-1.3 ps at fast_hot). The block runs and the line both set each switch's mode
