@@ -164,7 +164,7 @@ module ttd_model #(
             line_s21(code, 1, mid_re, mid_im);
             line_s21(code, 2, hi_re, hi_im);
             // group delay -d(arg S21)/d(omega) over f+ - f-, from arg(S21(f+) conj S21(f-)),
-            // which does not wrap below 20 ns
+            // which does not wrap below 10 ns
             cmul(hi_re, hi_im, lo_re, -lo_im, dr, di);
             delay_ps = -$atan2(di, dr) / (2.0 * PI * (freq_hz[2] - freq_hz[0])) * 1.0e12;
             gain_db = 10.0 * $log10(mid_re * mid_re + mid_im * mid_im);
