@@ -8,6 +8,11 @@ measured two-ports are then cascaded in the line's order with scikit-rf for all 
 that cascade are set beside the whole-line states run at the same corner. Step errors are against the nominal
 step of the bit, and match is the worst of S11 and S22 in both states over 2 to 4 GHz.
 
+``make signoff`` runs the bits bench at every corner, because a row of the project's own reads it: bits_match,
+the worst match of any bit (``match_worst_db``), at most -20 dB, with a goal at the plan's budget of -24 dB.
+Until that row existed no row read the bench, and ``signoff run`` does not run such a bench, so the figures
+below from revision ceec456d5172 come from ``make bits-corners``.
+
 ``make bits`` also copies each bit's Touchstone files to build/bits/CORNER. They are written by the cascade
 script, and each file's comment lines state two limits. Each bit is non-reciprocal, since the kit's nfet_01v8
 is not reciprocal at zero bias and its mode is set by the 1 mV of DC at the bit's input, and the file gives
@@ -17,7 +22,7 @@ point.
 Bits
 ----
 
-.. list-table:: Each bit as a two-port (``bits`` at each corner, revision ceec456d5172, extracted core)
+.. list-table:: Each bit as a two-port (``make bits-corners`` at revision ceec456d5172, extracted core; the bits row gives the same match at c9252e1)
    :header-rows: 1
 
    * - Bit
@@ -62,7 +67,8 @@ The SPDT alone (``ttd_spdt_well``, schematic) loses 0.80 dB at 4 GHz with its pa
 Against the -28 dB target at tt, b4 and b5 sit 2.4 and 1.4 dB short, and against -24 dB at the corners b4 sits
 up to 3.1 dB short and b5 0.8 dB short at slow_cold (see the note on coarse reference arms). b3 sits 0.6 dB
 short at slow_cold since its arms were lengthened against their dispersion (note on the core's extracted
-wiring). The line's return loss keeps 11 dB of margin on its rows, so these are recorded here.
+wiring). The bits row holds at every corner (worst -20.9 dB, b4 at fast_hot), and the goal at -24 dB stands
+in the pending list. The line's return loss keeps 11 dB of margin on its rows.
 
 Cascade against the line
 ------------------------
@@ -98,8 +104,8 @@ Cascade against the line
 The cascade holds every figure of the line to within 0.001 ps and 0.002 dB. What the cascade leaves out is the
 DC bias of each bit's switches in the line, where the 1 mV of the input reaches every bit through the ones
 before it, and that stays well inside the 0.3 ps budget for the difference between the line and the cascade of
-its bits. All figures are from the extracted core, bench ``bits`` beside bench ``states`` in ``make signoff``
-at each corner.
+its bits. All figures are from the extracted core, bench ``bits`` (``make bits-corners``) beside bench
+``states`` in ``make signoff`` at each corner, revision ceec456d5172.
 
 Driver of each bit
 ------------------
