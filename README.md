@@ -25,7 +25,8 @@ Q = 12, with the fine core simulated from its drawn layout (Magic's C-only extra
 joined into one device and Magic's met4 over met3 count under the MIM plates taken off) and the coarse bits,
 drivers and coils from the schematic with estimated wire loads. Every figure comes from `make signoff`
 (`signoff run signoff/khudel.toml`) at revision ceec456d5172, run by ngspice 45, and the bench is named in the
-last column. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The specification
+last column, except the bits row, which was added after that run and comes from the bits bench at revision
+c9252e1. The fine-step figures are mean + 3 sigma of 30 fixed-seed mismatch samples. The specification
 judges the static current and the transient error in ps at tt alone. The model row compares the real-number
 model with the whole line (extracted core) at each corner, and the logic rows come from the control register's
 RTL bench and its OpenROAD flow, on which no corner bears. The datasheet (doc/datasheet.md) holds the same
@@ -34,7 +35,7 @@ table with its plots.
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | RMS group-delay error, 64 codes, 2 to 4 GHz | 3 ps max | 0.498 | 8.23 (missed) | 7.37 (missed) | states |
-| Stretch RMS group-delay error | 1.5 ps max | 0.498 | 8.23 | 7.37 | states |
+| Stretch RMS group-delay error | 1.5 ps max | 0.498 | 8.23 (missed) | 7.37 (missed) | states |
 | b0 step error, 3.125 ps | 1 ps max | 0.122 | 0.363 | 0.329 | mismatch |
 | b1 step error, 6.25 ps | 1 ps max | 0.111 | 0.564 | 0.474 | mismatch |
 | b2 step error, 12.5 ps | 1 ps max | 0.231 | 0.945 | 0.948 | mismatch |
@@ -42,13 +43,14 @@ table with its plots.
 | Insertion-loss spread, 64 codes | 2 dB max | 0.37 | 0.38 | 0.45 | states |
 | Input return loss | 10 dB min | 24.8 | 22.3 | 21.2 | states |
 | Output return loss | 10 dB min | 25.4 | 23.7 | 23.9 | states |
+| Worst match of any bit as a two-port, dB (project row) | -20 dB max (goal -24) | -25.6 | -22.0 | -20.9 | bits |
 | Reference-state loss at 4 GHz | 18 dB max | 12.1 | 11.6 | 13.5 | states |
 | Input P1dB at 3 GHz, code 63, dBm | 0 dBm min | above 15 | above 15 | 14.3 | p1db |
 | Static control current, uA (drivers and register) | 1 uA max at tt | 0.0022 | | | idd |
 | Transient delay error at 3 GHz, stepped codes, ps | 3 ps max at tt | 0.401 | 12.5 | 13.2 | function |
 | The same, in % of full range | 10 % max | 0.204 | 6.36 | 6.69 | function |
 | Fine step error through the core alone | 1 ps max at tt | 0.261 | | | core |
-| Model against transistors, every code at 3 GHz, ps | 1 ps max (goal 0.25) | 0.0059 | 0.0026 | 0.0114 | model |
+| Model against transistors, every code at 3 GHz, ps | 1 ps max (goal 0.05) | 0.0059 | 0.0026 | 0.0114 | model |
 | Failed checks of the register around the model | 0 | 0 | | | ctrl_bench |
 | Outputs unknown after reset | 0 | 0 | | | ctrl_bench |
 | Routing and DRC violations of the register | 0 | 0 | | | ctrl_flow |
@@ -66,7 +68,7 @@ What the extraction leaves out, and how far each part is bounded:
 - The switch body. The extraction holds each SPDT's p-well as one net with the drawn 20 kOhm resistor and
   Magic's 45.4 fF of p-well to deep n-well, but not the well's own sheet resistance between the fingers. The
   body sweep bounds it: with the body floated the line's loss changes by about 0.1 dB from 10 kOhm to
-  100 kOhm (``body``, tt, schematic core, earlier revision; switch body note).
+  100 kOhm (``body`` in the studies configuration, tt, schematic core, revision c9252e1; switch body note).
 - Inductance. The core's own routes carry no inductance in the extraction, and the coils outside it are
   lumped models of Q = 12 without coupling between them. No run bounds either.
 - Counts that silicon lacks. Magic's met4 over met3 count under each MIM plate is taken off in the join, so
@@ -79,20 +81,32 @@ The p1db sweep ends at 15 dBm, so "above 15" means that the gain had fallen by l
 at tt and 0.55 dB at slow_cold). The core row comes from the core's own configuration
 (`signoff run signoff/khudel_core.toml` at the same revision).
 
+The last line of `signoff run signoff/khudel.toml` reads `SIGNOFF OPEN`: every check that fails stands in
+signoff/pending, so the run exits 0 but signs nothing off. The open items are rms_delay_error at slow_cold and
+fast_hot and fine_step_b3 at both, each out of reach untrimmed with its recorded attempts, and the goal that
+every bit match to -24 dB at every corner. The core's configuration reads `SIGNOFF PASS`.
+
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
-b3 follow the corner. The closed form is in the MIM corner analysis note, and the three attempts on each missed
-row are in doc/attempts/. The rows that are missed stand in signoff/pending. b3's delay arm has three
+b3 follow the corner. The closed form is in the MIM corner analysis note, and the attempts on each missed
+row (four on rms_delay_error, three on fine_step_b3) are in doc/attempts/. The fourth, coarse reference arms of
+1 um MIM squares, meets 3 ps at the locked corners (1.94 and 2.16 ps) but costs the coarse bits' match and
+0.7 dB of reference loss, and misses at tt when the kit's MIM side offset moves alone by 3 sigma (4.57 ps), so
+the matched design is kept. The rows that are missed stand in signoff/pending. b3's delay arm has three
 sections against one on its reference arm, both arms a few picoseconds longer than the step needs, so that
 their dispersion across the band cancels (note on the extracted wiring of the drawn core).
 
-A code change blanks the 3 GHz output for a few nanoseconds, because the old arm's shunt turns on before its
-series switch turns off:
+Every code change, even one LSB, blanks the 3 GHz output for about 3.5 ns, because the old arm's shunt turns
+on before its series switch turns off. The last column is the worst over the corners and the four crossings
+(crossings note, same revision):
 
-| Code change (function bench) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Delay within 1 ps of its final value after D changes, ns (settle_ns) | 6.92 | 6.42 | 7.50 |
-| Longest time 3 dB or more below the settled level, ns (dropout_ns) | 3.42 | 3.46 | 3.67 |
-| Deepest fall below the settled level, dB (dip_db) | 68.8 | 91.1 | 67.1 |
+| Code change (function bench) | tt | slow_cold | fast_hot | Worst, corners and crossings |
+|---|---|---|---|---|
+| Delay within 1 ps of its final value after D changes, ns (settle_ns) | 6.92 | 6.42 | 7.50 | 9.33 (ff_hot_cap_high) |
+| Longest time 3 dB or more below the settled level, ns (dropout_ns) | 3.42 | 3.46 | 3.67 | 4.92 (ff_hot_cap_high) |
+| Deepest fall below the settled level, dB (dip_db) | deeper than 60 | deeper than 60 | deeper than 60 | deeper than 60 |
+
+Below about 60 dB the transient no longer resolves the output, so a deeper fall is printed as 60 dB with
+dip_floor_reached = 1 and reads "deeper than 60 dB (the simulation floor)".
 
 The idd bench holds the control register as yosys maps it on sky130_fd_sc_hd, with its cells extracted by
 Magic from the kit's layout (junctions and wiring capacitance), and the six drivers. The kit's Liberty gives a
@@ -157,12 +171,12 @@ Other targets:
 |---|---|
 | `make bits CORNER=tt` | each bit as a two-port (S11, S22, step at 2 and 4 GHz, flatness, reference loss), SPDT loss and isolation at 4 GHz, and the line predicted from them; each bit's step against frequency (steps.csv) and Touchstone files go to build/bits/CORNER |
 | `make bits-corners` | the same at tt, slow_cold and fast_hot |
-| `make signoff` | `signoff run signoff/khudel.toml`, every bench at every corner, with the source revision kept in revision.txt beside the run's values |
+| `make signoff` | `signoff run signoff/khudel.toml`, with the source revision kept in revision.txt beside the run's values; it runs each bench that a row reads, at that row's corners (idd, function_typical and the logic rows at one), and a bench that no row reads is not run |
 | `make crossings` | states, bits, idd, driver and p1db once at each of the four crossings (outside CI); the table goes to build/crossings/summary.md, and the target fails while any row is missed there |
 | `make layout-png` | the picture of the drawn core in doc/ |
 | `make model CORNER=tt` | the model bench at one corner: block runs of the six bits, the model over 64 codes in Icarus, the whole line at 3 GHz; the parameter file goes to build/model/ttd_model_CORNER.par with its corner, source revision and run in its first lines |
 | `make model-corners` | the same at tt, slow_cold and fast_hot |
-| `make studies` | the benches behind the MIM corner analysis and zero-bias notes (ladders, ladders_split, spdt_cap, zero_bias), outside CI; figures in build/studies/summary.md |
+| `make studies` | the benches behind the MIM corner analysis, zero-bias and switch body notes (ladders, ladders_split, spdt_cap, zero_bias, body), outside CI; figures in build/studies/summary.md |
 | `make plots` | the datasheet's PNGs in doc/, from states at tt, slow_cold and fast_hot and p1db at tt |
 | `make touchstone CORNER=tt` | khudel_code_NN.s2p of every code from a states run, into build/touchstone/CORNER |
 | `make datasheet-table` | the datasheet's table of locked rows from the values of the last `make signoff` or CI run, naming the revision kept beside them |
@@ -201,9 +215,9 @@ code first, and then one shared latch edge.
 | SDI and LE change | on the falling SCLK edge, half a period before the rising edge |
 | Shift edges for one code | 6, LE low |
 | Latch edge | the 7th rising edge, LE high |
-| RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core, make signoff at ceec456d5172) |
-| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core, make signoff at ceec456d5172) |
-| Deepest fall of the 3 GHz output below its settled level after a change | 68.8 dB at tt, 91.1 dB at slow_cold, 67.1 dB at fast_hot (function bench, dip_db, extracted core, make signoff at ceec456d5172) |
+| RF delay within 1 ps of its final value after D changes | 6.92 ns at tt, 6.42 ns at slow_cold, 7.50 ns at fast_hot (function bench, settle_ns, extracted core, make signoff at ceec456d5172), 9.33 ns at worst over the crossings (ff_hot_cap_high) |
+| Longest time the 3 GHz output stays 3 dB or more below its settled level after a change | 3.42 ns at tt, 3.46 ns at slow_cold, 3.67 ns at fast_hot (function bench, dropout_ns, extracted core, make signoff at ceec456d5172), 4.92 ns at worst over the crossings (ff_hot_cap_high) |
+| Deepest fall of the 3 GHz output below its settled level after a change | deeper than 60 dB (the simulation floor) at every corner (function bench, dip_db, extracted core, make signoff at ceec456d5172) |
 
 ## Files
 
@@ -213,8 +227,8 @@ code first, and then one shared latch edge.
 | rtl/ | ttd_ctrl and the real-number model ttd_model in SystemVerilog |
 | flow/ | the OpenROAD flow script, configuration and constraints of ttd_ctrl |
 | layout/ | the klayout.db script of the drawn core, the finger join of its extraction and its extraction-only configuration, the PNG generator |
-| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; body.sp sweeps the switch body; driver.sp and switch_mode.sp run in the crossings configuration; ladders.sp, ladders_split.sp, spdt_cap.sp and zero_bias.sp in the studies configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; bits_fixture.inc is the six bits between their ports with their drivers, shared by bits and the model bench; model_bits.sp, model_line.sp and model_codes.sv are the model bench's decks and its Icarus driver; function_stimulus.inc and idd_stimulus.inc are generated by `python3 -m khudel.stimulus` |
+| benches/ | ngspice decks of the sign-off benches (core.sp for the drawn core; driver.sp and switch_mode.sp run in the crossings configuration; ladders.sp, ladders_split.sp, spdt_cap.sp, zero_bias.sp and body.sp, which sweeps the switch body, in the studies configuration); line_sp.inc is the line between its 50 Ohm ports, shared by states and mismatch; bits_fixture.inc is the six bits between their ports with their drivers, shared by bits and the model bench; model_bits.sp, model_line.sp and model_codes.sv are the model bench's decks and its Icarus driver; function_stimulus.inc and idd_stimulus.inc are generated by `python3 -m khudel.stimulus` |
 | khudel/ | group delay, RMS error, loss spread, step error, P1dB and transient delay (measure.py), the bench scripts (post.py), the bit cascade (cascade.py), the model bench (model.py), the register's bench and flow figures (ctrl_bench.py, flow_figures.py), its gate netlist as SPICE (cells_spice.py), the plots, Touchstone files and datasheet table (plots.py, touchstone.py, datasheet.py), the zero-bias study's figures (zero_bias.py) |
 | tests/ | tests of the measurement code and the model, and the ttd_ctrl testbench; their own inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings and studies configurations (signoff/crossings/ and signoff/studies/, outside CI) |
+| signoff/ | the sign-off configurations of the line and of the drawn core, the locked limits, the pending list, and the crossings and studies configurations (signoff/crossings/ and signoff/studies/, outside CI; khudel_mim_split.toml there holds the corners with the MIM's Ca and dw moved apart) |
 | doc/ | the datasheet and its plots, the notes on the model and the control register, the plan review table, the MIM corner analysis and its attempt records, the crossings, the bit runs and the design notes (doc/notes/), one a design failure or study |
