@@ -4,11 +4,15 @@ Plan review
 The plan was reviewed against the specification before design work started, a second set of cases came from
 reading the plan and the specification again, and a third (D and A) from reading the first transistor-level
 line. A fourth (E) came from reading and running the signed-off line, its drawn core, its model and its records.
-The table keeps each finding, its severity, what was done about it, and the test or run that covers it.
-Runs named ``bits``, ``states``, ``mismatch``, ``p1db``, ``idd`` and ``function`` are the benches of the same
-names in the sign-off configuration, and ``core`` is the drawn core's bench in its own configuration. Figures
-say whether they come from the schematic or the extracted core. Unless a row names another, the figures come
-from ``make signoff`` at revision ceec456d5172, the line with the drawn core as extracted.
+A fifth (F) came from reading the drawn core against what silicon will do, and P from reading the change of plan
+that followed (wells, routes, supply). The table keeps each finding, its severity, what was done about it, and
+the test or run that covers it. Runs named ``bits``, ``states``, ``mismatch``, ``p1db``, ``idd`` and
+``function`` are the benches of the same names in the sign-off configuration, and ``core`` is the drawn core's
+bench in its own configuration. Figures say whether they come from the schematic or the extracted core. Unless
+a row names another, the figures come from ``make signoff`` at revision ceec456d5172, the line with the drawn
+core as extracted. ``make signoff`` runs only the benches that a row reads, at that row's corners: at that
+revision no row read ``bits``, whose figures come from ``make bits-corners``, and idd ran at tt alone. The bits
+bench now runs in every sign-off under the bits row (F5).
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +82,8 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
      - Minor
      - Input P1dB is 14.3 dBm at fast_hot and above 15 dBm at tt and slow_cold (extracted core), with the
        SPDT bodies floated over a deep n-well held at VDD. At the crossings ss_cold_cap_low and ff_hot_low_vdd
-       the transient stops above 13 dBm in a coarse bit's driver, so P1dB there is open (pending).
+       the transient stops above 13 dBm while b4's input p-well conducts, so P1dB there is at least 13 dBm
+       (pending, F9).
      - ``p1db`` at every corner, ``make crossings``
    * - R10
      - Reset of the holding register alone leaves SDO unknown.
@@ -97,7 +102,8 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
      - Same sizing as R1. Through the extracted core the bits reach -22.0 (b4) to -35.0 dB (b0) at slow_cold and -20.9 (b4) to -33.6 dB (b0) at
        fast_hot, so b3, b4 and b5 at slow_cold and b4 at fast_hot sit short of the -24 dB corner budget.
        The line still gives 21.2 dB or better at both ports, and the cascade predicts it within 0.002 dB.
-     - ``bits`` at slow_cold and fast_hot beside ``states``
+     - ``bits`` at slow_cold and fast_hot beside ``states``; the bits row (-20 dB) and its goal (-24 dB) in
+       the sign-off configuration
    * - R13
      - b3 misses its step row at the cap corners.
      - Serious
@@ -219,11 +225,12 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
      - A body sweep (one SPDT and the line's codes 0 and 63, tied from the model's value to 10 kOhm, floated
        from 300 Ohm to 100 kOhm) chose a floated body: every SPDT in its own isolated p-well over a deep
        n-well held at VDD, its body to VSS through a drawn 20 kOhm res_high_po. The floated line loses 12.43
-       dB in code 0 at 4 GHz against 20 to 22 dB tied at 300 Ohm to 1 kOhm. ttd_spdt shows the body as drawn,
+       dB in code 0 at 4 GHz at 20 kOhm, 12.16 dB on the present line, against 19.8 to 21.7 dB tied at
+       300 Ohm to 1 kOhm (``body`` in the studies configuration, tt, revision c9252e1). ttd_spdt shows the body as drawn,
        and the join takes fingers on the unordered drain and source pair. Two failures are kept in the body
        note: the tapped core (about 700 Ohm of p-well per group) and the deep n-well at VSS (P1dB run stopped
        at 6 dBm).
-     - ``body`` at tt, switch body note, ``p1db`` at three corners
+     - ``body`` at tt in the studies configuration, switch body note, ``p1db`` at three corners
    * - E3
      - VSS is a thin met1 rail, which C-only extraction makes ideal.
      - Serious
@@ -236,8 +243,8 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
    * - E4
      - Every code change blanks the output.
      - Serious for a user
-     - The function bench prints dip_db: 68.8, 91.1 and 67.1 dB at tt, slow_cold and fast_hot, for 3.42 to
-       3.67 ns of dropout (code-change note). The review's "make before break" is corrected in D1. Equal
+     - The function bench prints dip_db, deeper than 60 dB (the simulation floor) at tt, slow_cold and
+       fast_hot, for 3.42 to 3.67 ns of dropout (code-change note, F10). The review's "make before break" is corrected in D1. Equal
        gate time constants would not cure it, so the gates are kept, and the README and datasheet give
        settle, dropout and dip at the three corners.
      - ``function`` at three corners
@@ -265,9 +272,9 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
    * - E8
      - The 1 ps model row can't tell the cascade from a crude model.
      - Minor
-     - A [[goal]] of 0.25 ps on model_agreement. The model gives 0.011 ps at worst. The crude models now miss
-       by 0.19 to 0.39 ps (sum of steps) and 0.41 to 0.49 ps (index order), so the goal still fails both at
-       their worst corner, with less room than before (model note).
+     - A [[goal]] of our own on model_agreement, 0.25 ps at first and 0.05 ps since F8. The model gives
+       0.011 ps at worst, and the crude models miss by 0.19 to 0.39 ps (sum of steps) and 0.41 to 0.49 ps
+       (index order) (model note).
      - ``model`` at three corners, goal in the sign-off configuration
    * - E9
      - The Touchstone files are non-reciprocal without saying so.
@@ -312,3 +319,115 @@ from ``make signoff`` at revision ceec456d5172, the line with the drawn core as 
      - Asserts stand beside the fixed levels (arm bus against the finger length, the COM pad's room, the
        wells, the strap), and the README calls the slip a pad.
      - ``make all`` (the asserts), reading of the README
+   * - F1
+     - Each SPDT's through path crosses two 1 um via stacks and a 1 um met1 COM bus, about 6.3 Ohm by hand
+       and 8.1 Ohm by Magic's rc extraction against 3.8 Ohm of switch, so code 0 loses 16.4 to 18.6 dB at
+       4 GHz against 12.1 dB C-only, and the reference loss would fail at fast_hot on silicon.
+     - Serious
+     - Via arrays along the whole COM and arm buses, the COM bus on upper metal fed at the axis, under 1 Ohm
+       of route per SPDT, and the COM pads rematched to the switch and route resistance. A configuration of
+       the core's own, khudel_core_rc, simulates Magic's rc extraction and judges the core's code 0 loss at
+       4 GHz, with a planted slip that cuts one route stack to one via per level.
+     - ``core`` on the rc netlist (khudel_core_rc) and its planted via slip
+   * - F2
+     - The documents put the rc excess in the tap and substrate pieces of the tied core; on the present core
+       it lies mostly in plain metal and vias.
+     - Serious
+     - The core extraction note and the README and datasheet paragraphs on what the extraction leaves out
+       are rewritten from the present core's rc run, with the bound that khudel_core_rc holds.
+     - core extraction note, khudel_core_rc
+   * - F3
+     - The deep n-well under every floated p-well is tied to VDD, which every bench held ideal, so VDD is
+       part of the RF circuit: with 1 nH and 0.2 pF on VDD the RMS error at tt rises from 0.50 to 21.5 ps,
+       and each n+ diffusion is the emitter of a parasitic npn into the deep n-well.
+     - Serious
+     - Each SPDT's deep n-well is fed from VDD through about 50 kOhm of res_high_po, simulated as at least
+       eight kit segments, with the p-well's junction as the kit's pw2dn diode and the well's own
+       resistance. Every whole-line bench feeds VDD through a 1 nH bond wire and a 0.2 pF pad, the supply
+       bench compares every code with an ideal supply, and the datasheet's VDD section states what VDD
+       needs and the npn's collector current bounded by the feed.
+     - ``supply`` at three corners, ``states`` with the supply model, datasheet VDD section
+   * - F4
+     - The coarse SPDT nodes carry estimated 10 fF loads while the drawn SPDT shows 93.4 fF on COM and
+       52 fF on each arm end, and the series pad's contact heads are missing, so b4 and b5 lose flatness
+       and the loss spread grows once they are counted.
+     - Serious
+     - The coarse SPDTs carry the drawn SPDT's couplings and route resistance from the extraction, the pad
+       its contact heads, and b4 and b5 are re-centred with the other bits.
+     - ``bits`` and ``states`` at three corners
+   * - F5
+     - No row read the bits and body benches, so ``make signoff`` never ran them, while the documents said
+       it did, and the body figures had drifted.
+     - Serious
+     - A row of the project's own, bits_match, holds the worst match of any bit (both states, S11 and S22,
+       2 to 4 GHz) at -20 dB at every corner, with a goal at the -24 dB budget (pending while b3, b4 and b5
+       miss it at the corners: -20.9 dB at worst, b4 at fast_hot). The body bench moved to the studies
+       configuration and was rerun (12.16 dB and 0.17 ps at 20 kOhm, tt, revision c9252e1). The README,
+       the bit-runs note and this table say what ``make signoff`` runs.
+     - bits_match in the sign-off configuration, ``test_worst_match_in_either_order``, ``make studies``
+       (``body``)
+   * - F6
+     - The datasheet's worst settle, dropout and maximum input were beaten by the crossing runs.
+     - Serious
+     - The datasheet and README quote the worst over the corners and crossings, each with its run: 9.33 ns
+       settle, 4.92 ns dropout and a maximum input of 12.1 dBm, all at ff_hot_cap_high (revision
+       ceec456d5172).
+     - ``make crossings`` (p1db), ``function`` at each crossing
+   * - F7
+     - The out-of-reach record did not rest on the present line, and the size lever had never run on it.
+     - Serious
+     - A fourth attempt ran the lever on the present line: reference arms of 1 um squares in b4 and b5 meet
+       3 ps at the locked corners (1.94 and 2.16 ps) but match to -17.7 dB at fast_hot, add 0.7 dB of
+       reference loss and flatten b5 no better than 1.25 ps, and the line errs by 4.57 ps at tt with dw alone
+       at 3 sigma (1.30 ps matched) and 6.85 ps with Ca alone (6.95 ps matched). The matched design is kept,
+       and the pending reason states what the lever meets and breaks.
+     - ``states`` and ``bits`` in the mim-split configuration on the attempt's patch, attempt record 4
+   * - F8
+     - The model goal of 0.25 ps passed two neighbouring bits swapped (0.10 and 0.22 ps), and a reversed bit
+       order or S11 and S22 swapped leave only 0.04 ps.
+     - Moderate
+     - The goal is 0.05 ps (the cascade reaches 0.011 ps). The documents no longer claim that the goal
+       separates a wrong bit order: no figure of the line separates a reversed order or swapped ports, and
+       the model's unit test catches them.
+     - ``model`` at three corners with the goal, ``test_unequal_bits_cascade_in_line_order``
+   * - F9
+     - The pending p1db row named a driver as the cause, while the transient stops on a positive peak at b4's
+       input when that SPDT's p-well conducts to VSS.
+     - Moderate
+     - The reason is reworded from the runs: 10 pF on the select lines and resistors for the coarse drivers
+       did not help, xmu=0.45 ran through but moved the -10 dBm gain by 0.13 dB, and xmu=0.49 ran through at
+       ff_hot_low_vdd but stopped at 15 dBm at ss_cold_cap_low and moved the gain at tt by 0.03 dB. The bench
+       keeps the default integration, and P1dB there is given as at least 13 dBm.
+     - ``make crossings`` (p1db), junction note, pending list
+   * - F10
+     - dip_db beyond about 60 dB is the solver's floor (80 dB with default tolerances, 84.5 dB tightened).
+     - Minor
+     - dip_db is capped at 60 dB with dip_floor_reached beside it, and the documents say "deeper than 60 dB
+       (the simulation floor)" where that holds. Settle and dropout stand, and every change, even one LSB,
+       blanks the output for about 3.5 ns.
+     - ``test_dip_below_the_floor``, ``test_dip_floor_in_either_order``, ``function`` at three corners
+   * - P1
+     - The core's rc configuration could not pass as first written: with every route piece shorted the rc
+       netlist still loses 1.3 dB more than C-only in its body and ground pieces, and it keeps Magic's met4
+       over met3 count under the MIMs.
+     - Serious
+     - core_step_error stays on the joined C-only netlist. khudel_core_rc judges the rc netlist on the code 0
+       loss alone, with a limit from the budgets (route, body and ground pieces), and the body and ground
+       pieces' effect on each fine step is bounded by the rc netlist with them shorted against not.
+     - khudel_core_rc and its planted via slip
+   * - P2
+     - Floating the deep n-well, the diode model, the routes and the coarse loads each move every bit, and
+       repairs run side by side would be re-centred against each other's old figures.
+     - Serious
+     - The work runs in order: the well feed and supply model, the routes and one extraction, the coarse
+       loads from that extraction, then all six bits re-centred together on the final netlists, and every
+       figure of the record refreshed from those runs.
+     - ``bits``, ``states``, ``mismatch`` and ``model`` at three corners after the re-centring
+   * - P3
+     - A supply row on the RMS error alone would miss single codes, and decoupling the well needs about
+       50 pF, while the shared VDD of the bits fixture couples the six block runs (0.149 ps at code 63).
+     - Serious
+     - The well is floated through 50 kOhm instead of decoupled. The supply bench holds every code's delay
+       within 0.02 ps and loss within 0.05 dB of the ideal supply, a row each, and each bit's block run has
+       its own supply model.
+     - ``supply`` rows at three corners, ``bits`` and ``model`` with a supply model per bit
