@@ -49,7 +49,8 @@ bench now runs in every sign-off under the bits row (F5).
      - Matched coarse arms follow half of the MIM and junction change, about 6.5 ps on b5 at the cap corners.
      - Serious
      - Closed form, the in-band law and the 110 to 120 ps of lean that 3 ps would need are in the MIM corner
-       analysis note, with three recorded attempts (matched arms, fine leans, coarse leans). The kept line
+       analysis note, with four recorded attempts (matched arms, fine leans, coarse leans, the size lever of
+       F7). The kept line
        gives 8.23 ps at slow_cold and 7.37 ps at fast_hot, a common scale of 1.064 and 0.940 with 0.90 and
        0.60 ps left over. Pending with that figure.
      - ``states`` at slow_cold and fast_hot, attempt records
@@ -253,7 +254,8 @@ bench now runs in every sign-off under the bits row (F5).
      - Minor
      - The p1db bench probes every junction of b4's input SPDT and the p-well's well junction and prints
        max_input_dbm at 10 uA: 14.5 dBm at tt, above 15 dBm at slow_cold and 12.4 dBm at fast_hot, beside
-       P1dB of above 15, above 15 and 14.3 dBm (junction note). The datasheet gives both.
+       P1dB of above 15, above 15 and 14.3 dBm (junction note). Over the crossings the maximum input falls
+       to 12.1 dBm at ff_hot_cap_high (F6). The datasheet gives both.
      - ``p1db`` at three corners
    * - E6
      - The coarse reference arms are not the 50-75-50 Ohm lines that the specification names.

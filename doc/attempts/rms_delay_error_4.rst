@@ -126,8 +126,9 @@ What it meets and what it breaks
 
 The lever meets the row at the locked corners: 1.94 ps at slow_cold and 2.16 ps at fast_hot against 3 ps,
 from 8.23 and 7.37 ps. What is left is mostly the fine bits, which still follow the corner (b3 by +1.2 to
-+1.3 ps at slow_cold and -1.5 to -2.5 ps at fast_hot), and the tilt of b4 and b5 across the band. It breaks
-the following:
++1.3 ps at slow_cold and -1.5 to -2.5 ps at fast_hot), and the tilt of b4 and b5 across the band. b3 was left
+matched: its arms are in the drawn core, so the lever there is a change of layout and extraction, which this
+attempt did not make. It breaks the following:
 
 - Match. The reference arm's impedance follows its squares' +30.7 / -25.1 % change, so b4 and b5 match to
   -17.7 and -18.0 dB at fast_hot. The bits row of the project (-20 dB) would fail there, every corner misses

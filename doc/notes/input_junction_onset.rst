@@ -104,7 +104,8 @@ Figures
      - 14.3 uA
 
 The maximum input is lowest at fast_hot (12.4 dBm), where the hot junction conducts at a lower forward voltage,
-and P1dB there is 14.3 dBm. Both lie far above the specification's 0 dBm, and the maximum input lies 2 dB below
+and P1dB there is 14.3 dBm. Over the crossings it falls further, to 12.1 dBm at ff_hot_cap_high (crossings
+note). Both lie far above the specification's 0 dBm, and the maximum input lies 2 dB below
 P1dB at fast_hot. The per-level figures come from the bench's own files, read with a throwaway script around
 the project's measurement code.
 
