@@ -171,7 +171,7 @@ Other targets:
 |---|---|
 | `make bits CORNER=tt` | each bit as a two-port (S11, S22, step at 2 and 4 GHz, flatness, reference loss), SPDT loss and isolation at 4 GHz, and the line predicted from them; each bit's step against frequency (steps.csv) and Touchstone files go to build/bits/CORNER |
 | `make bits-corners` | the same at tt, slow_cold and fast_hot |
-| `make signoff` | `signoff run signoff/khudel.toml`, with the source revision kept in revision.txt beside the run's values; it runs each bench that a row reads, at that row's corners (idd, function_typical and the logic rows at one), and a bench that no row reads is not run |
+| `make signoff` | `signoff run signoff/khudel.toml`, with the source revision kept in revision.txt beside the run's values; it runs each bench that a row reads, at that row's corners (idd and the logic benches at one corner), and a bench that no row reads is not run |
 | `make crossings` | states, bits, idd, driver and p1db once at each of the four crossings (outside CI); the table goes to build/crossings/summary.md, and the target fails while any row is missed there |
 | `make layout-png` | the picture of the drawn core in doc/ |
 | `make model CORNER=tt` | the model bench at one corner: block runs of the six bits, the model over 64 codes in Icarus, the whole line at 3 GHz; the parameter file goes to build/model/ttd_model_CORNER.par with its corner, source revision and run in its first lines |
