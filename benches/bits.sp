@@ -16,8 +16,9 @@ rsa sw_a 0 50
 rsb sw_b 0 50
 vdsw dsws 0 dc {vdd}
 rdsw dsws dsw 1k
-xdrvsw dsw sel_sw sel_b_sw vdd 0 ttd_driver
-xsw sw_com sw_a sw_b sel_sw sel_b_sw vdd 0 ttd_spdt_well
+xsupply_sw board vdd_sw 0 ttd_supply
+xdrvsw dsw sel_sw sel_b_sw vdd_sw 0 ttd_driver
+xsw sw_com sw_a sw_b sel_sw sel_b_sw vdd_sw 0 ttd_spdt_well
 
 .control
 * insertion to A and isolation to B at 4 GHz

@@ -39,19 +39,34 @@ rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
-vsup vdd 0 dc {vdd}
-xdrv0 d0 sel0 sel_b0 vdd 0 ttd_driver
-xdrv1 d1 sel1 sel_b1 vdd 0 ttd_driver
-xdrv2 d2 sel2 sel_b2 vdd 0 ttd_driver
-xdrv3 d3 sel3 sel_b3 vdd 0 ttd_driver
-xdrv4 d4 sel4 sel_b4 vdd 0 ttd_driver
-xdrv5 d5 sel5 sel_b5 vdd 0 ttd_driver
+xdrv0 d0 sel0 sel_b0 vdd_d0 0 ttd_driver
+xdrv1 d1 sel1 sel_b1 vdd_d1 0 ttd_driver
+xdrv2 d2 sel2 sel_b2 vdd_d2 0 ttd_driver
+xdrv3 d3 sel3 sel_b3 vdd_d3 0 ttd_driver
+xdrv4 d4 sel4 sel_b4 vdd_d4 0 ttd_driver
+xdrv5 d5 sel5 sel_b5 vdd_d5 0 ttd_driver
+
+* SUPPLIES, a bond wire and pad for each driver, each coarse bit and the fine core
+* One shared model would couple the six block runs through its VDD node, and the cascade of
+* runs would then hold a coupling that the line does not have. The four fine bits share the
+* core's one VDD rail, as drawn.
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply_d0 board vdd_d0 0 ttd_supply
+xsupply_d1 board vdd_d1 0 ttd_supply
+xsupply_d2 board vdd_d2 0 ttd_supply
+xsupply_d3 board vdd_d3 0 ttd_supply
+xsupply_d4 board vdd_d4 0 ttd_supply
+xsupply_d5 board vdd_d5 0 ttd_supply
+xsupply_fine board vdd_fine 0 ttd_supply
+xsupply_b4 board vdd_b4 0 ttd_supply
+xsupply_b5 board vdd_b5 0 ttd_supply
 
 * BITS
 xfine b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out
-+ sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 vdd 0 ttd_fine_bits
-xb4 b4_in b4_out sel4 sel_b4 vdd 0 ttd_bit_b4
-xb5 b5_in b5_out sel5 sel_b5 vdd 0 ttd_bit_b5
++ sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 vdd_fine 0 ttd_fine_bits
+xb4 b4_in b4_out sel4 sel_b4 vdd_b4 0 ttd_bit_b4
+xb5 b5_in b5_out sel5 sel_b5 vdd_b5 0 ttd_bit_b5
 
 .control
 set num_threads=1

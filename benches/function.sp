@@ -26,7 +26,11 @@ rd4 d4o d4 500
 rd5 d5o d5 500
 csdo sdo 0 10f
 
-vsup vdd 0 dc {vdd}
+* SUPPLY, 1 nH bond wire and pad
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply board vdd 0 ttd_supply
+
 xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
 
 .csparam vddc={vdd}

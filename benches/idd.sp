@@ -3,6 +3,12 @@ KHUDEL idd: static control-supply current with ttd_ctrl loading and holding code
 .include ../build/synth/ttd_ctrl.spice
 .include idd_stimulus.inc
 
+* SUPPLY, 1 nH bond wire and pad
+* The register and the line share the pad, so i(vsup) is the whole chip's supply current.
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply board vdd 0 ttd_supply
+
 * RF PORTS, 50 Ohm
 rsrc rf_in 0 50
 rload rf_out 0 50
@@ -10,7 +16,6 @@ rload rf_out 0 50
 * CONTROL
 * The register at transistor level (its synthesised sky130_fd_sc_hd netlist) loads each code
 * serially through 1 kOhm sources with 0.5 ns edges, then SCLK stops for 200 ns.
-vsup vdd 0 dc {vdd}
 xreg sclk sdi le rst_n sdo d0 d1 d2 d3 d4 d5 vdd 0 ttd_ctrl
 xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
 

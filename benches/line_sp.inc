@@ -17,6 +17,10 @@ rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
-vsup vdd 0 dc {vdd}
+
+* SUPPLY, 1 nH bond wire and pad
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply board vdd 0 ttd_supply
 
 xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
