@@ -1,4 +1,5 @@
 import math
+import re
 import warnings
 from collections import namedtuple
 
@@ -620,4 +621,128 @@ def model_figures(model, line):
         "model_delay_code63_ps": model[CODES - 1][0],
         "line_delay_code63_ps": line_delay[CODES - 1],
         "line_gain_code0_db": line_gain[0],
+    }
+
+
+# SUPPLY
+
+SUPPLY_FREQ_HZ = 3e9
+PAIR_VECTOR = re.compile(r"s_(\d+)_(\d+)$")
+
+
+def read_pair(path):
+    """Sweep of one two-port from a wrdata file that holds S11, S21 and S22 of one pair of ports.
+
+    An .sp analysis with more than two ports names them by number, so the pair is found from
+    the reflection vectors, whose ports must be n and n + 1.
+    """
+    label = str(path)
+    columns = read_columns(path)
+    ports = sorted({int(match[1]) for name in columns
+                    if (match := PAIR_VECTOR.match(name)) and match[1] == match[2]})
+    if len(ports) != 2 or ports[1] != ports[0] + 1:
+        found = ", ".join(f"s_{port}_{port}" for port in ports) or "none"
+        raise MeasureError(f"{label}: reflections of one pair of ports n and n + 1 expected, found {found}")
+    first, second = ports
+    names = (f"s_{first}_{first}", f"s_{second}_{first}", f"s_{second}_{second}")
+    require(columns, ("frequency",) + names, label, complex_names=names)
+    freq = columns["frequency"]
+    if np.iscomplexobj(freq):
+        freq = freq.real
+    return Sweep(freq, *(columns[name] for name in names))
+
+
+def point_index(freq, target, label):
+    """Index of `target` on a uniform ascending grid, with a point on either side of it."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 1 or freq.size < 3:
+        raise MeasureError(f"{label}: frequency grid has {freq.size} points")
+    steps = np.diff(freq)
+    step = float(np.median(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > GRID_TOLERANCE * step:
+        raise MeasureError(f"{label}: frequency grid is not uniform and ascending")
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > GRID_TOLERANCE * step or not 0 < index < freq.size - 1:
+        raise MeasureError(f"{label}: {target / 1e9:g} GHz is not a grid point with a point on "
+                           "either side")
+    return index
+
+
+def check_lines(lines, label):
+    """The common grid of {code: Sweep} for every code of each named line."""
+    reference = None
+    for name, sweeps in lines.items():
+        missing = [code for code in range(CODES) if code not in sweeps]
+        if missing:
+            raise MeasureError(f"the {name} line has no code {missing[0]}")
+        if reference is None:
+            reference = np.asarray(sweeps[0].freq, dtype=float)
+        for code in range(CODES):
+            same_grid(reference, np.asarray(sweeps[code].freq, dtype=float), f"{name} line code {code}")
+    return reference
+
+
+def line_table(sweeps, name):
+    """Group delay in ps and loss in dB of every code at every grid point, codes in rows."""
+    delay = np.array([group_delay(sweeps[code].freq, sweeps[code].s21) for code in range(CODES)]) / PS
+    # a passive line delays, so a code 0 delay at or below zero is a flipped phase sign
+    lowest = np.nanmin(delay[0])
+    if not lowest > 0:
+        raise MeasureError(f"the {name} line's code 0 delay falls to {lowest:.3f} ps, not positive "
+                           "(flipped phase sign or a wrong S21 vector)")
+    loss = np.array([loss_db(sweeps[code].s21) for code in range(CODES)])
+    return delay, loss
+
+
+def rms_error(delay):
+    """RMS over the codes of each code's delay against code 0 plus its nominal step, per column."""
+    nominal = STEP_PS * np.arange(CODES)[:, None]
+    return np.sqrt(np.mean((delay - delay[0] - nominal) ** 2, axis=0))
+
+
+def supply_figures(ideal, supplied, freq=SUPPLY_FREQ_HZ):
+    """Largest change of any code's delay and loss at `freq` from the ideal supply to the supply
+    model, and the codes where they occur.
+
+    ideal and supplied hold a Sweep of each code on the same grid, with `freq` on it and a
+    point on either side.
+    """
+    grid = check_lines({"ideal": ideal, "supplied": supplied}, "supply")
+    index = point_index(grid, freq, "supply")
+    ideal_delay, ideal_loss = line_table(ideal, "ideal")
+    supplied_delay, supplied_loss = line_table(supplied, "supplied")
+    delay_change = np.abs(supplied_delay[:, index] - ideal_delay[:, index])
+    loss_change = np.abs(supplied_loss[:, index] - ideal_loss[:, index])
+    delay_code = int(np.argmax(delay_change))
+    loss_code = int(np.argmax(loss_change))
+    return {
+        "delay_change_ps": float(delay_change[delay_code]),
+        "delay_change_code": delay_code,
+        "loss_change_db": float(loss_change[loss_code]),
+        "loss_change_code": loss_code,
+        "rms_3ghz_ps": float(rms_error(supplied_delay[:, [index]])[0]),
+        "ideal_rms_3ghz_ps": float(rms_error(ideal_delay[:, [index]])[0]),
+    }
+
+
+def supply_band_figures(ideal, supplied):
+    """Largest change of any code's delay and loss over 2 to 4 GHz from the ideal supply to the
+    supply model, the frequencies where they occur, and the line's RMS error on either supply at
+    its worst frequency in the band."""
+    grid = check_lines({"ideal": ideal, "supplied": supplied}, "supply")
+    band = band_slice(grid, "supply")
+    ideal_delay, ideal_loss = line_table(ideal, "ideal")
+    supplied_delay, supplied_loss = line_table(supplied, "supplied")
+    freq = grid[band]
+    delay_change = np.abs(supplied_delay[:, band] - ideal_delay[:, band]).max(axis=0)
+    loss_change = np.abs(supplied_loss[:, band] - ideal_loss[:, band]).max(axis=0)
+    delay_point = int(np.argmax(delay_change))
+    loss_point = int(np.argmax(loss_change))
+    return {
+        "band_delay_change_ps": float(delay_change[delay_point]),
+        "band_delay_change_ghz": float(freq[delay_point] / 1e9),
+        "band_loss_change_db": float(loss_change[loss_point]),
+        "band_loss_change_ghz": float(freq[loss_point] / 1e9),
+        "rms_error_ps": float(rms_error(supplied_delay[:, band]).max()),
+        "ideal_rms_error_ps": float(rms_error(ideal_delay[:, band]).max()),
     }

@@ -8,7 +8,7 @@ from pathlib import Path
 from khudel import measure
 from khudel.measure import MeasureError
 
-BENCHES = ("states", "mismatch", "core", "p1db", "function")
+BENCHES = ("states", "mismatch", "core", "p1db", "function", "supply", "supply_sweep")
 
 
 class Parser(argparse.ArgumentParser):
@@ -58,6 +58,35 @@ def sweep_file(folder, code):
 
 def load_sweeps(folder, codes):
     return {code: measure.read_sweep(sweep_file(folder, code)) for code in codes}
+
+
+def load_pairs(folder, name):
+    return {code: measure.read_pair(folder / f"{name}_{code:02d}.dat") for code in range(measure.CODES)}
+
+
+BOND_FILE = re.compile(r"bond_(\d+(?:p\d+)?)nh_00\.dat$")
+
+
+def bond_lines(folder):
+    """Names of the supply_sweep bench's lines on a bond wire, bond_0p25nh for 0.25 nH, by inductance."""
+    found = [(float(match[1].replace("p", ".")), path.name[:-len("_00.dat")])
+             for path in folder.glob("bond_*_00.dat") if (match := BOND_FILE.match(path.name))]
+    if not found:
+        raise MeasureError(f"{folder}: no bond_*nh_00.dat files")
+    return [name for _, name in sorted(found)]
+
+
+def supply_sweep_figures(folder):
+    ideal = load_pairs(folder, "ideal")
+    figures = {}
+    for name in bond_lines(folder):
+        supplied = load_pairs(folder, name)
+        at_3ghz = measure.supply_figures(ideal, supplied)
+        band = measure.supply_band_figures(ideal, supplied)
+        figures["ideal_rms_3ghz_ps"] = at_3ghz.pop("ideal_rms_3ghz_ps")
+        figures["ideal_rms_error_ps"] = band.pop("ideal_rms_error_ps")
+        figures.update({f"{name}_{key}": value for key, value in {**at_3ghz, **band}.items()})
+    return figures
 
 
 def load_transient(path, names):
@@ -132,6 +161,14 @@ def figures_of(arguments):
 
     if arguments.bench == "core":
         return measure.core_figures(load_sweeps(folder, measure.FINE_CODES))
+
+    if arguments.bench == "supply":
+        figures = measure.supply_figures(load_pairs(folder, "ideal"), load_pairs(folder, "supplied"))
+        return {name if name.startswith("ideal_") else f"supply_{name}": value
+                for name, value in figures.items()}
+
+    if arguments.bench == "supply_sweep":
+        return supply_sweep_figures(folder)
 
     if arguments.bench == "p1db":
         return measure.p1db_figures(p1db_levels(folder), freq, arguments.window * measure.NS,
