@@ -49,7 +49,10 @@ xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
 * reference state matched to -25.6 dB, loss 0.015 dB above the delay state's at 3 GHz (bits, tt)
 xlr1 rs r1 ttd_coil lc=0.4594n
 xlr2 r1 r1p ttd_coil lc=0.5n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=1.20  ; 1.93 Ohm at 27 C
+* 1.93 Ohm at 27 C, as the balance needs: 0.87 Ohm of body (45 x 0.64 um) and 0.53 Ohm a head
+* (kit's sheet at tt and the heads' estimates, DC through the pad).
+* The pad is 45 um wide, because at 30 um the two heads alone would take 1.6 of the 1.93 Ohm.
+xrpad_ser r1p r2 ttd_coarse_pad w=45 l=0.64 licons=132 mcons=125
 xlr3 r2 re ttd_coil lc=0.4594n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
@@ -74,8 +77,11 @@ cw_m6 m6 VSS 5f
 cw_m7 m7 VSS 5f
 cw_m8 m8 VSS 5f
 cw_r1 r1 VSS 5f
-cw_r1p r1p VSS 5f  ; poly plate and its feed
+cw_r1p r1p VSS 5f  ; pad feed
 cw_r2 r2 VSS 5f
+* pad's poly plate, 45 x 3.18 um at Magic's 0.106 fF/um2 and 0.055 fF/um of edge, half at each end
+cw_pad_r1p r1p VSS 10.3f
+cw_pad_r2 r2 VSS 10.3f
 .ends ttd_bit_b4
 
 * B5, 100 PS
@@ -133,7 +139,9 @@ xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
 * reference state matched to -30.1 dB, loss 0.045 dB below the delay state's at 3 GHz (bits, tt)
 xlr1 rs r1 ttd_coil lc=0.4441n
 xlr2 r1 r1p ttd_coil lc=0.5n
-xrpad_ser r1p r2 sky130_fd_pr__res_generic_po w=30 l=2.85  ; 4.59 Ohm at 27 C
+* 4.59 Ohm at 27 C, as the balance needs: 2.99 Ohm of body (30 x 1.69 um) and 0.80 Ohm a head
+* (kit's sheet at tt and the heads' estimates, DC through the pad)
+xrpad_ser r1p r2 ttd_coarse_pad w=30 l=1.69 licons=88 mcons=83
 xlr3 r2 re ttd_coil lc=0.4441n
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
@@ -165,6 +173,43 @@ cw_m13 m13 VSS 5f
 cw_m14 m14 VSS 5f
 cw_m15 m15 VSS 5f
 cw_r1 r1 VSS 5f
-cw_r1p r1p VSS 5f  ; poly plate and its feed
+cw_r1p r1p VSS 5f  ; pad feed
 cw_r2 r2 VSS 5f
+* pad's poly plate, 30 x 4.23 um at Magic's 0.106 fF/um2 and 0.055 fF/um of edge, half at each end
+cw_pad_r1p r1p VSS 8.6f
+cw_pad_r2 r2 VSS 8.6f
 .ends ttd_bit_b5
+
+* SERIES LOSS PAD
+* A res_generic_po body between two contact heads. The kit models the body alone (sheet x l / w),
+* so each head is drawn here: four rows of licon across the pad's width at 0.34 um pitch, the
+* body starting at the inner row's edge and 0.08 um of poly beyond the outer row (head 1.27 um
+* long), li1 over the rows and three rows of mcon at 0.36 um pitch up to met1. Each head's met1 is
+* strapped to the coil's metal along its whole width. Current enters the inner rows first, so
+* the rows are a ladder with the poly between them.
+* licons and mcons are the counts in one row, floor((w - 0.16 + 0.17) / 0.34) and floor((w - 0.16 + 0.19) / 0.36)
+.subckt ttd_coarse_pad A B w=30 l=1 licons=88 mcons=83
+* BODY, between the centres of the inner rows
+xbody poly_a1 poly_b1 sky130_fd_pr__res_generic_po w={w} l={l + 0.17}
+
+* HEAD AT A
+* estimates from Magic's tech file: 152 Ohm a licon and 9.3 Ohm an mcon; li1 under 0.02 Ohm is left out
+rcut_a A li_a {9.3 / (3 * mcons)}
+rrow_a1 li_a poly_a1 {152 / licons}
+rrow_a2 li_a poly_a2 {152 / licons}
+rrow_a3 li_a poly_a3 {152 / licons}
+rrow_a4 li_a poly_a4 {152 / licons}
+xgap_a1 poly_a1 poly_a2 sky130_fd_pr__res_generic_po w={w} l=0.34
+xgap_a2 poly_a2 poly_a3 sky130_fd_pr__res_generic_po w={w} l=0.34
+xgap_a3 poly_a3 poly_a4 sky130_fd_pr__res_generic_po w={w} l=0.34
+
+* HEAD AT B
+rcut_b B li_b {9.3 / (3 * mcons)}
+rrow_b1 li_b poly_b1 {152 / licons}
+rrow_b2 li_b poly_b2 {152 / licons}
+rrow_b3 li_b poly_b3 {152 / licons}
+rrow_b4 li_b poly_b4 {152 / licons}
+xgap_b1 poly_b1 poly_b2 sky130_fd_pr__res_generic_po w={w} l=0.34
+xgap_b2 poly_b2 poly_b3 sky130_fd_pr__res_generic_po w={w} l=0.34
+xgap_b3 poly_b3 poly_b4 sky130_fd_pr__res_generic_po w={w} l=0.34
+.ends ttd_coarse_pad
