@@ -64,15 +64,15 @@ def load_pairs(folder, name):
     return {code: measure.read_pair(folder / f"{name}_{code:02d}.dat") for code in range(measure.CODES)}
 
 
-BOND_FILE = re.compile(r"bond_(\d+(?:p\d+)?)nh_00\.dat$")
+BOND_FILE = re.compile(r"bond_(\d+)ph_00\.dat$")
 
 
 def bond_lines(folder):
-    """Names of the supply_sweep bench's lines on a bond wire, bond_0p25nh for 0.25 nH, by inductance."""
-    found = [(float(match[1].replace("p", ".")), path.name[:-len("_00.dat")])
+    """Names of the supply_sweep bench's lines on a bond wire, bond_250ph for 0.25 nH, by inductance."""
+    found = [(int(match[1]), path.name[:-len("_00.dat")])
              for path in folder.glob("bond_*_00.dat") if (match := BOND_FILE.match(path.name))]
     if not found:
-        raise MeasureError(f"{folder}: no bond_*nh_00.dat files")
+        raise MeasureError(f"{folder}: no bond_*ph_00.dat files")
     return [name for _, name in sorted(found)]
 
 

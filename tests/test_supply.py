@@ -289,23 +289,23 @@ class CommandTest(unittest.TestCase):
 
     def test_sweep_bench(self):
         write_line(self.path, "ideal", line(freq=BAND_GRID), first=1)
-        write_line(self.path, "bond_1p5nh", line(freq=BAND_GRID, delay_ps={8: constant(1.5)}), first=5)
-        write_line(self.path, "bond_0p25nh", line(freq=BAND_GRID, delay_ps={8: constant(0.25)}), first=3)
+        write_line(self.path, "bond_1500ph", line(freq=BAND_GRID, delay_ps={8: constant(1.5)}), first=5)
+        write_line(self.path, "bond_250ph", line(freq=BAND_GRID, delay_ps={8: constant(0.25)}), first=3)
         status, figures, error = run_post("supply_sweep", str(self.path))
         self.assertEqual(status, 0, error)
         names = list(figures)
         self.assertEqual(names[:2], ["ideal_rms_3ghz_ps", "ideal_rms_error_ps"])
-        self.assertLess(names.index("bond_0p25nh_delay_change_ps"), names.index("bond_1p5nh_delay_change_ps"))
-        self.assertAlmostEqual(figures["bond_0p25nh_delay_change_ps"], 0.25, places=5)
-        self.assertAlmostEqual(figures["bond_1p5nh_delay_change_ps"], 1.5, places=5)
-        self.assertAlmostEqual(figures["bond_1p5nh_band_delay_change_ps"], 1.5, places=5)
-        self.assertEqual(figures["bond_1p5nh_delay_change_code"], 8)
+        self.assertLess(names.index("bond_250ph_delay_change_ps"), names.index("bond_1500ph_delay_change_ps"))
+        self.assertAlmostEqual(figures["bond_250ph_delay_change_ps"], 0.25, places=5)
+        self.assertAlmostEqual(figures["bond_1500ph_delay_change_ps"], 1.5, places=5)
+        self.assertAlmostEqual(figures["bond_1500ph_band_delay_change_ps"], 1.5, places=5)
+        self.assertEqual(figures["bond_1500ph_delay_change_code"], 8)
 
     def test_sweep_bench_without_bond_lines_fails(self):
         write_line(self.path, "ideal", line(freq=BAND_GRID))
         status, figures, error = run_post("supply_sweep", str(self.path))
         self.assertEqual((status, figures), (1, {}))
-        self.assertIn("no bond_*nh_00.dat", error)
+        self.assertIn("no bond_*ph_00.dat", error)
 
 
 if __name__ == "__main__":
