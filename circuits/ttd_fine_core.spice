@@ -70,4 +70,17 @@ xb0 IN B0_OUT B0_DS B0_DE B0_RS B0_RE SEL0 SEL_B0 VSS ttd_fine_b0
 xb1 B1_IN B1_OUT B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE SEL1 SEL_B1 VSS ttd_fine_b1
 xb2 B2_IN B2_OUT B2_DS B2_DM B2_DE B2_RS B2_RM B2_RE SEL2 SEL_B2 VSS ttd_fine_b2
 xb3 B3_IN OUT B3_DS B3_DM B3_DN B3_DE B3_RS B3_RM B3_RE SEL3 SEL_B3 VSS ttd_fine_b3
+
+* WELL FEEDS
+* The deep n-well under each SPDT, tapped at both ends of its ring, floats at RF through its own
+* feed. The junctions to it are not drawn devices, so the schematic holds none; the core's extraction
+* carries them.
+xfeed0_in b0_well_in VDD VSS ttd_well_feed
+xfeed0_out b0_well_out VDD VSS ttd_well_feed
+xfeed1_in b1_well_in VDD VSS ttd_well_feed
+xfeed1_out b1_well_out VDD VSS ttd_well_feed
+xfeed2_in b2_well_in VDD VSS ttd_well_feed
+xfeed2_out b2_well_out VDD VSS ttd_well_feed
+xfeed3_in b3_well_in VDD VSS ttd_well_feed
+xfeed3_out b3_well_out VDD VSS ttd_well_feed
 .ends ttd_fine_core

@@ -36,18 +36,39 @@ xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * BODY
-* Every device sits in one isolated p-well over a deep n-well held at VDD, and the well reaches VSS
-* only through this 20 kOhm resistor, 13 times 1/(wC) at 2 GHz of the p-well's 45.4 fF to VDD and
-* 5.2 fF to VSS (extracted core, deep n-well at VDD). The line's
-* loss levels out from 10 kOhm up, 12.43 dB on code 0 at 4 GHz (body, tt, schematic)
+* Every device sits in one isolated p-well over a deep n-well, and the well reaches VSS only through
+* this 20 kOhm resistor, 12 times 1/(wC) at 2 GHz of the p-well's 125 fF junction in series with the
+* deep n-well's 84 fF to VSS (extracted core). The line's loss levels out from 10 kOhm up, 12.43 dB on
+* code 0 at 4 GHz (body, tt, schematic, deep n-well then tied to VDD)
 xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 .ends ttd_spdt
 
-* SPDT WITH ITS P-WELL JUNCTION
-* For the schematic bits: the isolated p-well's junction to the deep n-well, at the drawn well's size
-* (63.94 by 5.8 um inside the n-well ring of the drawn core).
-* The drawn core's extraction carries the same junction as Magic's p-well to deep n-well capacitance.
+* WELL FEED
+* The deep n-well under each SPDT floats at RF through 50 kOhm from VDD, so that VDD carries no RF
+* current. Code 0 of the core then loses 7.62 dB at 4 GHz against 7.60 dB with the deep n-well tied
+* to VDD (core, tt, extracted core). Drawn as eight 0.35 x 5.3 um res_high_po of 6.25 kOhm each with
+* its head at tt, so that the kit's lumped end capacitance is spread as it is built.
+.subckt ttd_well_feed WELL VDD VSS
+xr1 WELL n1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr7 n6 n7 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+xr8 n7 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
+.ends ttd_well_feed
+
+* SPDT WITH ITS WELLS
+* For the schematic bits, the wells at the drawn core's sizes: the p-well inside the n-well ring is
+* 63.94 x 5.8 um and the deep n-well 67.14 x 8.0 um. Both junctions lie on the same deep n-well, so
+* its own resistance to the ring's end taps is in series with the feed alone. That resistance is an
+* estimate by hand: 18.5 kOhm of deep n-well (2.2 kOhm a square) and 20.8 kOhm of the ring's two long
+* sides (950 Ohm a square) in parallel, fed evenly along its length and tapped at both ends (R / 12).
 .subckt ttd_spdt_well COM A B SEL_A SEL_B VDD VSS rpad=660
 xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-xwell body VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
+xpwell body dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
+xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=537.1 perim=150.3
+rwell dnwell taps 800
+xfeed taps VDD VSS ttd_well_feed
 .ends ttd_spdt_well

@@ -5,25 +5,42 @@ six times slower. Fingers are joined where gate, bulk, model, length and the uno
 source nets are equal, since Magic names either strip of a finger its drain. A joined set of a multiple
 of ten fingers is split again into devices of ten, as the schematic holds each series switch: the
 body taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
-net is kept as extracted, with every capacitor. That includes each SPDT's isolated p-well, on which
-Magic lands the bulks of all its devices and the body resistor, and its capacitance to the deep
-n-well (Magic's 120 aF per um2 of p-well over deep n-well, 45.4 fF an SPDT, in the wiring
-capacitor from the body net to VDD, since the deep n-well is tied to the VDD rail through its ring).
+net is kept as extracted, with every capacitor but the two kinds below.
 
 Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, its default met4 to
 met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1
 model already holds that area. That count is taken off the wiring capacitor between the MIM's two nets.
+
+Each SPDT's isolated p-well (the bulk of its devices) sits on a deep n-well that reaches VDD through a
+chain of res_high_po. Magic counts the junction between them as a linear 120 aF per um2 of p-well.
+The kit's pw2dn junction at the drawn size is about three times that, so the count is replaced by the
+kit's small-signal value at 1.8 V of reverse bias. It stays a linear capacitor, because the core's
+extraction must match its schematic device for device and no drawn device stands for the junction.
+The deep n-well's own junction to the substrate stays as Magic counts it. The well's resistance to
+the ring's end taps is put in series with the feed, since both junctions lie on the same deep n-well.
 """
 import re
 import sys
-from collections import OrderedDict
+from collections import OrderedDict, defaultdict
 
 DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$")
 MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$")
+RESISTOR = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_high_po\S*) (.*)$")
 WIRE = re.compile(r"^(C\S+) (\S+) (\S+) (\S+)$")
+BODY = re.compile(r"^xb(\d)_body_(in|out)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 GROUP = 10
 MIM_OVERLAP = 0.08403e-15  # F per um2 of MIM plate
+
+# WELLS
+WELLS = 8  # one isolated p-well and deep n-well an SPDT
+FEED_SEGMENTS = 8
+LONGEST_SEGMENT = 40.0  # um; a longer res_high_po is lumped too coarsely by the kit's model
+PWELL_AREA = 370.9  # um2, the p-well inside each n-well ring (63.94 x 5.8 um)
+PWELL_PERIMETER = 139.5  # um
+MAGIC_PWELL = 0.120e-15  # F per um2, Magic's p-well over deep n-well
+PWELL_JUNCTION = 0.2375e-15 * PWELL_AREA + 0.2653e-15 * PWELL_PERIMETER  # kit pw2dn at 1.8 V reverse, tt
+WELL_OHMS = 800  # deep n-well and ring from the junction to the two end taps, hand count
 
 
 def parameters(text):
@@ -94,17 +111,113 @@ def without_mim_overlap(lines):
     return out, removed
 
 
+def well_feeds(lines, supply="VDD"):
+    """The far end of every res_high_po chain from the supply, with the index of the line of the
+    segment that reaches it."""
+    resistors = {}
+    touches = defaultdict(list)
+    for index, line in enumerate(lines):
+        match = RESISTOR.match(line)
+        if match:
+            ends = match.group(2, 3)
+            length = float(parameters(match.group(6))["l"])
+            if length > LONGEST_SEGMENT:
+                raise ValueError(f"{line}: a res_high_po longer than {LONGEST_SEGMENT:g} um is drawn as "
+                                 f"segments, so that the kit's lumped model holds")
+            resistors[index] = ends
+            for end in ends:
+                touches[end].append(index)
+        elif line.startswith(("X", "M", "R", "D")):
+            for net in line.split()[1:]:
+                if "=" not in net:
+                    touches[net].append(None)
+
+    feeds = {}
+    for start in touches.get(supply, []):
+        if start is None:
+            continue
+        net, index, segments = supply, start, 0
+        while True:
+            segments += 1
+            ends = resistors[index]
+            net = ends[1] if ends[0] == net else ends[0]
+            others = [other for other in touches[net] if other != index]
+            if len(others) != 1 or others[0] is None or net == supply:
+                break
+            index = others[0]
+        if segments == FEED_SEGMENTS:
+            feeds[net] = index
+        elif segments > 1:
+            raise ValueError(f"a res_high_po chain of {segments} segments from {supply} to {net}")
+    return feeds
+
+
+def with_well_junctions(lines, bodies):
+    """Names each SPDT's deep n-well after its p-well, puts the kit's pw2dn value between them and the
+    well's own resistance in series with its feed."""
+    feeds = well_feeds(lines)
+    junctions = {}
+    for index, line in enumerate(lines):
+        match = WIRE.match(line)
+        if not match:
+            continue
+        nets = match.group(2, 3)
+        for body, well in (nets, nets[::-1]):
+            if body in bodies and well in feeds:
+                if well in junctions:
+                    raise ValueError(f"two capacitors between {well} and p-wells")
+                junctions[well] = (index, body, float(match.group(4)))
+    if len(feeds) != WELLS or len(junctions) != WELLS:
+        raise ValueError(f"{len(feeds)} well feeds and {len(junctions)} p-well junctions found, "
+                         f"{WELLS} of each expected")
+
+    names = {}
+    for well, (index, body, farads) in junctions.items():
+        match = BODY.match(body)
+        if not match:
+            raise ValueError(f"p-well net {body} is not named xbN_body_in or xbN_body_out")
+        if abs(farads / (MAGIC_PWELL * PWELL_AREA) - 1) > 0.05:
+            raise ValueError(f"{body}: {farads * 1e15:.4g} fF to its deep n-well is not Magic's count for "
+                             f"{PWELL_AREA} um2 of p-well, so the drawn well changed size")
+        names[well] = f"b{match.group(1)}_well_{match.group(2)}"
+
+    out = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        for well, (capacitor, body, _) in junctions.items():
+            if index == capacitor:
+                fields = [fields[0], body, well, f"{PWELL_JUNCTION:.6g}"]
+            elif index == feeds[well]:
+                fields = [f"{names[well]}_taps" if field == well else field for field in fields]
+                out.append(f"Rwell_{names[well]} {names[well]} {names[well]}_taps {WELL_OHMS}")
+        if any(field in names for field in fields) or index in feeds.values():
+            line = " ".join(names.get(field, field) for field in fields)
+        out.append(line)
+    return out
+
+
+def bulks(lines):
+    return {match.group(5) for line in lines if (match := DEVICE.match(line))}
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.read().splitlines()
     if not any(line.startswith(".subckt ttd_fine_core ") for line in lines):
         raise SystemExit(f"{source}: no ttd_fine_core subcircuit")
+    bodies = bulks(lines) - {"VSS"}
     joined, devices, fingers = join(lines)
-    joined, removed = without_mim_overlap(joined)
-    header = (f"* generated by layout/merge_fingers.py from {source}: {fingers} extracted fingers joined "
-              f"into {devices} devices, {removed * 1e15:.4g} fF of met4 over met3 under the MIMs taken off")
+    joined, removed = without_mim_overlap("\n".join(joined).splitlines())
+    joined = with_well_junctions(joined, bodies)
+    header = [
+        f"* generated by layout/merge_fingers.py from {source}: {fingers} extracted fingers joined "
+        f"into {devices} devices, {removed * 1e15:.4g} fF of met4 over met3 under the MIMs taken off",
+        f"* each p-well to deep n-well capacitor is the kit's pw2dn at 1.8 V reverse for {PWELL_AREA} um2 and "
+        f"{PWELL_PERIMETER} um ({PWELL_JUNCTION * 1e15:.4g} fF, in place of Magic's linear count), and each "
+        f"deep n-well reaches its feed through {WELL_OHMS} Ohm, an estimate of its own resistance",
+    ]
     with open(target, "w") as handle:
-        handle.write("\n".join([header] + joined) + "\n")
+        handle.write("\n".join(header + joined) + "\n")
 
 
 if __name__ == "__main__":

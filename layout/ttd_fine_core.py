@@ -61,8 +61,18 @@ BODY_ROW = -10.5  # body resistor, between the select lines and the VSS bus
 GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
 GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
 MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
-VDD_RAIL = (10.2, 11.0)  # met2 along the core, under the MIM tabs, tying every n-well ring to VDD
-VDD_TAP = (0.65, 1.06)  # n-tap in the ring's end, its nsdm 0.4 um from the shunt device's nsdm
+VDD_RAIL = (10.2, 11.0)  # met2 along the core, under the MIM tabs, to every well feed
+WELL_TAP = (0.65, 1.06)  # n-tap in the ring's end, its nsdm 0.4 um from the shunt device's nsdm
+WELL_LINE = (9.4, 9.8)  # met2 joining the ring's two end taps, under the VDD rail
+
+# WELL FEED
+# Each SPDT's deep n-well reaches the VDD rail through eight res_high_po in series, drawn as eight
+# resistors so that the kit's head and end capacitance of each instance are what is built.
+FEED_SEGMENTS = 8
+FEED_LENGTH = 5.3  # 0.35 um wide, 6.25 kOhm a segment with its head at tt
+FEED_START = 22.5  # distance from the axis, on the side toward the bit's middle
+FEED_ROW = 12.0  # lowest segment, above the VDD rail
+FEED_PITCH = 1.25  # the rpm of neighbouring segments overlap and merge
 
 # ISOLATED P-WELL
 # Each SPDT sits in a hole of an n-well ring over its own deep n-well. The ring's inner edge keeps
@@ -87,7 +97,12 @@ assert GATE_ROW + RPM_HALF <= RING[0] - 0.3, "gate resistors run into the n-well
 assert SEL_B_BUS[0] - 0.5 >= BODY_ROW + RPM_HALF and BODY_ROW - RPM_HALF >= VSS_BUS[1] + 0.5, \
     "body resistor must sit between the select lines and the VSS bus"
 assert VDD_RAIL[0] - VSS_RAIL[1] >= 0.5, "VDD rail on the VSS rail"
-assert VDD_TAP[0] - WELL_CLEARANCE >= 0.18 and VDD_TAP[1] - VDD_TAP[0] >= 0.41, "VDD tap out of the ring"
+assert WELL_TAP[0] - WELL_CLEARANCE >= 0.18 and WELL_TAP[1] - WELL_TAP[0] >= 0.41, "well tap out of the ring"
+assert ARM_BUS[1] + 0.14 <= WELL_LINE[0] and WELL_LINE[1] + 0.14 <= VDD_RAIL[0], "well line on the arm bus or VDD rail"
+assert FEED_ROW - RPM_HALF >= VDD_RAIL[1] + 0.3, "well feed on the VDD rail"
+assert 2 * RPM_HALF >= FEED_PITCH, "rpm of the feed segments must merge"
+assert FEED_ROW + (FEED_SEGMENTS - 1) * FEED_PITCH + RPM_HALF <= SLOT_BASE + ARM_SLOT, "well feed above the arm slots"
+assert FEED_START + FEED_LENGTH + 2 * 2.1 + 0.3 <= SPDT_PITCH / 2, "well feed in the mid slots or the next feed"
 assert RING[0] < COM_BUS[1] and BODY_BUS[0] > 0 and BODY_BUS[1] < GROUND_VIA[1], \
     "COM bus must cross the ring, body bus must stay within the finger row"
 assert MID_PITCH - MID_SLOT >= 2.0, "mid slots touch"
@@ -306,6 +321,28 @@ def mim(core, name, x, y, outward):
     core.box("via4", tab - 0.4, middle - 0.4, tab + 0.4, middle + 0.4)
 
 
+def well_feed(side):
+    """Eight res_high_po rows in series from the well line up to the VDD rail's level and back down."""
+    rows = [FEED_ROW + index * FEED_PITCH for index in range(FEED_SEGMENTS)]
+    heads = []
+    for row in rows:
+        heads.append(resistor(side, FEED_START, row, 0.35, FEED_LENGTH))
+
+    # serpentine, far heads joined first
+    for index in range(FEED_SEGMENTS - 1):
+        head = heads[index][(index + 1) % 2]
+        side.box("met1", head - 0.25, rows[index] - 0.125, head + 0.25, rows[index + 1] + 0.125)
+
+    # first segment down to the well line, last one over to a bar down to the VDD rail
+    near = heads[0][0]
+    side.box("met1", near - 0.25, WELL_LINE[0], near + 0.25, rows[0])
+    cuts(side, "via1", near - 0.25, WELL_LINE[0], near + 0.25, WELL_LINE[1], 0.15, 0.17, 0.085)
+    bar = (FEED_START - 0.9, FEED_START - 0.4)
+    side.box("met1", bar[0], rows[-1] - 0.125, heads[-1][0], rows[-1] + 0.125)
+    side.box("met1", bar[0], VDD_RAIL[0], bar[1], rows[-1] + 0.125)
+    cuts(side, "via1", bar[0], VDD_RAIL[0], bar[1], VDD_RAIL[1], 0.15, 0.17, 0.085)
+
+
 # SPDT
 
 def half_spdt(core, axis, sign, arm, sel_near, sel_far):
@@ -375,14 +412,14 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     side.box("met1", strap[0], VSS_BUS[0], strap[1], VSS_RAIL[1])
     ground_via(side, sum(strap) / 2, 0, FINGER)
 
-    # n-tap of the ring between the shunt device and the VSS strap, up in met2 to the VDD rail, so
-    # that the p-well junction to the deep n-well is reverse biased by the supply
-    vdd_tap = (shunt_end + VDD_TAP[0], shunt_end + VDD_TAP[1])
-    assert vdd_tap[0] - hole >= 0.18 and strap[0] - vdd_tap[1] >= 0.3, "VDD tap off the ring's end"
-    tap(side, vdd_tap[0], 0, vdd_tap[1], FINGER, "nsdm")
-    side.box("met1", vdd_tap[0], 0, vdd_tap[1], FINGER)
-    cuts(side, "via1", vdd_tap[0], FINGER - 1.0, vdd_tap[1], FINGER, 0.15, 0.17, 0.085)
-    side.box("met2", vdd_tap[0], FINGER - 1.0, vdd_tap[1], VDD_RAIL[1])
+    # n-tap of the ring between the shunt device and the VSS strap, up in met2 to the well line
+    well_tap = (shunt_end + WELL_TAP[0], shunt_end + WELL_TAP[1])
+    assert well_tap[0] - hole >= 0.18 and strap[0] - well_tap[1] >= 0.3, "well tap off the ring's end"
+    tap(side, well_tap[0], 0, well_tap[1], FINGER, "nsdm")
+    side.box("met1", well_tap[0], 0, well_tap[1], FINGER)
+    cuts(side, "via1", well_tap[0], FINGER - 1.0, well_tap[1], FINGER, 0.15, 0.17, 0.085)
+    side.box("met2", well_tap[0], FINGER - 1.0, well_tap[1], WELL_LINE[1])
+    side.box("met2", 0, WELL_LINE[0], well_tap[1], WELL_LINE[1])
     return ring, taps[0]
 
 
@@ -392,6 +429,13 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
                                  (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
         edge, drop = half_spdt(core, axis, sign, arm, near, far)
+
+    # well feed on the B arm's side, which faces the bit's middle
+    series_centre = SERIES_START + (SERIES_GROUPS * ((GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE)
+                                    + (SERIES_GROUPS - 1) * GROUP_GAP) / 2
+    tab_edge = series_centre + MIM_SIDE[arms[1]] / 2 + TAB_CLEARANCE + STACK / 2 + 0.65
+    assert tab_edge + 1.0 <= FEED_START, f"tab of {arms[1]} runs into the well feed"
+    well_feed(Side(core, axis, -a_sign))
 
     # substrate tie along the VSS bus, and the body tap on the axis
     centre = Side(core, axis, 1)
