@@ -256,9 +256,13 @@ def mismatch_figures(sweeps):
 
 
 def core_figures(sweeps):
-    """The fine steps of the drawn core and the largest of them."""
+    """The fine steps of the drawn core, the largest of them, and code 0's loss at 4 GHz."""
     figures = mismatch_figures(sweeps)
     figures["core_step_error_ps"] = max(figures.values())
+
+    # band_slice puts 4 GHz at the band's end
+    band = band_slice(sweeps[0].freq, "code 0")
+    figures["code0_loss_4ghz_db"] = float(loss_db(sweeps[0].s21[band])[-1])
     return figures
 
 

@@ -264,7 +264,7 @@ class CoreTest(unittest.TestCase):
         errors = {1: (0.3, -0.6), 2: (0.1, 0.1), 4: (-0.2, 0.05), 8: (0.4, 0.4)}
         figures = measure.core_figures(ideal_line(codes=self.codes, errors=errors))
         self.assertEqual(list(figures), [f"step_error_b{bit}_ps" for bit in range(4)]
-                         + ["core_step_error_ps"])
+                         + ["core_step_error_ps", "code0_loss_4ghz_db"])
         for bit, value in enumerate((0.6, 0.1, 0.2, 0.4)):
             self.assertAlmostEqual(figures[f"step_error_b{bit}_ps"], value, places=9)
         self.assertAlmostEqual(figures["core_step_error_ps"], 0.6, places=9)
@@ -285,6 +285,26 @@ class CoreTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "not positive"):
             measure.core_figures(ideal_line(codes=self.codes, sign=-1))
 
+    def test_code0_loss_at_4ghz(self):
+        # code 0 falls from 6 dB at 2 GHz to 9 dB at 4 GHz, and every other code loses more
+        def loss(code, freq):
+            return 6 + 1.5 * (freq - 2e9) / 1e9 + 4 * (code > 0)
+
+        figures = measure.core_figures(ideal_line(codes=self.codes, loss=loss))
+        self.assertAlmostEqual(figures["code0_loss_4ghz_db"], 9.0, places=9)
+
+        # the same loss rising toward 2 GHz reads the 4 GHz end alone
+        def falling(code, freq):
+            return 9 - 1.5 * (freq - 2e9) / 1e9
+
+        figures = measure.core_figures(ideal_line(codes=self.codes, loss=falling))
+        self.assertAlmostEqual(figures["code0_loss_4ghz_db"], 6.0, places=9)
+
+    def test_code0_loss_needs_4ghz(self):
+        short = FREQ[FREQ < 4.0e9]
+        with self.assertRaisesRegex(MeasureError, "beyond each end"):
+            measure.core_figures(ideal_line(codes=self.codes, freq=short))
+
     def test_cli_and_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
             write_sweeps(folder, ideal_line(codes=self.codes, errors={4: (0.0, -1.25)}))
@@ -292,6 +312,7 @@ class CoreTest(unittest.TestCase):
             self.assertEqual(status, 0, error)
             self.assertAlmostEqual(figures["core_step_error_ps"], 1.25, places=5)
             self.assertAlmostEqual(figures["step_error_b2_ps"], 1.25, places=5)
+            self.assertAlmostEqual(figures["code0_loss_4ghz_db"], 3.0, places=5)
 
             (Path(folder) / "sp_08.dat").unlink()
             status, figures, error = run_post("core", folder)
