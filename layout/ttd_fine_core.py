@@ -37,7 +37,8 @@ GROUP_GAP = 2.0  # room for the body tap between finger groups
 # SPDT FLOORPLAN, distances from the COM axis
 SERIES_START = 1.0  # room for the body tap on the axis
 SHUNT_GAP = 2.0
-STACK = 1.0  # width of the via stacks and met4 arm routes
+STACK = 1.0  # width of the MIM tabs and their via stacks
+RISER = 4.0  # widest arm riser, met3 and met4 from the arm bus up to the MIM
 TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
@@ -45,8 +46,9 @@ SPDT_PITCH = 74.0
 MID_PITCH = 28.0  # one mid slot and the gap to the next
 
 # Y LEVELS
-COM_BUS = (-2.0, -1.0)
-ARM_BUS = (5.6, 6.6)
+COM_BUS = (-2.0, -1.0)  # met1, under the COM strips
+COM_UPPER = (-3.4, -1.0)  # met2 to met4 of the COM bus, fed at the axis
+ARM_BUS = (5.6, 6.6)  # met1 to met3
 BIAS_ROW = 8.0
 VSS_RAIL = (8.6, 9.2)
 SLOT_BASE = 9.8
@@ -60,6 +62,7 @@ BODY_BUS = (2.2, 2.8)  # met2 joining the body taps of one SPDT
 BODY_ROW = -10.5  # body resistor, between the select lines and the VSS bus
 GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
 GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
+PAD_TONGUE = (3.4, 6.6)  # met5 from the strap down to each COM pad's ground end, beside the COM pin
 MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
 VDD_RAIL = (10.2, 11.0)  # met2 along the core, under the MIM tabs, to every well feed
 WELL_TAP = (0.65, 1.06)  # n-tap in the ring's end, its nsdm 0.4 um from the shunt device's nsdm
@@ -103,6 +106,8 @@ assert FEED_ROW - RPM_HALF >= VDD_RAIL[1] + 0.3, "well feed on the VDD rail"
 assert 2 * RPM_HALF >= FEED_PITCH, "rpm of the feed segments must merge"
 assert FEED_ROW + (FEED_SEGMENTS - 1) * FEED_PITCH + RPM_HALF <= SLOT_BASE + ARM_SLOT, "well feed above the arm slots"
 assert FEED_START + FEED_LENGTH + 2 * 2.1 + 0.3 <= SPDT_PITCH / 2, "well feed in the mid slots or the next feed"
+assert COM_UPPER[1] == COM_BUS[1] and COM_UPPER[0] <= COM_BUS[0] and COM_UPPER[0] - 0.3 >= SEL_BUS[1], \
+    "COM bus upper metal off the met1 bus or on the select lines"
 assert RING[0] < COM_BUS[1] and BODY_BUS[0] > 0 and BODY_BUS[1] < GROUND_VIA[1], \
     "COM bus must cross the ring, body bus must stay within the finger row"
 assert MID_PITCH - MID_SLOT >= 2.0, "mid slots touch"
@@ -167,8 +172,9 @@ def cuts(side, layer, d0, y0, d1, y1, size, space, margin):
     pitch = size + space
     columns = max(1, int((d1 - d0 - 2 * margin + space) / pitch + 1e-9))
     rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-9))
-    first_d = (d0 + d1) / 2 - (columns * pitch - space) / 2
-    first_y = (y0 + y1) / 2 - (rows * pitch - space) / 2
+    # the first cut sits on the grid, so that every cut keeps its size
+    first_d = snap((d0 + d1) / 2 - (columns * pitch - space) / 2)
+    first_y = snap((y0 + y1) / 2 - (rows * pitch - space) / 2)
     for column in range(columns):
         for row in range(rows):
             d = first_d + column * pitch
@@ -186,6 +192,17 @@ def stack(side, d0, y0, d1, y1, top="met4"):
         side.box(metal, d0, y0, d1, y1)
         if metal == top:
             break
+
+
+def bus(side, d0, y0, d1, y1, bottom, top):
+    """Metal from `bottom` to `top` over one rectangle, with a full via array at every level."""
+    levels = [("met1", None), ("met2", ("via1", 0.15, 0.17, 0.085)), ("met3", ("via2", 0.2, 0.2, 0.085)),
+              ("met4", ("via3", 0.2, 0.2, 0.09)), ("met5", ("via4", 0.8, 0.8, 0.31))]
+    names = [metal for metal, _ in levels]
+    for metal, via in levels[names.index(bottom):names.index(top) + 1]:
+        side.box(metal, d0, y0, d1, y1)
+        if via and metal != bottom:
+            cuts(side, via[0], d0, y0, d1, y1, *via[1:])
 
 
 def body_tap(side, d):
@@ -369,7 +386,6 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     for d in taps:
         body_tap(side, d)
     side.box("met2", 0, BODY_BUS[0], taps[-1] + 0.3, BODY_BUS[1])
-    side.box("met1", 0, COM_BUS[0], series_end, COM_BUS[1])
 
     # deep n-well and this side's half of the n-well ring
     side.box("dnwell", 0, DNWELL[0], dnwell, DNWELL[1])
@@ -380,12 +396,22 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     # shunt device, drains up to the arm bus, sources down to VSS
     nfet(side, shunt_start, SHUNT_FINGERS, shunt_drop + 0.15)
     side.box("met1", shunt_start, COM_BUS[0], strap[1], COM_BUS[1])
-    side.box("met1", SERIES_START + 0.1, ARM_BUS[0], shunt_end, ARM_BUS[1])
 
-    # arm up to met4, then to the centre of its MIM slot
+    # shunt sources straight up to a met5 tab of the ground strap
+    bus(side, shunt_start, COM_BUS[0], strap[1], COM_BUS[1], "met1", "met2")
+    bus(side, shunt_start, COM_UPPER[0], strap[1], COM_UPPER[1], "met2", "met5")
+    side.box("met5", shunt_start, COM_UPPER[0], ring, GROUND[0])
+
+    # arm bus in met1 to met3 over both devices' drains, and a riser in met3 and met4 from its
+    # middle up to the MIM; the riser's met3 keeps 1.5 um from the MIM as the tabs do
+    bus(side, SERIES_START + 0.1, ARM_BUS[0], shunt_end, ARM_BUS[1], "met1", "met3")
     centre = SERIES_START + (series_end - SERIES_START) / 2
-    stack(side, centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, ARM_BUS[1])
-    side.box("met4", centre - STACK / 2, ARM_BUS[0], centre + STACK / 2, SLOT_BASE + ARM_SLOT / 2)
+    half = MIM_SIDE[arm] / 2
+    riser = min(RISER, 2 * half) / 2
+    top = SLOT_BASE + ARM_SLOT / 2 - half - TAB_CLEARANCE
+    assert top - ARM_BUS[1] >= 2.0, f"no room for the riser's met3 under {arm}"
+    bus(side, centre - riser, ARM_BUS[0], centre + riser, top, "met3", "met4")
+    side.box("met4", centre - riser, top, centre + riser, SLOT_BASE + ARM_SLOT / 2)
     mim(core, arm, axis + sign * centre, SLOT_BASE + ARM_SLOT / 2, sign)
 
     # gate drops in li to the gate resistors
@@ -420,7 +446,7 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     cuts(side, "via1", well_tap[0], FINGER - 1.0, well_tap[1], FINGER, 0.15, 0.17, 0.085)
     side.box("met2", well_tap[0], FINGER - 1.0, well_tap[1], WELL_LINE[1])
     side.box("met2", 0, WELL_LINE[0], well_tap[1], WELL_LINE[1])
-    return ring, taps[0]
+    return ring, series_end, taps[-1]
 
 
 def spdt(core, axis, com, arms, rpad, a_sign):
@@ -428,7 +454,7 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     # each side's series gate resistor goes to its own select line, the shunt one to the other
     for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
                                  (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
-        edge, drop = half_spdt(core, axis, sign, arm, near, far)
+        edge, series_end, drop = half_spdt(core, axis, sign, arm, near, far)
 
     # well feed on the B arm's side, which faces the bit's middle
     series_centre = SERIES_START + (SERIES_GROUPS * ((GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE)
@@ -444,13 +470,16 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     core.pin("met5", "VSS", axis, sum(GROUND) / 2)
     core.pin("met2", "VDD", axis, sum(VDD_RAIL) / 2)
 
-    # body resistor, 0.35 x 19.13, from the first gap's body tap down in met3 to the VSS bus
-    inner, outer = resistor(centre, drop - 1.05, BODY_ROW, 0.35, 19.13)
-    assert abs(inner - drop) < 0.01 and outer + 2.5 < edge, "body resistor off its drop"
+    # body resistor, 0.35 x 19.13, from the body tap beside the shunt device down in met3 to the row
+    # below the select lines, and on toward the axis to the VSS bus
+    assert drop - 0.3 - series_end >= 0.3, "body drop on the COM bus"
+    inward = Side(core, axis + drop + 1.05, -1)
+    inner, outer = resistor(inward, 0, BODY_ROW, 0.35, 19.13)
+    assert abs(inner - 1.05) < 0.01 and drop + 1.05 - outer > 2.5, "body resistor off its drop"
     cuts(centre, "via2", drop - 0.3, BODY_BUS[0], drop + 0.3, BODY_BUS[1], 0.2, 0.2, 0.085)
     centre.box("met3", drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_BUS[1])
     stack(centre, drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_ROW + 0.3, top="met3")
-    centre.box("met1", outer - 0.25, VSS_BUS[1] - 0.1, outer + 0.25, BODY_ROW)
+    inward.box("met1", outer - 0.25, VSS_BUS[1] - 0.1, outer + 0.25, BODY_ROW)
 
     # COM pad, 2.85 wide, from the COM bus down to the VSS bus
     length = round((rpad - 137) / 115, 3)
@@ -459,8 +488,19 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     _, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
     centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
     centre.box("met1", -1.375, RPAD_TOP + 1.1, 1.375, COM_BUS[1])
-    stack(centre, -STACK / 2, COM_BUS[0], STACK / 2, COM_BUS[1])
-    core.pin("met4", com, axis, sum(COM_BUS) / 2)
+
+    # the pad's lower head also reaches the met5 strap, through a via stack and a tongue of met5
+    # beside the COM pin, because the met1 VSS bus would add several Ohm to the pad
+    tongue = (-PAD_TONGUE[1], -PAD_TONGUE[0])
+    assert bottom - 1.5 >= VSS_BUS[1] and bottom + 1.5 <= SEL_B_BUS[0], "pad's ground stack off its row"
+    centre.box("met1", tongue[0], bottom - 0.8, 0, bottom + 0.8)
+    bus(centre, tongue[0], bottom - 1.2, tongue[1], bottom + 1.2, "met1", "met5")
+    centre.box("met5", tongue[0], bottom - 1.2, tongue[1], GROUND[0])
+
+    # COM bus over both series devices, its pin at the axis
+    bus(centre, -series_end, COM_BUS[0], series_end, COM_BUS[1], "met1", "met2")
+    bus(centre, -series_end, COM_UPPER[0], series_end, COM_UPPER[1], "met2", "met4")
+    core.pin("met4", com, axis, sum(COM_UPPER) / 2)
     return edge
 
 
