@@ -35,31 +35,132 @@ Ground strap and isolated p-wells
 
 VSS was first a 0.8 um met1 bus and a 0.6 um rail along the whole core, about 100 Ohm end to end, which
 a C-only extraction shows as ideal. The core now has a met5 ground strap, 11 um wide, along the switch
-row and below the MIM slots, so that it lies beside the MIMs and not over them. Every shunt source strap
-and every MIM bottom plate reaches it through its own via stack (the plates by a met3 tab, via3, met4 and
-via4), and a VSS pin sits on it at the axis of each SPDT. The met1 bus and rail stay for the bias, COM
-pad and body resistors, which carry no RF return.
+row and below the MIM slots, so that it lies beside the MIMs and not over them. Every MIM bottom plate
+reaches it through its own via stack (a met3 tab, via3, met4 and via4), the shunt sources through via
+arrays in met1 to met4 under a met5 tab of the strap at each end of the SPDT, and each COM pad's lower
+head through a via stack and a 3.2 um met5 tongue beside the COM pin. A VSS pin sits on the strap at
+the axis of each SPDT. The met1 bus and rail stay for the bias and body resistors.
 
 Each SPDT sits in its own isolated p-well (see the note on the switch body). A deep n-well lies under
 its devices, and an n-well ring, 1.55 um wide at the top and bottom and 2.05 um at the ends, overlaps the
-deep n-well's edge. Each end of the ring carries an n-tap between the shunt device and the VSS strap,
-which rises in met2 to a 0.8 um met2 VDD rail along the core (y = 10.2 to 11.0 um, under the MIM tabs),
-so the deep n-well is held at VDD. A VDD pin sits on the rail at the axis of each SPDT.
-The p-well inside the ring is 63.94 by 5.8 um. Its p-taps (one on the axis, one in each 2 um gap between
-the four ten-finger groups, one between the series and shunt devices) are joined by a met2 body bus,
-which drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below the select lines, whose other end
-lands on the VSS bus. The SPDT pitch grew from 70 to 74 um to keep neighbouring deep n-wells 6.3 um apart.
+deep n-well's edge. The p-well inside the ring is 63.94 by 5.8 um and the deep n-well 67.14 by 8.0 um.
+Its p-taps (one on the axis, one in each 2 um gap between the four ten-finger groups, one between the
+series and shunt devices) are joined by a met2 body bus. From the tap beside the shunt device on one
+side the bus drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below the select lines, whose
+other end lands on the VSS bus. The SPDT pitch grew from 70 to 74 um to keep neighbouring deep n-wells
+6.3 um apart.
 
 Magic lands the bulk of every device of an SPDT on that SPDT's p-well net (96 fingers each, named
-xbN_body_in and xbN_body_out after the join), with the body resistor's end. Its C-only extraction keeps
-the p-well to deep n-well capacitance (defaultoverlap pwell/dnwell, 120 aF/um2) as the wiring capacitor
-from the body net to VDD, 45.4 fF for each SPDT, and 5.2 fF more goes from the body net to VSS. The
-body nets also pick up 13.9 fF from each COM bus and about 3.3 fF from each arm end. The arm bus and
-COM bus, which cross the ring, carry 1.6 and 2.4 fF to VDD (``signoff extract`` of the present layout).
+xbN_body_in and xbN_body_out after the join), with the body resistor's end. The body nets pick up
+15.5 fF from each COM bus, about 4.1 fF from each arm end and 4.2 fF to VSS (``signoff extract`` of the
+present layout).
 
 The tapped core that came before tied every tap to the met5 strap. Its taps' via stacks lay beside the
 end COM strips of each group and gave each COM node 11 fF more to VSS (17.3 fF against 6.0 fF), which
 the half links had been lengthened by 27.5 pH to absorb.
+
+Well feed
+---------
+
+The deep n-well was first tied to the VDD rail by met2 from the n-tap at each end of its ring. The
+p-well couples to it through its junction, so VDD carried RF current. With 1 nH and 0.2 pF on VDD the
+line's RMS error at tt went from 0.50 to 21.5 ps in a review run of the extracted line (not kept).
+Each deep n-well now floats at RF. The two end
+taps of its ring are joined by a met2 well line under the VDD rail, and the line reaches the rail
+through a feed of eight res_high_po segments in series (0.35 by 5.3 um each, 50 kOhm with their heads
+at tt). The segments are drawn as eight resistors in a block above the VDD rail on the side of the
+SPDT that faces its bit's middle, so that the kit's per-instance head and end capacitance are what is
+built. The schematic core holds the same feed (ttd_well_feed), and LVS sees each SPDT's well net.
+
+The ring is tapped at its ends only. Taps along its long sides were not drawn, because the arm bus lies
+over the top side and the COM bus and gate bar over the bottom side. The well's own resistance to the
+taps is about 0.8 kOhm by hand: 18.5 kOhm of deep n-well (2.2 kOhm a square over 67.14 by 8.0 um) and
+20.8 kOhm of the ring's long sides (950 Ohm a square) in parallel, fed evenly along its length and
+tapped at both ends. It is in series with the feed alone, because the p-well's junction and the deep
+n-well's own junction to the substrate lie on the same deep n-well.
+
+Both junctions are models, not drawn devices, and they are handled as follows.
+
+.. list-table:: Junctions of one SPDT's wells
+   :header-rows: 1
+
+   * - Junction
+     - Magic's C-only count
+     - Kit model at the drawn size, 1.8 V reverse, tt
+     - In the joined netlist
+     - In ttd_spdt_well
+   * - p-well to deep n-well (pw2dn)
+     - 45.5 fF, linear
+     - 125.1 fF (194 fF at 0 V)
+     - 125.1 fF, linear
+     - the kit's pw2dn diode
+   * - deep n-well to substrate (ps2dn)
+     - 84.4 fF, linear, with the ring and the well line
+     - 110 fF
+     - Magic's 84.4 fF
+     - the kit's ps2dn diode
+
+The joined netlist cannot hold the kit's diode. signoff checks the core's own extraction against its
+schematic device for device, and no layout device stands for the junction, so a pw2dn instance in the
+extraction fails that check and one in the schematic fails LVS. The join therefore replaces Magic's
+120 aF per um2 by the kit's small-signal value at the 1.8 V that VDD puts across the junction, which
+it computes from the drawn p-well (0.2375 fF per um2 and 0.2653 fF per um from the kit's model, one
+ngspice AC run at tt). The value does not follow the supply or the corner, and the junction stays
+linear at large signal.
+
+Floating the wells moved the core little: code 0 loses 7.62 dB at 4 GHz against 7.60 dB with the deep
+n-well tied to VDD, and core_step_error is 0.268 ps against 0.261 ps (``core`` at tt, joined C-only
+netlist, before the via arrays below).
+
+Routes
+------
+
+Each SPDT's through path first crossed two 1 x 1 um met1 to met4 via stacks and a 1 um met1 COM bus fed
+from one end, about 6.3 Ohm by hand against 3.8 Ohm of switch. The COM bus is now met1 under the COM
+strips with met2, met3 and met4 2.4 um tall over it, a full via array at every level along both series
+devices and its pin at the axis. The arm bus is met1 to met3 over the drains with via arrays, and a
+riser of met3 and met4 as wide as the MIM (4 um at most) climbs from its middle to the MIM's top
+plate, its met3 stopping 1.5 um short of the MIM as the tabs do.
+
+.. list-table:: Through path of one SPDT by hand, Ohm (B0_DS with a 4 um riser, B1_DS with a 2.06 um riser)
+   :header-rows: 1
+
+   * - Piece
+     - B0_DS
+     - B1_DS
+   * - COM strips, met1 0.23 um, and their mcons (9.3 Ohm a cut, 13 a strip)
+     - 0.091
+     - 0.091
+   * - COM bus vias, 241 via1 (4.5 Ohm), 384 via2 and 384 via3 (3.41 Ohm) for one side
+     - 0.037
+     - 0.037
+   * - COM bus along one side, 25.8 um of met1 to met4 fed at the axis, R / 3
+     - 0.066
+     - 0.066
+   * - arm strips and their mcons
+     - 0.099
+     - 0.099
+   * - arm bus vias, 231 via1 and 123 via2 under the series device
+     - 0.048
+     - 0.048
+   * - arm bus along the series device, met1 to met3 fed at the riser, R / 3
+     - 0.046
+     - 0.051
+   * - riser, met3 and met4 (0.047 Ohm a square each) and its via3
+     - 0.056
+     - 0.118
+   * - met4 above the riser's met3 and half the MIM's top plate to the pin
+     - 0.042
+     - 0.058
+   * - total
+     - 0.485
+     - 0.567
+
+On Magic's rc extraction the same paths come to 0.22 and 0.41 Ohm from pin to pin with each finger
+taken as a short and Magic's pieces at the fingers' contacts shorted (a throwaway nodal solution of
+the rc netlist, not kept), and to 3.39 and 3.57 Ohm with those contact pieces in. The old layout gave
+7.9 Ohm in the same way. The COM pads stay at their sizes, to be matched to (Ron + Rroute) / Z0^2 with
+Rroute of about 0.5 Ohm.
 
 Rematch with the deep n-well at VDD
 -----------------------------------
@@ -214,9 +315,12 @@ because the kit's body network is per instance. Every net stays as extracted.
 The same script takes Magic's met4 over met3 count under each MIM plate off the wiring capacitor between
 the MIM's two nets. Magic adds its default met4 to met3 overlap (0.08403 fF per um2) under the met4 top
 plate, although the capm plate between the two carries the top-plate net and the cap_mim_m3_1 model
-already holds that area. In the present core this is 56.9 fF over the 21 MIMs. Both sign-off
-configurations name the joined netlist as the core's own extraction, and signoff checks it against the
-schematic and against Magic's capacitance.
+already holds that area. In the present core this is 106.8 fF over the 22 MIMs. It also puts the kit's
+pw2dn value in place of Magic's p-well count and the well's resistance in series with each feed (see the
+well feed above), and it refuses a res_high_po longer than 40 um, which the kit's model lumps too
+coarsely. Both sign-off configurations of the whole line and of the core's C-only row name the joined
+netlist as the core's own extraction, and signoff checks it against the schematic and against Magic's
+capacitance.
 
 The join changes the delay figures little and the loss more. On one layout of the tapped core at tt, the
 line's RMS error was
@@ -276,41 +380,114 @@ strips, 3.2 fF to the series gate and 0.6 fF to the shunt gate.
      - 6.0
      - 78.3
 
-The table above is from the first extraction with the met1 ground. On the core with the met5 strap and
-the taps, each COM node carries 90.4 fF in total and 17.3 fF of it to VSS, each arm end about 50 fF and
-15 fF, and the middle nodes lose the overlap count (B3_DM 3.4 fF to VSS once it is taken off).
+The table above is from the first extraction with the met1 ground. On the present core, with the via
+arrays, each COM node carries 112.1 fF in total and 15.2 fF of it to VSS, each arm end 61.2 fF and
+16.7 fF, and the middle nodes lose the overlap count (B3_DM 2.68 fF to VSS once it is taken off).
 
 Resistance extraction
 ---------------------
 
-Magic's "rc" extraction was tried once on the tapped core with the met5 strap (``signoff extract`` with
-parasitics = "rc" in a copy of the extraction configuration). It gave 19,699 wire resistors, 13,213 of
-them over 1 kOhm, and 9,500 of those on pieces of VSS. Its netlist keeps every finger and can't be
-joined, because each finger lands on its own piece of a net, and the MIM overlap count can't be taken off
-for the same reason. It does simulate: the core bench at tt gives these figures against the joined C-only
-netlist of the same layout.
+Magic's "rc" extraction of the present core is simulated in the core's own configuration,
+signoff/khudel_core_rc.toml, with the core bench. Its netlist keeps every finger and 10,496 wire
+resistors. It also keeps Magic's met4 over met3 count under the MIMs, which can't be taken off there,
+because each finger and plate lands on its own piece of a net, so the bench's steps are printed and not
+judged on it. Its one row is code 0's loss at 4 GHz at tt.
 
-.. list-table::
+We bounded each kind of piece by shorting it in the rc netlist and running the same deck again (a
+throwaway script, not kept). A route piece belongs to an RF net (a COM, arm or middle node), a body
+piece to a p-well net and a ground piece to VSS. Magic's pieces at the fingers' diffusion contacts
+(the resistors that reach a source or drain terminal) are counted apart, because the kit's nfet model
+already holds that resistance: it gives each side of a 5 um finger rsh x nrd = 12.9 Ohm, close to the
+13.2 Ohm of its 14 licons at 185 Ohm each, and Magic adds its own 17 Ohm a strip on top.
+
+.. list-table:: Code 0 at 4 GHz and the fine steps through the rc netlist (``core`` at tt, this branch)
    :header-rows: 1
 
-   * - Figure (``core`` at tt)
-     - C-only, joined
-     - "rc", fingers, overlap counted
-   * - code 0 loss at 4 GHz, dB
-     - 8.39
-     - 15.57
-   * - b2 step error, ps
+   * - Pieces shorted
+     - Loss, dB
+     - b0, ps
+     - b1, ps
+     - b2, ps
+     - b3, ps
+   * - none
+     - 11.18
+     - 0.18
+     - 0.32
+     - 0.77
+     - 1.92
+   * - diffusion contacts (COM, arm and shunt sources)
+     - 8.63
+     - 0.17
+     - 0.15
+     - 0.42
+     - 0.86
+   * - route
+     - 8.76
+     - 0.17
+     - 0.28
+     - 0.83
+     - 1.61
+   * - route and ground
+     - 8.43
+     - 0.17
+     - 0.14
+     - 0.45
+     - 0.83
+   * - route and body
+     - 7.94
      - 0.20
-     - 0.71
-   * - b3 step error, ps
-     - 0.65
-     - 1.82
+     - 0.32
+     - 0.62
+     - 1.54
+   * - route, body and ground
+     - 7.54
+     - 0.21
+     - 0.23
+     - 0.24
+     - 0.83
+   * - diffusion contacts and body
+     - 7.76
+     - 0.21
+     - 0.24
+     - 0.22
+     - 0.86
 
-The C-only column is the run before the last trim of b2 and b3 (0.2% and 0.35% of MIM area). About
-0.56 ps of the b3 figure is the overlap count. The 7.2 dB of extra loss is not a ground return through
-metal, which is now met5: most of the large resistors lie in the VSS pieces of the taps and the
-substrate. The "rc" netlist is therefore not used for sign-off, and the loss it shows is a bound for the
-same question that the switch body note leaves open.
+The C-only joined netlist of the same layout gives 7.63 dB and steps of 0.15, 0.11, 0.19 and 0.25 ps
+(``core`` at tt). With every piece shorted the rc netlist loses 0.08 dB less, which is the finger join,
+and its b3 sits 0.58 ps further out, which is mostly the MIM overlap count. From the table:
+
+- The diffusion contacts take 2.54 dB: 2.24 dB at the series devices and 0.30 dB at the shunt sources.
+  The shunt sources' share also moves b1 to b3 by up to 0.8 ps, through the off arm's ground. These
+  pieces repeat the kit's own resistance and are not a property of the routes.
+- The routes' metal takes 0.18 dB (route pieces with the contacts shorted against the contacts alone),
+  within the 0.7 dB that 1 Ohm for each of the eight SPDTs allows.
+- The ground's metal, without the shunt contacts, takes 0.03 dB and moves no step by more than 0.02 ps.
+- The p-well body pieces take 0.82 dB and move b2 by about 0.2 ps, against the 0.3 dB and 0.1 ps that
+  the budget gives the body and ground pieces together.
+
+The body pieces are physical. Magic gives the p-well 4.4 kOhm a square, and each finger's bulk reaches
+its SPDT's body node through 0.9 to 3.5 kOhm of pieces, the first 334 Ohm of them in a piece of each
+finger's own.
+A sheet estimate of the p-well between a ten-finger group and its two side taps, fed evenly, is about
+350 Ohm. Put in series with the bulk of every device of the joined C-only netlist, 350 Ohm raises code 0
+from 7.63 to 8.63 dB and 1 kOhm to 8.77 dB, while 30 and 100 Ohm give 7.74 and 7.99 dB (``core`` at tt,
+throwaway netlists, not kept). The kit's body network of 50 Ohm resistors per instance stands only for
+the well under each device, so the C-only netlist leaves about 1 dB of body loss out of code 0.
+
+Nearer taps do not draw Magic's count down enough. Shorting the pieces of 400 Ohm and more, which
+nearer taps would shorten, takes 0.11 dB off, and shorting the smaller ones (each finger's own piece)
+alone adds 0.13 dB, so the loss comes with the well as a whole. Bringing each device's body within
+about 80 Ohm of a tap (the resistance at which the C-only core loses 0.3 dB more) needs taps every
+two or three fingers, which was not tried.
+
+The row's limit is the C-only loss (7.63 dB) with the two budgets (0.7 dB of route and 0.3 dB of body and
+ground) and the contacts' 2.54 dB, 11.17 dB in all. The present core gives 11.18 dB, so the row is
+pending: the route's spare 0.5 dB does not quite cover the body's excess. The planted slip, b0's input
+COM bus in met1 alone with one via at each level under the pin, adds 11.4 Ohm to that SPDT's through
+path and takes code 0 to 12.08 dB (``core`` at tt on the rc extraction of the patched copy).
+
+Before the via arrays the rc netlist lost 13.97 dB at 4 GHz against 7.62 dB C-only, and 8.81 dB with
+every route piece shorted (``core`` at tt, this branch with the well feed alone).
 
 b3 flatness on the merged line
 ------------------------------
