@@ -46,8 +46,9 @@ xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 * WELL FEED
 * The deep n-well under each SPDT floats at RF through 50 kOhm from VDD, so that VDD carries almost
 * no RF current. Code 0 of the core then loses 7.62 dB at 4 GHz against 7.60 dB with the deep n-well
-* tied to VDD (core, tt, extracted core). Drawn as eight 0.35 x 5.3 um res_high_po of 6.25 kOhm each
-* with its head at tt, so that the kit's lumped end capacitance is spread as it is built.
+* tied to VDD (core, tt, extracted core, before the route via arrays). Drawn as eight 0.35 x 5.3 um
+* res_high_po of 6.25 kOhm each with its head at tt, so that the kit's lumped end capacitance is
+* spread as it is built.
 .subckt ttd_well_feed WELL VDD VSS
 xr1 WELL n1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
 xr2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
