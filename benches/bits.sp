@@ -17,6 +17,7 @@ rsb sw_b 0 50
 vdsw dsws 0 dc {vdd}
 rdsw dsws dsw 1k
 xsupply_sw board vdd_sw 0 ttd_supply
+xdecap_sw vdd_sw 0 ttd_decap
 xdrvsw dsw sel_sw sel_b_sw vdd_sw 0 ttd_driver
 xsw sw_com sw_a sw_b sel_sw sel_b_sw vdd_sw 0 ttd_spdt_well
 

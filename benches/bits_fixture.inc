@@ -49,18 +49,28 @@ xdrv5 d5 sel5 sel_b5 vdd_d5 0 ttd_driver
 * SUPPLIES, a bond wire and pad for each driver, each coarse bit and the fine core
 * One shared model would couple the six block runs through its VDD node, and the cascade of
 * runs would then hold a coupling that the line does not have. The four fine bits share the
-* core's one VDD rail, as drawn.
+* core's one VDD rail, as drawn. Each supply carries the line's own decoupling, so that every
+* driver sees the VDD that it sees in the line.
 .include supply.inc
 vsup board 0 dc {vdd}
 xsupply_d0 board vdd_d0 0 ttd_supply
+xdecap_d0 vdd_d0 0 ttd_decap
 xsupply_d1 board vdd_d1 0 ttd_supply
+xdecap_d1 vdd_d1 0 ttd_decap
 xsupply_d2 board vdd_d2 0 ttd_supply
+xdecap_d2 vdd_d2 0 ttd_decap
 xsupply_d3 board vdd_d3 0 ttd_supply
+xdecap_d3 vdd_d3 0 ttd_decap
 xsupply_d4 board vdd_d4 0 ttd_supply
+xdecap_d4 vdd_d4 0 ttd_decap
 xsupply_d5 board vdd_d5 0 ttd_supply
+xdecap_d5 vdd_d5 0 ttd_decap
 xsupply_fine board vdd_fine 0 ttd_supply
+xdecap_fine vdd_fine 0 ttd_decap
 xsupply_b4 board vdd_b4 0 ttd_supply
+xdecap_b4 vdd_b4 0 ttd_decap
 xsupply_b5 board vdd_b5 0 ttd_supply
+xdecap_b5 vdd_b5 0 ttd_decap
 
 * BITS
 xfine b0_in b0_out b1_in b1_out b2_in b2_out b3_in b3_out

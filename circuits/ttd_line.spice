@@ -10,7 +10,8 @@ xb5 j35 RF_OUT sel5 sel_b5 VDD VSS ttd_bit_b5
 * FINE BITS, the drawn core and its coils
 xfine j40 j35 sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 VDD VSS ttd_fine_chain
 
-* DRIVERS
+* DRIVERS AND THEIR SUPPLY DECOUPLING
+xdecap VDD VSS ttd_decap
 xdrv0 D0 sel0 sel_b0 VDD VSS ttd_driver
 xdrv1 D1 sel1 sel_b1 VDD VSS ttd_driver
 xdrv2 D2 sel2 sel_b2 VDD VSS ttd_driver

@@ -18,7 +18,8 @@ CODES_BENCH = BENCHES / "model_codes.sv"
 
 # Every circuit of the line but the fine core, which the sign-off netlist supplies
 CIRCUITS = tuple(ROOT / "circuits" / f"{name}.spice" for name in
-                 ("ttd_spdt", "ttd_coil", "ttd_driver", "ttd_fine_bit", "ttd_bit_coarse", "ttd_line"))
+                 ("ttd_spdt", "ttd_coil", "ttd_driver", "ttd_decap", "ttd_fine_bit", "ttd_bit_coarse",
+                  "ttd_line"))
 
 PARAMETER_FILE = "ttd_model.par"
 
