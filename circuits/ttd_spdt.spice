@@ -1,22 +1,27 @@
 * ttd_spdt: series-shunt SPDT, COM to A or B
 
 .subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
-* series pair: 40 fingers of 5 um each, drawn as four groups of ten with a body tap between
-* groups, so each group is its own instance with its own body network. The arm side takes the
-* 5 inner strips of a group, COM the 6 others (0.29 um strips). With the body floated the SPDT alone
-* loses 0.80 dB at 4 GHz (bits, tt)
-xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a4 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b1 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* SERIES PAIR
+* 40 fingers of 5 um, drawn as four groups of ten with a body tap between groups, so each group is
+* its own instance with its own body network. The arm side takes the 5 inner strips of a group and
+* COM the 6 others (0.29 um strips, 14 licons each). nrd and nrs hold those licons at 185 Ohm each
+* and the diffusion between gate and contacts, 2.99 and 2.55 Ohm a group at the kit's 461.3 Ohm a
+* unit, in place of the kit's default of 0.14 / w, which gives each finger a contact column of its
+* own. They take code 0 of the core from 7.63 to 8.21 dB at 4 GHz (core, tt, extracted core, C-only)
+xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_a4 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_b1 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
 
-* shunt pair: the off arm's shunt gives 30.6 dB isolation at 4 GHz with the body floated (bits, tt)
-xmh_a A ha VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmh_b B hb VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* SHUNT PAIR
+* the off arm's shunt gives 30.6 dB isolation at 4 GHz with the body floated (bits, tt); its 4 drain
+* and 5 source strips give nrd and nrs as above
+xmh_a A ha VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.008104 nrs=0.006672
+xmh_b B hb VSS BODY sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.008104 nrs=0.006672
 
 * gate resistors, 10 kOhm: 46 x 1/(wCg) of the 0.37 pF series gate at 2 GHz. The series gates
 * cross mid-rail 1.8 to 2.6 ns after D and the shunt gates 0.5 to 0.8 ns (function, b5, three corners);

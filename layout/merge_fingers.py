@@ -7,6 +7,13 @@ of ten fingers is split again into devices of ten, as the schematic holds each s
 body taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
 net is kept as extracted, with every capacitor but the two kinds below.
 
+Each joined device gets nrd and nrs from its drawn strips. The kit's nfet_01v8 defaults to
+nrd = nrs = 0.14 / w, which is 12.9 Ohm on each side of a 5 um finger, as if every finger had a
+contact column of its own. The drawn strips are shared by two fingers, so a side of a group holds
+its licons (14 to a strip, 185 Ohm each in Magic's tech) in parallel with the half strip of
+diffusion between each gate and its contacts (120 Ohm a square over 0.145 by 5 um, 3.48 Ohm). The
+kit turns nrd into Ohm through its rsh of 89.1 nf / w + 443.5, 461.3 Ohm for 5 um fingers.
+
 Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, its default met4 to
 met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1
 model already holds that area. That count is taken off the wiring capacitor between the MIM's two nets.
@@ -31,6 +38,12 @@ BODY = re.compile(r"^xb(\d)_body_(in|out)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 GROUP = 10
 MIM_OVERLAP = 0.08403e-15  # F per um2 of MIM plate
+
+# DIFFUSION CONTACTS
+STRIP = 0.29  # um, source and drain strip width
+LICON_OHMS = 185.0  # a licon on n-diffusion
+LICON_PITCH = 0.34
+DIFFUSION_OHMS = 120.0 * 0.145  # Ohm um, gate edge to the contact column
 
 # WELLS
 WELLS = 8  # one isolated p-well and deep n-well an SPDT
@@ -78,12 +91,29 @@ def join(lines):
         count = group["count"]
         parts = count // GROUP if count % GROUP == 0 else 1
         fingers = count // parts
-        sizes = " ".join(f"{name}={group[name] / parts:.6g}" for name in SUMMED)
+        sizes = {name: group[name] / parts for name in SUMMED}
+        sizes["nrd"], sizes["nrs"] = contacts(sizes, fingers)
+        text = " ".join(f"{name}={value:.6g}" for name, value in sizes.items())
         out[group["slot"]] = "\n".join(
             f"{group['name']}{'_' + str(part) if parts > 1 else ''} {group['drain']} {gate} {group['source']} "
-            f"{bulk} {model} l={length} nf={fingers} {sizes}" for part in range(parts))
+            f"{bulk} {model} l={length} nf={fingers} {text}" for part in range(parts))
     devices = sum(group["count"] // GROUP if group["count"] % GROUP == 0 else 1 for group in groups.values())
     return out, devices, sum(group["count"] for group in groups.values())
+
+
+def contacts(sizes, fingers):
+    """nrd and nrs of one device of `fingers` fingers from the strips that its ad and as cover."""
+    finger = sizes["w"] / fingers
+    licons = int((finger - 0.12 + 0.17) / LICON_PITCH)
+    rsh = 89.1 * fingers / sizes["w"] + 443.5
+    values = []
+    for area in (sizes["ad"], sizes["as"]):
+        strips = area / (STRIP * finger)
+        if strips < 1 or abs(strips - round(strips)) > 1e-3:
+            raise ValueError(f"{area:g} um2 of diffusion is not whole {STRIP} um strips of {finger:g} um")
+        ohms = LICON_OHMS / (licons * round(strips)) + DIFFUSION_OHMS / finger / fingers
+        values.append(ohms / rsh)
+    return values
 
 
 def without_mim_overlap(lines):
@@ -215,6 +245,8 @@ def main(source, target):
         f"* each p-well to deep n-well capacitor is the kit's pw2dn at 1.8 V reverse for {PWELL_AREA} um2 and "
         f"{PWELL_PERIMETER} um ({PWELL_JUNCTION * 1e15:.4g} fF, in place of Magic's linear count), and each "
         f"deep n-well reaches its feed through {WELL_OHMS} Ohm, an estimate of its own resistance",
+        f"* nrd and nrs from each device's drawn strips at {LICON_OHMS:g} Ohm a licon, with the diffusion "
+        f"between gate and contacts",
     ]
     with open(target, "w") as handle:
         handle.write("\n".join(header + joined) + "\n")

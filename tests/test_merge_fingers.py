@@ -25,7 +25,7 @@ def spdt_wells(wells=8, segments=8, magic=MAGIC_WELL, skip_capacitor=None):
         bit, side = divmod(index, 2)
         body = f"xb{bit}_body_{('in', 'out')[side]}"
         well = f"well_{index}_dw"
-        lines.append(finger(f"X{index}f", "IN", "OUT", 1.45, 1.74, body))
+        lines.append(finger(f"X{index}f", "IN", "OUT", 1.45, 1.45, body))
         nodes = ["VDD"] + [f"net_{index}_{segment}" for segment in range(1, segments)] + [well]
         for segment in range(segments):
             lines.append(f"X{index}r{segment} {nodes[segment]} {nodes[segment + 1]} VSS {FEED} l=5.3")
@@ -57,18 +57,43 @@ class JoinTest(unittest.TestCase):
             self.assertAlmostEqual(float(params["as"]), 17.4)
 
     def test_flipped_finger_keeps_its_drain_side(self):
-        lines = [finger("X0", "A", "COM", 1.0, 3.0), finger("X1", "COM", "A", 3.0, 1.0),
-                 finger("X2", "COM", "A", 2.0, 5.0)]
+        lines = [finger("X0", "A", "COM", 0.725, 1.45), finger("X1", "COM", "A", 2.175, 0.725),
+                 finger("X2", "COM", "A", 0.725, 1.45)]
         out, devices, _ = merge_fingers.join(lines)
         self.assertEqual(devices, 1)
         params = merge_fingers.parameters(out[0].split(maxsplit=6)[6])
-        self.assertAlmostEqual(float(params["ad"]), 1.0 + 1.0 + 5.0)
-        self.assertAlmostEqual(float(params["as"]), 3.0 + 3.0 + 2.0)
+        self.assertAlmostEqual(float(params["ad"]), 0.725 + 0.725 + 1.45)
+        self.assertAlmostEqual(float(params["as"]), 1.45 + 2.175 + 0.725)
         self.assertEqual(params["nf"], "3")
 
     def test_device_with_nf_fails(self):
         with self.assertRaisesRegex(ValueError, "unexpected device line"):
             merge_fingers.join([finger("X0", "A", "COM", 1, 1) + " nf=2"])
+
+
+class ContactTest(unittest.TestCase):
+    def test_group_of_ten(self):
+        # 5 arm strips and 6 COM strips of 14 licons, 10 fingers of 5 um
+        nrd, nrs = merge_fingers.contacts({"w": 50, "ad": 7.25, "as": 8.7}, 10)
+        self.assertAlmostEqual(nrd * 461.32, 185 / 70 + 3.48 / 10, places=3)
+        self.assertAlmostEqual(nrs * 461.32, 185 / 84 + 3.48 / 10, places=3)
+
+    def test_sides_follow_their_areas(self):
+        nrd, nrs = merge_fingers.contacts({"w": 40, "ad": 7.25, "as": 5.8}, 8)
+        swapped = merge_fingers.contacts({"w": 40, "ad": 5.8, "as": 7.25}, 8)
+        self.assertLess(nrd, nrs)
+        self.assertEqual((nrd, nrs), tuple(reversed(swapped)))
+
+    def test_joined_device_carries_them(self):
+        lines = [finger(f"X{index}", "A", "COM", 0.725, 0.87) for index in range(10)]
+        out, _, _ = merge_fingers.join(lines)
+        params = merge_fingers.parameters(out[0].split(maxsplit=6)[6])
+        self.assertAlmostEqual(float(params["nrd"]), 0.006483, places=6)
+        self.assertAlmostEqual(float(params["nrs"]), 0.005528, places=6)
+
+    def test_part_strip_fails(self):
+        with self.assertRaisesRegex(ValueError, "not whole"):
+            merge_fingers.contacts({"w": 50, "ad": 7.0, "as": 8.7}, 10)
 
 
 class MimOverlapTest(unittest.TestCase):
