@@ -2,20 +2,29 @@
 
 .subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
 * SERIES PAIR
-* 40 fingers of 5 um, drawn as four groups of ten with a body tap between groups, so each group is
-* its own instance with its own body network. The arm side takes the 5 inner strips of a group and
-* COM the 6 others (0.29 um strips, 14 licons each). nrd and nrs hold those licons at 185 Ohm each
-* and the diffusion between gate and contacts, 2.99 and 2.55 Ohm a group at the kit's 461.3 Ohm a
-* unit, in place of the kit's default of 0.14 / w, which gives each finger a contact column of its
-* own. They take code 0 of the core from 7.63 to 8.21 dB at 4 GHz (core, tt, extracted core, C-only)
-xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_a4 A ga COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_b1 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
-xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.006483 nrs=0.005528
+* 40 fingers of 5 um, drawn as eight groups of five with a body tap between groups, so each group is
+* its own instance with its own body network. Each side of a group has 3 strips (0.29 um, 14 licons
+* each). nrd and nrs hold those licons at 185 Ohm each and the diffusion between gate and contacts,
+* 5.10 Ohm a side at the kit's 461.3 Ohm a unit, in place of the kit's default of 0.14 / w, which
+* gives each finger a contact column of its own. With groups of ten they took code 0 of the core
+* from 7.63 to 8.21 dB at 4 GHz, and with groups of five it loses 8.17 dB (core, tt, extracted core,
+* C-only)
+xms_a1 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a2 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a3 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a4 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a5 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a6 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a7 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_a8 A ga COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b1 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b2 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b3 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b4 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b5 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b6 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b7 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
+xms_b8 B gb COM BODY sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.01106 nrs=0.01106
 
 * SHUNT PAIR
 * the off arm's shunt gives 30.6 dB isolation at 4 GHz with the body floated (bits, tt); its 4 drain
@@ -42,7 +51,7 @@ xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 * BODY
 * Every device sits in one isolated p-well over a deep n-well, and the well reaches VSS only through
-* this 20 kOhm resistor, 12 times 1/(wC) at 2 GHz of the p-well's 125 fF junction in series with the
+* this 20 kOhm resistor, 13 times 1/(wC) at 2 GHz of the p-well's 129 fF junction in series with the
 * deep n-well's 84 fF to VSS (extracted core). The line's loss levels out from 10 kOhm up, 12.43 dB on
 * code 0 at 4 GHz (body, tt, schematic, deep n-well then tied to VDD)
 xrbody BODY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
@@ -67,14 +76,14 @@ xr8 n7 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
 
 * SPDT WITH ITS WELLS
 * For the schematic bits, the wells at the drawn core's sizes: the p-well inside the n-well ring is
-* 63.94 x 5.8 um and the deep n-well 67.14 x 8.0 um. Both junctions lie on the same deep n-well, so
+* 65.87 x 5.8 um and the deep n-well 69.07 x 8.0 um. Both junctions lie on the same deep n-well, so
 * its own resistance to the ring's end taps is in series with the feed alone. That resistance is an
 * estimate by hand: 18.5 kOhm of deep n-well (2.2 kOhm a square) and 20.8 kOhm of the ring's two long
 * sides (950 Ohm a square) in parallel, fed evenly along its length and tapped at both ends (R / 12).
 .subckt ttd_spdt_well COM A B SEL_A SEL_B VDD VSS rpad=660
 xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-xpwell body dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
-xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=537.1 perim=150.3
+xpwell body dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=382.0 perim=143.3
+xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=552.6 perim=154.1
 rwell dnwell taps 800
 xfeed taps VDD VSS ttd_well_feed
 .ends ttd_spdt_well

@@ -3,8 +3,8 @@
 Magic netlists a 40-finger switch as 40 devices, and ngspice then runs the whole-line transients about
 six times slower. Fingers are joined where gate, bulk, model, length and the unordered pair of drain and
 source nets are equal, since Magic names either strip of a finger its drain. A joined set of a multiple
-of ten fingers is split again into devices of ten, as the schematic holds each series switch: the
-body taps divide it into groups of ten fingers, and the kit's body network is per instance. Every
+of five fingers is split again into devices of five, as the schematic holds each series switch: the
+body taps divide it into groups of five fingers, and the kit's body network is per instance. Every
 net is kept as extracted, with every capacitor but the two kinds below.
 
 Each joined device gets nrd and nrs from its drawn strips. The kit's nfet_01v8 defaults to
@@ -36,7 +36,7 @@ RESISTOR = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_high_po\S*)
 WIRE = re.compile(r"^(C\S+) (\S+) (\S+) (\S+)$")
 BODY = re.compile(r"^xb(\d)_body_(in|out)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-GROUP = 10
+GROUP = 5
 MIM_OVERLAP = 0.08403e-15  # F per um2 of MIM plate
 
 # DIFFUSION CONTACTS
@@ -49,8 +49,8 @@ DIFFUSION_OHMS = 120.0 * 0.145  # Ohm um, gate edge to the contact column
 WELLS = 8  # one isolated p-well and deep n-well an SPDT
 FEED_SEGMENTS = 8
 LONGEST_SEGMENT = 40.0  # um; a longer res_high_po is lumped too coarsely by the kit's model
-PWELL_AREA = 370.9  # um2, the p-well inside each n-well ring (63.94 x 5.8 um)
-PWELL_PERIMETER = 139.5  # um
+PWELL_AREA = 382.0  # um2, the p-well inside each n-well ring (65.87 x 5.8 um)
+PWELL_PERIMETER = 143.3  # um
 MAGIC_PWELL = 0.120e-15  # F per um2, Magic's p-well over deep n-well
 PWELL_JUNCTION = 0.2375e-15 * PWELL_AREA + 0.2653e-15 * PWELL_PERIMETER  # kit pw2dn at 1.8 V reverse, tt
 WELL_OHMS = 800  # deep n-well and ring from the junction to the two end taps, hand count

@@ -29,20 +29,23 @@ LAYER = {
 STRIP = 0.29  # source and drain strip, as in the schematic's ad and as
 GATE = 0.15
 FINGER = 5.0
-SERIES_GROUPS = 4  # as many instances of the series device in the schematic
-GROUP_FINGERS = 10
+SERIES_GROUPS = 8  # as many instances of the series device in the schematic
+GROUP_FINGERS = 5
 SHUNT_FINGERS = 8
-GROUP_GAP = 2.0  # room for the body tap between finger groups
+TAP = 0.41  # p-tap width, one licon column
+TAP_SPACE = 0.27  # tap to diffusion (difftap.3)
+GROUP_GAP = TAP + 2 * TAP_SPACE  # body tap between finger groups
 
 # SPDT FLOORPLAN, distances from the COM axis
-SERIES_START = 1.0  # room for the body tap on the axis
-SHUNT_GAP = 2.0
+SERIES_START = GROUP_GAP / 2  # body tap on the axis
+SHUNT_GAP = 1.25  # body tap, and room for the body drop in met3 beside the COM bus
+SHUNT_TAP = TAP_SPACE + TAP / 2  # body tap beyond the shunt device
 STACK = 1.0  # width of the MIM tabs and their via stacks
 RISER = 4.0  # widest arm riser, met3 and met4 from the arm bus up to the MIM
 TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
-SPDT_PITCH = 74.0
+SPDT_PITCH = 76.0
 MID_PITCH = 28.0  # one mid slot and the gap to the next
 
 # Y LEVELS
@@ -65,7 +68,7 @@ GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
 PAD_TONGUE = (3.4, 6.6)  # met5 from the strap down to each COM pad's ground end, beside the COM pin
 MIM_LANDING = (8.4, 9.8)  # met4 landing of each MIM bottom plate's tab
 VDD_RAIL = (10.2, 11.0)  # met2 along the core, under the MIM tabs, to every well feed
-WELL_TAP = (0.65, 1.06)  # n-tap in the ring's end, its nsdm 0.4 um from the shunt device's nsdm
+WELL_TAP = (0.25, 0.66)  # n-tap in the ring's end, from the ring's inner edge
 WELL_LINE = (9.4, 9.8)  # met2 joining the ring's two end taps, under the VDD rail
 
 # WELL FEED
@@ -100,7 +103,7 @@ assert GATE_ROW + RPM_HALF <= RING[0] - 0.3, "gate resistors run into the n-well
 assert SEL_B_BUS[0] - 0.5 >= BODY_ROW + RPM_HALF and BODY_ROW - RPM_HALF >= VSS_BUS[1] + 0.5, \
     "body resistor must sit between the select lines and the VSS bus"
 assert VDD_RAIL[0] - VSS_RAIL[1] >= 0.5, "VDD rail on the VSS rail"
-assert WELL_TAP[0] - WELL_CLEARANCE >= 0.18 and WELL_TAP[1] - WELL_TAP[0] >= 0.41, "well tap out of the ring"
+assert WELL_TAP[0] >= 0.18 and WELL_TAP[1] - WELL_TAP[0] >= 0.41, "well tap out of the ring"
 assert ARM_BUS[1] + 0.14 <= WELL_LINE[0] and WELL_LINE[1] + 0.14 <= VDD_RAIL[0], "well line on the arm bus or VDD rail"
 assert FEED_ROW - RPM_HALF >= VDD_RAIL[1] + 0.3, "well feed on the VDD rail"
 assert 2 * RPM_HALF >= FEED_PITCH, "rpm of the feed segments must merge"
@@ -207,7 +210,7 @@ def bus(side, d0, y0, d1, y1, bottom, top):
 
 def body_tap(side, d):
     """p-tap of the isolated p-well, its met1 column joined to the body bus in met2."""
-    tap(side, d - 0.205, 0, d + 0.205, FINGER)
+    tap(side, d - TAP / 2, 0, d + TAP / 2, FINGER)
     side.box("met1", d - 0.3, 0, d + 0.3, FINGER)
     cuts(side, "via1", d - 0.3, BODY_BUS[0], d + 0.3, BODY_BUS[1], 0.15, 0.17, 0.085)
 
@@ -372,17 +375,20 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
     gate_drop = series_end + SHUNT_GAP / 2
     shunt_drop = shunt_end + 0.7
-    strap = (shunt_end + 1.4, shunt_end + 2.0)  # clear of the shunt gate's drop and resistor head
-    hole = shunt_end + WELL_CLEARANCE
+    # the p-tap beyond the shunt device keeps 0.13 um from the ring (difftap.11), and the n-tap and
+    # VSS strap follow it out
+    hole = max(shunt_end + WELL_CLEARANCE, shunt_end + SHUNT_TAP + TAP / 2 + 0.15)
+    well_tap = (hole + WELL_TAP[0], hole + WELL_TAP[1])
+    strap = (well_tap[1] + 0.34, well_tap[1] + 0.94)  # clear of the shunt gate's drop and resistor head
     dnwell = max(hole + RING_INSIDE, strap[1])
     ring = dnwell + RING_OUTSIDE
     assert ring - strap[1] >= 0.4, "VSS strap off the ring"
 
-    # series device in groups of ten fingers, drains up to the arm bus, sources down to COM,
-    # with a body tap in every gap and one between the series and shunt devices
+    # series device in groups of five fingers, drains up to the arm bus, sources down to COM, with a
+    # body tap in every gap, one between the series and shunt devices and one beyond the shunt device
     for start in group_starts:
         nfet(side, start, GROUP_FINGERS, gate_drop + 0.15)
-    taps = [start - GROUP_GAP / 2 for start in group_starts[1:]] + [series_end + SHUNT_GAP / 2]
+    taps = [start - GROUP_GAP / 2 for start in group_starts[1:]] + [gate_drop, shunt_end + SHUNT_TAP]
     for d in taps:
         body_tap(side, d)
     side.box("met2", 0, BODY_BUS[0], taps[-1] + 0.3, BODY_BUS[1])
@@ -439,14 +445,13 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     ground_via(side, sum(strap) / 2, 0, FINGER)
 
     # n-tap of the ring between the shunt device and the VSS strap, up in met2 to the well line
-    well_tap = (shunt_end + WELL_TAP[0], shunt_end + WELL_TAP[1])
     assert well_tap[0] - hole >= 0.18 and strap[0] - well_tap[1] >= 0.3, "well tap off the ring's end"
     tap(side, well_tap[0], 0, well_tap[1], FINGER, "nsdm")
     side.box("met1", well_tap[0], 0, well_tap[1], FINGER)
     cuts(side, "via1", well_tap[0], FINGER - 1.0, well_tap[1], FINGER, 0.15, 0.17, 0.085)
     side.box("met2", well_tap[0], FINGER - 1.0, well_tap[1], WELL_LINE[1])
     side.box("met2", 0, WELL_LINE[0], well_tap[1], WELL_LINE[1])
-    return ring, series_end, taps[-1]
+    return ring, series_end, gate_drop
 
 
 def spdt(core, axis, com, arms, rpad, a_sign):

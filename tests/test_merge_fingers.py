@@ -10,7 +10,7 @@ import merge_fingers  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 FEED = "sky130_fd_pr__res_high_po_0p35"
-MAGIC_WELL = 0.120e-15 * 370.9  # Magic's count for the drawn p-well
+MAGIC_WELL = 0.120e-15 * 382.0  # Magic's count for the drawn p-well
 
 
 def finger(name, drain, source, ad, as_, body="xb0_body_in"):
@@ -43,18 +43,18 @@ def merged(lines):
 
 
 class JoinTest(unittest.TestCase):
-    def test_forty_fingers_become_four_devices(self):
+    def test_forty_fingers_become_eight_devices(self):
         lines = [finger(f"X{index}", "A", "COM", 1.45, 1.74) for index in range(40)]
         out, devices, fingers = merge_fingers.join(lines)
-        self.assertEqual((devices, fingers), (4, 40))
+        self.assertEqual((devices, fingers), (8, 40))
         joined = out[0].splitlines()
-        self.assertEqual(len(joined), 4)
+        self.assertEqual(len(joined), 8)
         for line in joined:
             params = merge_fingers.parameters(line.split(maxsplit=6)[6])
-            self.assertEqual(params["nf"], "10")
-            self.assertAlmostEqual(float(params["w"]), 50)
-            self.assertAlmostEqual(float(params["ad"]), 14.5)
-            self.assertAlmostEqual(float(params["as"]), 17.4)
+            self.assertEqual(params["nf"], "5")
+            self.assertAlmostEqual(float(params["w"]), 25)
+            self.assertAlmostEqual(float(params["ad"]), 7.25)
+            self.assertAlmostEqual(float(params["as"]), 8.7)
 
     def test_flipped_finger_keeps_its_drain_side(self):
         lines = [finger("X0", "A", "COM", 0.725, 1.45), finger("X1", "COM", "A", 2.175, 0.725),
@@ -85,11 +85,12 @@ class ContactTest(unittest.TestCase):
         self.assertEqual((nrd, nrs), tuple(reversed(swapped)))
 
     def test_joined_device_carries_them(self):
-        lines = [finger(f"X{index}", "A", "COM", 0.725, 0.87) for index in range(10)]
+        # a group of five: 3 strips a side, as the schematic's series instances
+        lines = [finger(f"X{index}", "A", "COM", 0.87, 0.87) for index in range(5)]
         out, _, _ = merge_fingers.join(lines)
         params = merge_fingers.parameters(out[0].split(maxsplit=6)[6])
-        self.assertAlmostEqual(float(params["nrd"]), 0.006483, places=6)
-        self.assertAlmostEqual(float(params["nrs"]), 0.005528, places=6)
+        self.assertAlmostEqual(float(params["nrd"]), 0.01106, places=5)
+        self.assertAlmostEqual(float(params["nrs"]), 0.01106, places=5)
 
     def test_part_strip_fails(self):
         with self.assertRaisesRegex(ValueError, "not whole"):
@@ -121,8 +122,8 @@ class WellTest(unittest.TestCase):
         junctions = [line.split() for line in out if line.startswith("Cw") and "a " in line[:6]]
         self.assertEqual(len(junctions), 8)
         for fields in junctions:
-            self.assertAlmostEqual(float(fields[3]), 125.1e-15, delta=0.1e-15)
-        self.assertIn("Cw3a xb1_body_out b1_well_out 1.25098e-13", out)
+            self.assertAlmostEqual(float(fields[3]), 128.7e-15, delta=0.1e-15)
+        self.assertIn("Cw3a xb1_body_out b1_well_out 1.28742e-13", out)
 
         # the deep n-well keeps its capacitance to VSS, and only the segment that reaches it moves
         self.assertIn("Cw3b VSS b1_well_out 8.4e-14", out)
