@@ -14,10 +14,11 @@ CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
+CORE_RC    := $(BUILD)/layout/ttd_fine_core.rc.spice
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX)
+all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX) $(CORE_RC)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -74,6 +75,11 @@ $(CORE_GDS): layout/ttd_fine_core.py
 $(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py layout/extract.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
 	$(SIGNOFF) extract layout/extract.toml ttd_fine_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ttd_fine_core.spice $@
+
+# Magic's rc extraction with the fingers' contacts counted once and as drawn, for the core's rc row
+$(CORE_RC): $(CORE_GDS) layout/rc_contacts.py layout/merge_fingers.py layout/extract_rc.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
+	$(SIGNOFF) extract layout/extract_rc.toml ttd_fine_core --to $(BUILD)/extracted_rc
+	$(PYTHON) layout/rc_contacts.py $(BUILD)/extracted_rc/ttd_fine_core.spice $@
 
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py $< doc/ttd_fine_core.png

@@ -170,18 +170,38 @@ class Side:
 
 
 # VIAS AND CONTACTS
+# Magic merges cuts closer than its CIF closing distance into one contact, and its resistance
+# extraction takes a contact as one node, so a bus with one long via array conducts in its lowest
+# metal alone there. The bus arrays therefore come in blocks of VIA_BLOCK cuts split by SPLIT more
+# than the cut spacing.
+VIA_BLOCK = 3
+SPLIT = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.1}
 
-def cuts(side, layer, d0, y0, d1, y1, size, space, margin):
+
+def cuts(side, layer, d0, y0, d1, y1, size, space, margin, block=0):
+    """Cut array; with `block`, the cuts along the longer side come in blocks of that many, split
+    by a gap that Magic does not merge, so that its resistance extraction sees every block."""
     pitch = size + space
-    columns = max(1, int((d1 - d0 - 2 * margin + space) / pitch + 1e-9))
-    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-9))
-    # the first cut sits on the grid, so that every cut keeps its size
-    first_d = snap((d0 + d1) / 2 - (columns * pitch - space) / 2)
-    first_y = snap((y0 + y1) / 2 - (rows * pitch - space) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            d = first_d + column * pitch
-            y = first_y + row * pitch
+    split = space + SPLIT[layer] if block else space
+    along_d = d1 - d0 >= y1 - y0
+
+    def positions(low, high, blocked):
+        length = high - low - 2 * margin
+        count = max(1, int((length + space) / pitch + 1e-9))
+        if not blocked:
+            offsets = [index * pitch for index in range(count)]
+        else:
+            offsets, position = [], 0.0
+            while position + size <= length + 1e-9:
+                offsets.append(position)
+                position += pitch if len(offsets) % block else size + split
+        extent = offsets[-1] + size
+        # the first cut sits on the grid, so that every cut keeps its size
+        first = snap((low + high) / 2 - extent / 2)
+        return [first + offset for offset in offsets]
+
+    for d in positions(d0, d1, block and along_d):
+        for y in positions(y0, y1, block and not along_d):
             side.box(layer, d, y, d + size, y + size)
 
 
@@ -198,14 +218,14 @@ def stack(side, d0, y0, d1, y1, top="met4"):
 
 
 def bus(side, d0, y0, d1, y1, bottom, top):
-    """Metal from `bottom` to `top` over one rectangle, with a full via array at every level."""
+    """Metal from `bottom` to `top` over one rectangle, with via arrays in blocks at every level."""
     levels = [("met1", None), ("met2", ("via1", 0.15, 0.17, 0.085)), ("met3", ("via2", 0.2, 0.2, 0.085)),
               ("met4", ("via3", 0.2, 0.2, 0.09)), ("met5", ("via4", 0.8, 0.8, 0.31))]
     names = [metal for metal, _ in levels]
     for metal, via in levels[names.index(bottom):names.index(top) + 1]:
         side.box(metal, d0, y0, d1, y1)
         if via and metal != bottom:
-            cuts(side, via[0], d0, y0, d1, y1, *via[1:])
+            cuts(side, via[0], d0, y0, d1, y1, *via[1:], block=VIA_BLOCK)
 
 
 def body_tap(side, d):
