@@ -181,14 +181,16 @@ crossings: setup all
 SIGNOFF_VALUES = $(BUILD)/signoff/$(notdir $(CONFIG:.toml=))/spec
 
 # STUDIES
-# The benches behind the figures of the MIM corner analysis, zero-bias, switch body and supply notes,
-# outside CI. Every run keeps its own folder under build/studies, and its figures go to build/studies/summary.md.
+# The benches behind the figures of the MIM corner analysis, zero-bias, switch body, supply and core
+# extraction notes, outside CI. Every run keeps its own folder under build/studies, and its figures go
+# to build/studies/summary.md.
 STUDIES_CONFIG  := signoff/studies/khudel_studies.toml
 STUDIES_RUNS    := ladders:tt ladders:slow_cold ladders:fast_hot ladders_split:tt \
                    spdt_cap:tt spdt_cap:slow_cold spdt_cap:fast_hot \
                    zero_bias:tt zero_bias:slow_cold zero_bias:fast_hot zero_bias:tt:schematic \
                    body:tt \
-                   supply_sweep:tt supply_sweep:slow_cold supply_sweep:fast_hot
+                   supply_sweep:tt supply_sweep:slow_cold supply_sweep:fast_hot \
+                   junction:tt junction:slow_cold junction:fast_hot
 STUDIES_SUMMARY := $(BUILD)/studies/summary.md
 
 .PHONY: studies

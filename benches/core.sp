@@ -17,7 +17,11 @@ rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
 rd3 d3s d3 1k
-vsup vdd 0 dc {vdd}
+
+* SUPPLY, 1 nH bond wire and pad
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply board vdd 0 ttd_supply
 
 * DRIVERS
 xdrv0 d0 sel0 sel_b0 vdd 0 ttd_driver
