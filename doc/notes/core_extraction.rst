@@ -43,17 +43,47 @@ the axis of each SPDT. The met1 bus and rail stay for the bias and body resistor
 
 Each SPDT sits in its own isolated p-well (see the note on the switch body). A deep n-well lies under
 its devices, and an n-well ring, 1.55 um wide at the top and bottom and 2.05 um at the ends, overlaps the
-deep n-well's edge. The p-well inside the ring is 63.94 by 5.8 um and the deep n-well 67.14 by 8.0 um.
-Its p-taps (one on the axis, one in each 2 um gap between the four ten-finger groups, one between the
-series and shunt devices) are joined by a met2 body bus. From the tap beside the shunt device on one
-side the bus drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below the select lines, whose
-other end lands on the VSS bus. The SPDT pitch grew from 70 to 74 um to keep neighbouring deep n-wells
-6.3 um apart.
+deep n-well's edge. The p-well inside the ring is 65.87 by 5.8 um and the deep n-well 69.07 by 8.0 um.
+Each series device is drawn as eight groups of five fingers. A p-tap 0.41 um wide with one licon column
+sits in every gap between groups, 0.27 um from the diffusion on each side (difftap.3), so the gaps are
+0.95 um. Further taps sit on the axis, in a 1.25 um gap between the series and shunt devices and beyond
+each shunt device, 0.15 um inside the ring. A met2 body bus joins them. From the tap between the series
+and shunt devices on one side the bus drops in met3 to a 20 kOhm res_high_po (0.35 by 19.13 um) below
+the select lines, whose other end lands on the VSS bus. The SPDT pitch is 76 um, which keeps
+neighbouring deep n-wells at least 6.3 um apart, and the core measures 800.0 by 44.5 um (35,571 um2, against
+784.0 by 44.5 um with groups of ten in 2 um gaps).
 
 Magic lands the bulk of every device of an SPDT on that SPDT's p-well net (96 fingers each, named
-xbN_body_in and xbN_body_out after the join), with the body resistor's end. The body nets pick up
-15.5 fF from each COM bus, about 4.1 fF from each arm end and 4.2 fF to VSS (``signoff extract`` of the
-present layout).
+xbN_body_in and xbN_body_out after the join), with the body resistor's end. The taps cost wiring
+capacitance on the RF nodes (``signoff extract``, C-only, groups of ten against groups of five):
+
+.. list-table:: Wiring of b0's input SPDT, fF
+   :header-rows: 1
+
+   * - Node
+     - Groups of ten
+     - Groups of five
+   * - COM node, in total
+     - 112.1
+     - 119.0
+   * - COM node, to VSS
+     - 15.2
+     - 16.0
+   * - arm end, in total
+     - 61.2
+     - 68.5
+   * - arm end, to VSS
+     - 16.7
+     - 16.7
+   * - p-well net from COM
+     - 15.5
+     - 20.9
+   * - p-well net from each arm end
+     - 4.1
+     - 11.1
+   * - p-well net to VSS
+     - 4.2
+     - 7.2
 
 The tapped core that came before tied every tap to the met5 strap. Its taps' via stacks lay beside the
 end COM strips of each group and gave each COM node 11 fF more to VSS (17.3 fF against 6.0 fF), which
@@ -65,19 +95,19 @@ Well feed
 The deep n-well was first tied to the VDD rail by met2 from the n-tap at each end of its ring. The
 p-well couples to it through its junction, so VDD carried RF current. With 1 nH and 0.2 pF on VDD the
 line's RMS error at tt went from 0.50 to 21.5 ps in a review run of the extracted line (not kept).
-Each deep n-well now floats at RF. The two end
-taps of its ring are joined by a met2 well line under the VDD rail, and the line reaches the rail
-through a feed of eight res_high_po segments in series (0.35 by 5.3 um each, 50 kOhm with their heads
-at tt). The segments are drawn as eight resistors in a block above the VDD rail on the side of the
-SPDT that faces its bit's middle, so that the kit's per-instance head and end capacitance are what is
-built. The schematic core holds the same feed (ttd_well_feed), and LVS sees each SPDT's well net.
+Each deep n-well now floats at RF. The two end taps of its ring are joined by a met2 well line under
+the VDD rail, and the line reaches the rail through a feed of eight res_high_po segments in series
+(0.35 by 5.3 um each, 50 kOhm with their heads at tt). The segments are drawn as eight resistors in a
+block above the VDD rail on the side of the SPDT that faces its bit's middle, so that the kit's
+per-instance head and end capacitance are what is built. The schematic core holds the same feed
+(ttd_well_feed), and LVS sees each SPDT's well net.
 
 The ring is tapped at its ends only. Taps along its long sides were not drawn, because the arm bus lies
 over the top side and the COM bus and gate bar over the bottom side. The well's own resistance to the
-taps is about 0.8 kOhm by hand: 18.5 kOhm of deep n-well (2.2 kOhm a square over 67.14 by 8.0 um) and
-20.8 kOhm of the ring's long sides (950 Ohm a square) in parallel, fed evenly along its length and
-tapped at both ends. It is in series with the feed alone, because the p-well's junction and the deep
-n-well's own junction to the substrate lie on the same deep n-well.
+taps is about 0.8 kOhm by hand: about 19 kOhm of deep n-well (2.2 kOhm a square over 69.07 by 8.0 um)
+and about 21 kOhm of the ring's long sides (950 Ohm a square) in parallel, fed evenly along its length
+and tapped at both ends. It is in series with the feed alone, because the p-well's junction and the
+deep n-well's own junction to the substrate lie on the same deep n-well.
 
 Both junctions are models, not drawn devices, and they are handled as follows.
 
@@ -86,18 +116,15 @@ Both junctions are models, not drawn devices, and they are handled as follows.
 
    * - Junction
      - Magic's C-only count
-     - Kit model at the drawn size, 1.8 V reverse, tt
      - In the joined netlist
      - In ttd_spdt_well
    * - p-well to deep n-well (pw2dn)
-     - 45.5 fF, linear
-     - 125.1 fF (194 fF at 0 V)
-     - 125.1 fF, linear
+     - 47.8 fF, linear
+     - 128.7 fF, linear (the kit's diode at the drawn size, 1.8 V reverse, tt)
      - the kit's pw2dn diode
    * - deep n-well to substrate (ps2dn)
-     - 84.4 fF, linear, with the ring and the well line
-     - 110 fF
-     - Magic's 84.4 fF
+     - 85.8 fF, linear, with the ring and the well line
+     - Magic's 85.8 fF
      - the kit's ps2dn diode
 
 The joined netlist cannot hold the kit's diode. signoff checks the core's own extraction against its
@@ -108,19 +135,62 @@ it computes from the drawn p-well (0.2375 fF per um2 and 0.2653 fF per um from t
 ngspice AC run at tt). The value does not follow the supply or the corner, and the junction stays
 linear at large signal.
 
+The ``junction`` bench of the studies configuration checks that stand-in. It runs one SPDT with its
+wells as ttd_spdt_well holds them (the kit's diodes) beside the same SPDT with the p-well junction as
+the 128.7 fF capacitor, each as b4's input SPDT with arm A on, its own driver and its own supply model,
+between 50 Ohm ports. It prints the largest difference between the two in loss and in phase over
+2 to 4 GHz, and at 3 GHz at the p1db bench's levels (-10 to 15 dBm, each level 20 ns, the phasor over
+the last 15 periods).
+
+.. list-table:: Diode against linear junction (``junction``, schematic SPDT, this branch)
+   :header-rows: 1
+
+   * - Corner
+     - Small signal, dB
+     - Small signal, deg
+     - -10 to 15 dBm at 3 GHz, dB
+     - -10 to 15 dBm at 3 GHz, deg
+   * - tt
+     - 0.0075
+     - 0.0024
+     - 0.0073
+     - 0.034
+   * - slow_cold
+     - 0.0083
+     - 0.076
+     - 0.0035
+     - 0.075
+   * - fast_hot
+     - 0.0020
+     - 0.082
+     - 0.176 (at 15 dBm)
+     - 0.333 (at 15 dBm)
+
+At fast_hot the two part from 12 dBm up (0.046 dB at 12 dBm), where the diode starts to conduct, which
+is the junction onset of the note on junction conduction at large input. The bench does resolve the
+value: with Magic's 45 fF in place of the kit's value it gives 0.41 degrees at tt (a throwaway run of
+the same deck, not kept).
+
 Floating the wells moved the core little: code 0 loses 7.62 dB at 4 GHz against 7.60 dB with the deep
 n-well tied to VDD, and core_step_error is 0.268 ps against 0.261 ps (``core`` at tt, joined C-only
-netlist, before the via arrays below).
+netlist, before the via arrays below). The core bench now feeds VDD through the supply model (1 nH and
+0.2 pF), which moves code 0 from 8.167 to 8.169 dB (``core`` at tt, C-only, this branch).
 
 Routes
 ------
 
 Each SPDT's through path first crossed two 1 x 1 um met1 to met4 via stacks and a 1 um met1 COM bus fed
 from one end, about 6.3 Ohm by hand against 3.8 Ohm of switch. The COM bus is now met1 under the COM
-strips with met2, met3 and met4 2.4 um tall over it, a full via array at every level along both series
+strips with met2, met3 and met4 2.4 um tall over it, via arrays at every level along both series
 devices and its pin at the axis. The arm bus is met1 to met3 over the drains with via arrays, and a
 riser of met3 and met4 as wide as the MIM (4 um at most) climbs from its middle to the MIM's top
 plate, its met3 stopping 1.5 um short of the MIM as the tabs do.
+
+The arrays along the buses are drawn in blocks of three cuts, split by 0.06 um (0.1 um for via4) more
+than the cut spacing. Magic merges cuts closer than its CIF closing distance (0.17 um for via1, 0.2 um
+for via2 and via3, 0.8 um for via4) into one contact, and its resistance extraction takes a contact as
+one node. With one array along a whole bus, the upper metals of the bus met the met1 only at the COM pin
+in the rc netlist, and the current ran along the met1 alone. The blocks cost about 5% of the cuts.
 
 .. list-table:: Through path of one SPDT by hand, Ohm (B0_DS with a 4 um riser, B1_DS with a 2.06 um riser)
    :header-rows: 1
@@ -128,39 +198,54 @@ plate, its met3 stopping 1.5 um short of the MIM as the tabs do.
    * - Piece
      - B0_DS
      - B1_DS
-   * - COM strips, met1 0.23 um, and their mcons (9.3 Ohm a cut, 13 a strip)
+   * - COM strips, met1 0.23 um, and their mcons (9.3 Ohm a cut, 13 a strip), 24 strips
      - 0.091
      - 0.091
-   * - COM bus vias, 241 via1 (4.5 Ohm), 384 via2 and 384 via3 (3.41 Ohm) for one side
+   * - COM bus vias, about 238 via1 (4.5 Ohm), 384 via2 and 384 via3 (3.41 Ohm) for one side
      - 0.037
      - 0.037
-   * - COM bus along one side, 25.8 um of met1 to met4 fed at the axis, R / 3
-     - 0.066
-     - 0.066
-   * - arm strips and their mcons
-     - 0.099
-     - 0.099
-   * - arm bus vias, 231 via1 and 123 via2 under the series device
-     - 0.048
-     - 0.048
+   * - COM bus along one side, 27 um of met1 to met4 fed at the axis, R / 3
+     - 0.070
+     - 0.070
+   * - arm strips and their mcons, 24 strips
+     - 0.083
+     - 0.083
+   * - arm bus vias under the series device
+     - 0.050
+     - 0.050
    * - arm bus along the series device, met1 to met3 fed at the riser, R / 3
-     - 0.046
-     - 0.051
+     - 0.048
+     - 0.054
    * - riser, met3 and met4 (0.047 Ohm a square each) and its via3
      - 0.056
      - 0.118
    * - met4 above the riser's met3 and half the MIM's top plate to the pin
      - 0.042
      - 0.058
-   * - total
-     - 0.485
-     - 0.567
+   * - route in all
+     - 0.48
+     - 0.56
+   * - diffusion contacts of the series device, COM and arm sides (below)
+     - 1.28
+     - 1.28
 
-On Magic's rc extraction the same paths come to 0.22 and 0.41 Ohm from pin to pin with each finger
-taken as a short and Magic's pieces at the fingers' contacts shorted (a throwaway nodal solution of
-the rc netlist, not kept), and to 3.39 and 3.57 Ohm with those contact pieces in. The old layout gave
-7.9 Ohm in the same way. The COM pads stay at their sizes, to be matched to (Ron + Rroute) / Z0^2 with
-Rroute of about 0.5 Ohm.
+The COM pads stay at their sizes, to be matched to (Ron + Rroute) / Z0^2.
+
+Diffusion contacts
+------------------
+
+The kit's nfet_01v8 defaults to nrd = nrs = 0.14 / w, which its rsh of 89.1 nf / w + 443.5 (461.3 Ohm for
+5 um fingers) turns into 12.9 Ohm on each side of a 5 um finger, as if every finger had a contact column
+of its own. The drawn strips are shared by two fingers, so every device in ttd_spdt and every joined
+device of the extraction now carries nrd and nrs from its drawn strips: 14 licons a strip at Magic's
+185 Ohm each, in parallel over the strips of that side, and the diffusion between each gate and its
+contact column (120 Ohm a square over 0.145 by 5 um, 3.48 Ohm a finger side). A group of five has 3
+strips a side, 5.10 Ohm a side, so each series switch of eight groups has 0.64 Ohm on its COM side and
+0.64 Ohm on its arm side. The shunt device has 3.74 Ohm on its drains and 3.08 Ohm on its sources.
+
+The drawn contacts took code 0 of the core from 7.63 to 8.21 dB at 4 GHz and core_step_error from 0.25
+to 0.39 ps with groups of ten (``core`` at tt, joined C-only netlist, this branch). With groups of five
+code 0 loses 8.17 dB and core_step_error is 0.43 ps, set by b3, which the bits' re-centring takes up.
 
 Rematch with the deep n-well at VDD
 -----------------------------------
@@ -309,8 +394,9 @@ joined into one device (one-off timing runs, not kept).
 ``make`` therefore builds the core's netlist in two steps. ``signoff extract`` gives Magic's C-only
 extraction, and ``layout/merge_fingers.py`` joins the fingers that share gate, bulk, model, length and the
 unordered pair of drain and source nets, since Magic names either strip of a finger its drain. A joined
-set of 40 fingers is split again into four devices of ten, as the schematic holds each series switch,
-because the kit's body network is per instance. Every net stays as extracted.
+set of 40 fingers is split again into eight devices of five, as the schematic holds each series switch,
+because the kit's body network is per instance. Each joined device gets nrd and nrs from its drawn
+strips (see the diffusion contacts above). Every net stays as extracted.
 
 The same script takes Magic's met4 over met3 count under each MIM plate off the wiring capacitor between
 the MIM's two nets. Magic adds its default met4 to met3 overlap (0.08403 fF per um2) under the met4 top
@@ -381,24 +467,68 @@ strips, 3.2 fF to the series gate and 0.6 fF to the shunt gate.
      - 78.3
 
 The table above is from the first extraction with the met1 ground. On the present core, with the via
-arrays, each COM node carries 112.1 fF in total and 15.2 fF of it to VSS, each arm end 61.2 fF and
-16.7 fF, and the middle nodes lose the overlap count (B3_DM 2.68 fF to VSS once it is taken off).
+arrays and the taps every five fingers, each COM node carries 119.0 fF in total and 16.0 fF of it to
+VSS, each arm end 68.5 fF and 16.7 fF, and the middle nodes lose the overlap count (B3_DM 2.68 fF to
+VSS once it is taken off, before the taps).
 
 Resistance extraction
 ---------------------
 
-Magic's "rc" extraction of the present core is simulated in the core's own configuration,
-signoff/khudel_core_rc.toml, with the core bench. Its netlist keeps every finger and 10,496 wire
-resistors. It also keeps Magic's met4 over met3 count under the MIMs, which can't be taken off there,
-because each finger and plate lands on its own piece of a net, so the bench's steps are printed and not
-judged on it. Its one row is code 0's loss at 4 GHz at tt.
+``make`` builds the core's rc netlist in two steps, as it does the C-only one. ``signoff extract`` with
+layout/extract_rc.toml gives Magic's rc extraction, and layout/rc_contacts.py counts the fingers'
+contacts once and as drawn (below). The core's own configuration, signoff/khudel_core_rc.toml,
+simulates that netlist with the core bench, and signoff accepts it as the core's own extraction (it
+matches the schematic and holds Magic's capacitance). The netlist keeps every finger and Magic's met4
+over met3 count under the MIMs, which can't be taken off there, because each finger and plate lands on
+its own piece of a net, so the bench's steps are printed and not judged on it. Its one row is code 0's
+loss at 4 GHz at tt.
+
+What Magic's netlist counts twice or not as drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We read the resistor trees of Magic's rc extraction (its flat.res.ext and the netlist before signoff's
+node reduction) and solved the pin-to-pin resistance of each switch with its fingers shorted (a
+throwaway nodal solution, not kept). A strip shared by two fingers comes out right: 3.48 Ohm of
+diffusion from each finger to the strip's contact node and 15.8 Ohm from there to the bus, against
+15.3 Ohm drawn (14 licons at 185 Ohm, 13 mcons at 9.3 Ohm and about 1.4 Ohm of met1). The 162 Ohm
+resistors that hang on each finger terminal in the simulated netlist are signoff's node reduction of
+that star, not a count of one contact. Three things are not right, and each is mended.
+
+- The kit's model holds the contacts again. Every finger keeps the kit's default nrd = nrs = 0.14 / w
+  (12.9 Ohm a side) on top of Magic's strips. rc_contacts.py sets nrd = nrs = 0 on every finger. On the
+  first drawn floated core this took code 0 from 11.18 to 10.71 dB (``core`` at tt, throwaway netlist).
+- A strip at the end of a group serves one finger, and Magic joins that finger to the strip's
+  diffusion at one point and runs its current along the diffusion (140.7 Ohm a licon pitch) from licon
+  to licon, about 93 Ohm in all, although the channel feeds the strip along its whole width.
+  rc_contacts.py scales every resistor on such a terminal so that the terminal sees the drawn
+  18.8 Ohm (the shared strip's pieces for one finger). It finds the 288 end strips by the resistance
+  that their terminals see (89.9 to 93.1 Ohm, against about 6 Ohm on a shared strip) and fails unless
+  it finds two for every group. With groups of ten this was worth 0.09 dB.
+- A long via array is one contact to Magic, so each bus conducted in its met1 alone. The arrays are
+  now drawn in blocks (see the routes above). With groups of ten this took b0's input switch from
+  3.39 to 2.21 Ohm pin to pin and code 0 from 10.71 to 9.89 dB (``core`` at tt, nrd = nrs = 0).
+
+On the present core b0's input switch is 2.36 Ohm pin to pin in Magic's netlist and 1.84 Ohm with the
+end strips as drawn (b1's 2.47 and 1.95 Ohm), against 1.76 Ohm by hand (0.48 Ohm of route and 1.28 Ohm
+of contacts).
+
+The row
+~~~~~~~
+
+The row's limit comes from the budgets alone: the C-only loss of the same layout with its drawn
+contacts (8.17 dB, ``core`` at tt, joined C-only netlist, this branch) with 0.7 dB for 1 Ohm of route in
+each of the eight SPDTs and 0.3 dB for the p-well body and ground pieces, 9.17 dB. The bits will be
+re-centred on this core, and the C-only figure in the limit follows them. The present core loses
+9.80 dB, so the row is pending. The planted slip, b0's input COM bus in met1 alone with one via at each
+level under the pin, takes code 0 to 10.82 dB (``core`` at tt on the rc netlist of the patched copy),
+1.01 dB more than the clean core, so the row will catch it once the clean core passes.
+
+Pieces
+~~~~~~
 
 We bounded each kind of piece by shorting it in the rc netlist and running the same deck again (a
-throwaway script, not kept). A route piece belongs to an RF net (a COM, arm or middle node), a body
-piece to a p-well net and a ground piece to VSS. Magic's pieces at the fingers' diffusion contacts
-(the resistors that reach a source or drain terminal) are counted apart, because the kit's nfet model
-already holds that resistance: it gives each side of a 5 um finger rsh x nrd = 12.9 Ohm, close to the
-13.2 Ohm of its 14 licons at 185 Ohm each, and Magic adds its own 17 Ohm a strip on top.
+throwaway script, not kept). A route piece belongs to an RF net (a COM, arm or middle node, with its
+strips), a body piece to a p-well net and a ground piece to VSS.
 
 .. list-table:: Code 0 at 4 GHz and the fine steps through the rc netlist (``core`` at tt, this branch)
    :header-rows: 1
@@ -410,84 +540,90 @@ already holds that resistance: it gives each side of a 5 um finger rsh x nrd = 1
      - b2, ps
      - b3, ps
    * - none
-     - 11.18
-     - 0.18
-     - 0.32
-     - 0.77
-     - 1.92
-   * - diffusion contacts (COM, arm and shunt sources)
-     - 8.63
+     - 9.80
      - 0.17
-     - 0.15
-     - 0.42
-     - 0.86
-   * - route
-     - 8.76
-     - 0.17
-     - 0.28
-     - 0.83
-     - 1.61
-   * - route and ground
-     - 8.43
-     - 0.17
-     - 0.14
-     - 0.45
-     - 0.83
-   * - route and body
-     - 7.94
+     - 0.33
+     - 0.69
+     - 1.74
+   * - body
+     - 8.87
      - 0.20
-     - 0.32
+     - 0.31
      - 0.62
-     - 1.54
-   * - route, body and ground
-     - 7.54
-     - 0.21
-     - 0.23
-     - 0.24
-     - 0.83
-   * - diffusion contacts and body
-     - 7.76
-     - 0.21
-     - 0.24
+     - 1.61
+   * - ground
+     - 9.54
+     - 0.18
      - 0.22
-     - 0.86
+     - 0.29
+     - 1.01
+   * - body and ground
+     - 8.60
+     - 0.24
+     - 0.30
+     - 0.34
+     - 1.03
+   * - route
+     - 8.39
+     - 0.18
+     - 0.27
+     - 0.61
+     - 1.47
+   * - route, body and ground
+     - 7.17
+     - 0.24
+     - 0.24
+     - 0.25
+     - 0.85
 
-The C-only joined netlist of the same layout gives 7.63 dB and steps of 0.15, 0.11, 0.19 and 0.25 ps
-(``core`` at tt). With every piece shorted the rc netlist loses 0.08 dB less, which is the finger join,
-and its b3 sits 0.58 ps further out, which is mostly the MIM overlap count. From the table:
+With the routes shorted, the body and ground pieces take 1.21 dB of code 0 and move b2 by 0.36 ps and
+b3 by 0.62 ps, against the budget's 0.3 dB and 0.1 ps. The routes with their strips take 1.41 dB. The
+drawn contacts alone take 1.05 dB of the C-only core (8.17 dB against 7.12 dB with nrd = nrs = 0), so
+the routes' metal takes about 0.36 dB, within the 0.7 dB that 1 Ohm for each SPDT allows.
 
-- The diffusion contacts take 2.54 dB: 2.24 dB at the series devices and 0.30 dB at the shunt sources.
-  The shunt sources' share also moves b1 to b3 by up to 0.8 ps, through the off arm's ground. These
-  pieces repeat the kit's own resistance and are not a property of the routes.
-- The routes' metal takes 0.18 dB (route pieces with the contacts shorted against the contacts alone),
-  within the 0.7 dB that 1 Ohm for each of the eight SPDTs allows.
-- The ground's metal, without the shunt contacts, takes 0.03 dB and moves no step by more than 0.02 ps.
-- The p-well body pieces take 0.82 dB and move b2 by about 0.2 ps, against the 0.3 dB and 0.1 ps that
-  the budget gives the body and ground pieces together.
+.. list-table:: Body and ground pieces before and after the taps (``core`` at tt, rc netlist with nrd = nrs = 0 and the via arrays in blocks)
+   :header-rows: 1
 
-The body pieces are physical. Magic gives the p-well 4.4 kOhm a square, and each finger's bulk reaches
-its SPDT's body node through 0.9 to 3.5 kOhm of pieces, the first 334 Ohm of them in a piece of each
-finger's own.
-A sheet estimate of the p-well between a ten-finger group and its two side taps, fed evenly, is about
-350 Ohm. Put in series with the bulk of every device of the joined C-only netlist, 350 Ohm raises code 0
-from 7.63 to 8.63 dB and 1 kOhm to 8.77 dB, while 30 and 100 Ohm give 7.74 and 7.99 dB (``core`` at tt,
-throwaway netlists, not kept). The kit's body network of 50 Ohm resistors per instance stands only for
-the well under each device, so the C-only netlist leaves about 1 dB of body loss out of code 0.
+   * - Layout
+     - Body, dB
+     - Body and ground, dB
+     - The same with the routes shorted, dB
+   * - Groups of ten, 2 um tap gaps, shunt tapped on one side
+     - 0.79
+     - 1.05
+     - 1.11
+   * - Groups of five, 0.95 um tap gaps, shunt tapped on both sides
+     - 0.94
+     - 1.21
+     - 1.21
 
-Nearer taps do not draw Magic's count down enough. Shorting the pieces of 400 Ohm and more, which
-nearer taps would shorten, takes 0.11 dB off, and shorting the smaller ones (each finger's own piece)
-alone adds 0.13 dB, so the loss comes with the well as a whole. Bringing each device's body within
-about 80 Ohm of a tap (the resistance at which the C-only core loses 0.3 dB more) needs taps every
-two or three fingers, which was not tried.
+The nearer taps did not draw the body pieces down. An AC run at 4 GHz on code 0 (throwaway, not kept)
+puts 9.5% of the available power into the body pieces, 4.7% around the series devices and 4.3% around
+the shunt devices, almost all of it in the pieces between a finger and its tap. Magic's p-well is
+4.4 kOhm a square: 334 Ohm from finger to finger and 751 Ohm from the nearest finger to a tap across a
+0.95 um gap. Magic also joins the well to a tap at one point and spreads it over the tap's licons
+(585 Ohm each on p-diffusion) through the tap's diffusion, several times the 42 Ohm of its 14 licons
+by count.
 
-The row's limit is the C-only loss (7.63 dB) with the two budgets (0.7 dB of route and 0.3 dB of body and
-ground) and the contacts' 2.54 dB, 11.17 dB in all. The present core gives 11.18 dB, so the row is
-pending: the route's spare 0.5 dB does not quite cover the body's excess. The planted slip, b0's input
-COM bus in met1 alone with one via at each level under the pin, adds 11.4 Ohm to that SPDT's through
-path and takes code 0 to 12.08 dB (``core`` at tt on the rc extraction of the patched copy).
+The p-well is the larger part, and it is physical. Put in series with the bulk of every device of the
+joined C-only netlist, a sheet estimate of each group between its two taps (fed evenly) raises code 0
+by 0.95 dB for groups of ten (796 Ohm a group, 1926 Ohm for the one-sided shunt) and by 0.85 dB for
+groups of five (380 Ohm a group, 464 Ohm for the shunt). To stay within 0.3 dB each group of five
+needs about 100 Ohm (0.28 dB), which takes a tap beside about every finger (``core`` at tt, throwaway
+netlists, not kept). The loss lies near the top of its curve against the body resistance, which falls
+again once the devices' bodies are held apart.
 
-Before the via arrays the rc netlist lost 13.97 dB at 4 GHz against 7.62 dB C-only, and 8.81 dB with
-every route piece shorted (``core`` at tt, this branch with the well feed alone).
+Splitting each SPDT's p-well in four, one well for each series device and each shunt device, each
+floated through its own 20 kOhm and each with its share of the junction to the deep n-well, takes
+code 0 to 8.06 dB with the same group resistances, below the 8.17 dB of the C-only netlist (the same
+throwaway netlists). That is a change of the plan's single well for each SPDT and is not drawn.
+
+The ground pieces take 0.27 dB and move b3 by 0.73 ps. Magic makes the VSS port at one of the eight VSS
+labels, the first SPDT's, so in the rc netlist the return current of every far MIM and shunt runs
+along the met5 strap to that pin (0.029 Ohm a square, about 2 Ohm end to end). The level above joins
+all eight pins. Tying the nodes nearest the other seven pins to the port in Magic's netlist before
+signoff's reduction took 0.14 dB and 0.40 ps on b3 off the same run (throwaway, not kept). Listing
+VSS as joined in the rc configuration did not change the port.
 
 b3 flatness on the merged line
 ------------------------------
