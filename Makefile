@@ -14,10 +14,11 @@ CTRL_SPICE := $(BUILD)/synth/ttd_ctrl.spice
 STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
+CORE_RC    := $(BUILD)/layout/ttd_fine_core.rc.spice
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
-all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX)
+all: $(BUILD)/ttd_ctrl.vvp $(CTRL_SPICE) $(CORE_GDS) $(CORE_PEX) $(CORE_RC)
 
 # PYTHON PACKAGES
 setup: $(BUILD)/setup.stamp
@@ -74,6 +75,11 @@ $(CORE_GDS): layout/ttd_fine_core.py
 $(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py layout/extract.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
 	$(SIGNOFF) extract layout/extract.toml ttd_fine_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ttd_fine_core.spice $@
+
+# Magic's rc extraction with the fingers' contacts counted once and as drawn, for the core's rc row
+$(CORE_RC): $(CORE_GDS) layout/rc_contacts.py layout/merge_fingers.py layout/extract_rc.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
+	$(SIGNOFF) extract layout/extract_rc.toml ttd_fine_core --to $(BUILD)/extracted_rc
+	$(PYTHON) layout/rc_contacts.py $(BUILD)/extracted_rc/ttd_fine_core.spice $@
 
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py $< doc/ttd_fine_core.png
@@ -175,14 +181,16 @@ crossings: setup all
 SIGNOFF_VALUES = $(BUILD)/signoff/$(notdir $(CONFIG:.toml=))/spec
 
 # STUDIES
-# The benches behind the figures of the MIM corner analysis, zero-bias, switch body and supply notes,
-# outside CI. Every run keeps its own folder under build/studies, and its figures go to build/studies/summary.md.
+# The benches behind the figures of the MIM corner analysis, zero-bias, switch body, supply and core
+# extraction notes, outside CI. Every run keeps its own folder under build/studies, and its figures go
+# to build/studies/summary.md.
 STUDIES_CONFIG  := signoff/studies/khudel_studies.toml
 STUDIES_RUNS    := ladders:tt ladders:slow_cold ladders:fast_hot ladders_split:tt \
                    spdt_cap:tt spdt_cap:slow_cold spdt_cap:fast_hot \
                    zero_bias:tt zero_bias:slow_cold zero_bias:fast_hot zero_bias:tt:schematic \
                    body:tt \
-                   supply_sweep:tt supply_sweep:slow_cold supply_sweep:fast_hot
+                   supply_sweep:tt supply_sweep:slow_cold supply_sweep:fast_hot \
+                   junction:tt junction:slow_cold junction:fast_hot
 STUDIES_SUMMARY := $(BUILD)/studies/summary.md
 
 .PHONY: studies

@@ -10,7 +10,7 @@ import merge_fingers  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 FEED = "sky130_fd_pr__res_high_po_0p35"
-MAGIC_WELL = 0.120e-15 * 370.9  # Magic's count for the drawn p-well
+MAGIC_WELL = 0.120e-15 * 382.0  # Magic's count for the drawn p-well
 
 
 def finger(name, drain, source, ad, as_, body="xb0_body_in"):
@@ -25,7 +25,7 @@ def spdt_wells(wells=8, segments=8, magic=MAGIC_WELL, skip_capacitor=None):
         bit, side = divmod(index, 2)
         body = f"xb{bit}_body_{('in', 'out')[side]}"
         well = f"well_{index}_dw"
-        lines.append(finger(f"X{index}f", "IN", "OUT", 1.45, 1.74, body))
+        lines.append(finger(f"X{index}f", "IN", "OUT", 1.45, 1.45, body))
         nodes = ["VDD"] + [f"net_{index}_{segment}" for segment in range(1, segments)] + [well]
         for segment in range(segments):
             lines.append(f"X{index}r{segment} {nodes[segment]} {nodes[segment + 1]} VSS {FEED} l=5.3")
@@ -43,32 +43,58 @@ def merged(lines):
 
 
 class JoinTest(unittest.TestCase):
-    def test_forty_fingers_become_four_devices(self):
+    def test_forty_fingers_become_eight_devices(self):
         lines = [finger(f"X{index}", "A", "COM", 1.45, 1.74) for index in range(40)]
         out, devices, fingers = merge_fingers.join(lines)
-        self.assertEqual((devices, fingers), (4, 40))
+        self.assertEqual((devices, fingers), (8, 40))
         joined = out[0].splitlines()
-        self.assertEqual(len(joined), 4)
+        self.assertEqual(len(joined), 8)
         for line in joined:
             params = merge_fingers.parameters(line.split(maxsplit=6)[6])
-            self.assertEqual(params["nf"], "10")
-            self.assertAlmostEqual(float(params["w"]), 50)
-            self.assertAlmostEqual(float(params["ad"]), 14.5)
-            self.assertAlmostEqual(float(params["as"]), 17.4)
+            self.assertEqual(params["nf"], "5")
+            self.assertAlmostEqual(float(params["w"]), 25)
+            self.assertAlmostEqual(float(params["ad"]), 7.25)
+            self.assertAlmostEqual(float(params["as"]), 8.7)
 
     def test_flipped_finger_keeps_its_drain_side(self):
-        lines = [finger("X0", "A", "COM", 1.0, 3.0), finger("X1", "COM", "A", 3.0, 1.0),
-                 finger("X2", "COM", "A", 2.0, 5.0)]
+        lines = [finger("X0", "A", "COM", 0.725, 1.45), finger("X1", "COM", "A", 2.175, 0.725),
+                 finger("X2", "COM", "A", 0.725, 1.45)]
         out, devices, _ = merge_fingers.join(lines)
         self.assertEqual(devices, 1)
         params = merge_fingers.parameters(out[0].split(maxsplit=6)[6])
-        self.assertAlmostEqual(float(params["ad"]), 1.0 + 1.0 + 5.0)
-        self.assertAlmostEqual(float(params["as"]), 3.0 + 3.0 + 2.0)
+        self.assertAlmostEqual(float(params["ad"]), 0.725 + 0.725 + 1.45)
+        self.assertAlmostEqual(float(params["as"]), 1.45 + 2.175 + 0.725)
         self.assertEqual(params["nf"], "3")
 
     def test_device_with_nf_fails(self):
         with self.assertRaisesRegex(ValueError, "unexpected device line"):
             merge_fingers.join([finger("X0", "A", "COM", 1, 1) + " nf=2"])
+
+
+class ContactTest(unittest.TestCase):
+    def test_group_of_ten(self):
+        # 5 arm strips and 6 COM strips of 14 licons, 10 fingers of 5 um
+        nrd, nrs = merge_fingers.contacts({"w": 50, "ad": 7.25, "as": 8.7}, 10)
+        self.assertAlmostEqual(nrd * 461.32, 185 / 70 + 3.48 / 10, places=3)
+        self.assertAlmostEqual(nrs * 461.32, 185 / 84 + 3.48 / 10, places=3)
+
+    def test_sides_follow_their_areas(self):
+        nrd, nrs = merge_fingers.contacts({"w": 40, "ad": 7.25, "as": 5.8}, 8)
+        swapped = merge_fingers.contacts({"w": 40, "ad": 5.8, "as": 7.25}, 8)
+        self.assertLess(nrd, nrs)
+        self.assertEqual((nrd, nrs), tuple(reversed(swapped)))
+
+    def test_joined_device_carries_them(self):
+        # a group of five: 3 strips a side, as the schematic's series instances
+        lines = [finger(f"X{index}", "A", "COM", 0.87, 0.87) for index in range(5)]
+        out, _, _ = merge_fingers.join(lines)
+        params = merge_fingers.parameters(out[0].split(maxsplit=6)[6])
+        self.assertAlmostEqual(float(params["nrd"]), 0.01106, places=5)
+        self.assertAlmostEqual(float(params["nrs"]), 0.01106, places=5)
+
+    def test_part_strip_fails(self):
+        with self.assertRaisesRegex(ValueError, "not whole"):
+            merge_fingers.contacts({"w": 50, "ad": 7.0, "as": 8.7}, 10)
 
 
 class MimOverlapTest(unittest.TestCase):
@@ -96,8 +122,8 @@ class WellTest(unittest.TestCase):
         junctions = [line.split() for line in out if line.startswith("Cw") and "a " in line[:6]]
         self.assertEqual(len(junctions), 8)
         for fields in junctions:
-            self.assertAlmostEqual(float(fields[3]), 125.1e-15, delta=0.1e-15)
-        self.assertIn("Cw3a xb1_body_out b1_well_out 1.25098e-13", out)
+            self.assertAlmostEqual(float(fields[3]), 128.7e-15, delta=0.1e-15)
+        self.assertIn("Cw3a xb1_body_out b1_well_out 1.28742e-13", out)
 
         # the deep n-well keeps its capacitance to VSS, and only the segment that reaches it moves
         self.assertIn("Cw3b VSS b1_well_out 8.4e-14", out)
