@@ -62,12 +62,7 @@ xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
 xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
 
 * ESTIMATED WIRE LOADS
-cw_com_in com_in VSS 10f
-cw_com_out com_out VSS 10f
-cw_ds ds VSS 10f
-cw_de de VSS 10f
-cw_rs rs VSS 10f
-cw_re re VSS 10f
+* The SPDT nodes carry the drawn SPDT's own wiring (ttd_spdt_well); these are the coil landings.
 cw_m1 m1 VSS 5f
 cw_m2 m2 VSS 5f
 cw_m3 m3 VSS 5f
@@ -151,12 +146,7 @@ xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
 xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
 
 * ESTIMATED WIRE LOADS
-cw_com_in com_in VSS 10f
-cw_com_out com_out VSS 10f
-cw_ds ds VSS 10f
-cw_de de VSS 10f
-cw_rs rs VSS 10f
-cw_re re VSS 10f
+* The SPDT nodes carry the drawn SPDT's own wiring (ttd_spdt_well); these are the coil landings.
 cw_m1 m1 VSS 5f
 cw_m2 m2 VSS 5f
 cw_m3 m3 VSS 5f

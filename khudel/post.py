@@ -99,7 +99,7 @@ def load_transient(path, names):
 
 
 # forward currents of b4's input SPDT junctions, as the p1db bench writes them
-SWITCH_DEVICES = tuple(f"series_{arm}{group}" for arm in "ab" for group in range(1, 5)) + ("shunt_a", "shunt_b")
+SWITCH_DEVICES = tuple(f"series_{arm}{group}" for arm in "ab" for group in range(1, 9)) + ("shunt_a", "shunt_b")
 JUNCTIONS = tuple(f"{device}_{side}" for device in SWITCH_DEVICES for side in ("drain", "source")) + ("well",)
 
 
