@@ -6,8 +6,8 @@
 * VDD: -44.1, -35.0 and -33.6 dB at tt, slow_cold and fast_hot, step within 0.14 ps at tt (bits,
 * extracted); 0.13 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=600
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=600
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=600
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=600
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
 xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
@@ -18,8 +18,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
 * two pi-sections per arm, matched to -43.8, -30.3 and -31.4 dB at tt, slow_cold and fast_hot, step
 * within 0.11 ps at tt (bits, extracted); 0.11 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=554
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=554
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=554
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=554
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.69 l=11.69
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
@@ -33,8 +33,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 * set short so that the line's b2 sits centred between the cap corners, 0.945 and 0.948 ps at
 * slow_cold and fast_hot and 0.231 ps at tt (mismatch, extracted core)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=537
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=537
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=537
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=537
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=13.33 l=13.33
 xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
@@ -49,8 +49,8 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
 * and -28.7 dB at tt, slow_cold and fast_hot, step -0.08 to +0.23 ps at tt (bits, extracted), 0.26 ps
 * in the fine chain (core, tt). The reference mid node needs no MIM of its own
 .subckt ttd_fine_b3 IN OUT DS DM DN DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in VSS ttd_spdt rpad=543
-xsw_out OUT DE RE SEL SEL_B body_out VSS ttd_spdt rpad=543
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=543
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=543
 xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
 xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94
 xcdn DN VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94

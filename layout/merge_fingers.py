@@ -18,13 +18,15 @@ Magic counts met4 over met3 under each MIM plate as wiring (0.08403 fF per um2, 
 met3 overlap), although the capm plate between them carries the top-plate net and the cap_mim_m3_1
 model already holds that area. That count is taken off the wiring capacitor between the MIM's two nets.
 
-Each SPDT's isolated p-well (the bulk of its devices) sits on a deep n-well that reaches VDD through a
-chain of res_high_po. Magic counts the junction between them as a linear 120 aF per um2 of p-well.
-The kit's pw2dn junction at the drawn size is about three times that, so the count is replaced by the
-kit's small-signal value at 1.8 V of reverse bias. It stays a linear capacitor, because the core's
+Each switch of an SPDT has an isolated p-well of its own (its bulk), and the four wells share a deep
+n-well that reaches VDD through a chain of res_high_po. Magic counts the junction between a p-well
+and the deep n-well as a linear 120 aF per um2 of p-well. The kit's pw2dn junction at the drawn size
+is two to three times that, so that count is replaced by the kit's small-signal value at 1.8 V of
+reverse bias for that well's area and perimeter. It stays a linear capacitor, because the core's
 extraction must match its schematic device for device and no drawn device stands for the junction.
 The deep n-well's own junction to the substrate stays as Magic counts it. The well's resistance to
-the ring's end taps is put in series with the feed, since both junctions lie on the same deep n-well.
+the ring's end taps is put in series with the feed, since every junction lies on the same deep
+n-well.
 """
 import re
 import sys
@@ -34,7 +36,7 @@ DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*)
 MIM = re.compile(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 (.*)$")
 RESISTOR = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_high_po\S*) (.*)$")
 WIRE = re.compile(r"^(C\S+) (\S+) (\S+) (\S+)$")
-BODY = re.compile(r"^xb(\d)_body_(in|out)$")
+BODY = re.compile(r"^xb(\d)_body_(in|out)_(sa|sb|ha|hb)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 GROUP = 5
 MIM_OVERLAP = 0.08403e-15  # F per um2 of MIM plate
@@ -46,14 +48,23 @@ LICON_PITCH = 0.34
 DIFFUSION_OHMS = 120.0 * 0.145  # Ohm um, gate edge to the contact column
 
 # WELLS
-WELLS = 8  # one isolated p-well and deep n-well an SPDT
+WELLS = 8  # one deep n-well an SPDT
 FEED_SEGMENTS = 8
 LONGEST_SEGMENT = 40.0  # um; a longer res_high_po is lumped too coarsely by the kit's model
-PWELL_AREA = 382.0  # um2, the p-well inside each n-well ring (65.87 x 5.8 um)
-PWELL_PERIMETER = 143.3  # um
+# p-well of each switch inside the n-well ring and its walls, area in um2 and perimeter in um
+PWELL = {"s": (137.46, 59.0), "h": (29.232, 21.68)}  # series 23.7 x 5.8 um, shunt 5.04 x 5.8 um
 MAGIC_PWELL = 0.120e-15  # F per um2, Magic's p-well over deep n-well
-PWELL_JUNCTION = 0.2375e-15 * PWELL_AREA + 0.2653e-15 * PWELL_PERIMETER  # kit pw2dn at 1.8 V reverse, tt
-WELL_OHMS = 800  # deep n-well and ring from the junction to the two end taps, hand count
+# Magic adds the fringe of the body taps' metal onto the n-well walls and ring to the same capacitor
+# (0.3 fF a series well, 1.0 fF a shunt well); it is kept, and a larger rest means a well of another size
+MAX_WIRING = 1.5e-15
+PWELL_AREA = 0.2375e-15  # F per um2, kit pw2dn at 1.8 V reverse, tt
+PWELL_PERIMETER = 0.2653e-15  # F per um
+WELL_OHMS = 800  # deep n-well and ring from the junctions to the two end taps, hand count
+
+
+def junction(kind):
+    area, perimeter = PWELL[kind]
+    return PWELL_AREA * area + PWELL_PERIMETER * perimeter
 
 
 def parameters(text):
@@ -183,8 +194,8 @@ def well_feeds(lines, supply="VDD"):
 
 
 def with_well_junctions(lines, bodies):
-    """Names each SPDT's deep n-well after its p-well, puts the kit's pw2dn value between them and the
-    well's own resistance in series with its feed."""
+    """Names each SPDT's deep n-well after its p-wells, puts the kit's pw2dn value between each p-well
+    and it, and the well's own resistance in series with its feed."""
     feeds = well_feeds(lines)
     junctions = {}
     for index, line in enumerate(lines):
@@ -194,33 +205,49 @@ def with_well_junctions(lines, bodies):
         nets = match.group(2, 3)
         for body, well in (nets, nets[::-1]):
             if body in bodies and well in feeds:
-                if well in junctions:
-                    raise ValueError(f"two capacitors between {well} and p-wells")
-                junctions[well] = (index, body, float(match.group(4)))
-    if len(feeds) != WELLS or len(junctions) != WELLS:
-        raise ValueError(f"{len(feeds)} well feeds and {len(junctions)} p-well junctions found, "
-                         f"{WELLS} of each expected")
+                if body in junctions:
+                    raise ValueError(f"two capacitors between {body} and deep n-wells")
+                junctions[body] = (index, well, float(match.group(4)))
+    wells = defaultdict(list)
+    for body, (_, well, _) in junctions.items():
+        wells[well].append(body)
+    if len(feeds) != WELLS or len(wells) != WELLS or len(junctions) != 4 * WELLS:
+        raise ValueError(f"{len(feeds)} well feeds and {len(junctions)} p-well junctions on {len(wells)} deep "
+                         f"n-wells found, {WELLS} feeds and four p-wells on each of {WELLS} deep n-wells expected")
 
-    names = {}
-    for well, (index, body, farads) in junctions.items():
-        match = BODY.match(body)
-        if not match:
-            raise ValueError(f"p-well net {body} is not named xbN_body_in or xbN_body_out")
-        if abs(farads / (MAGIC_PWELL * PWELL_AREA) - 1) > 0.05:
-            raise ValueError(f"{body}: {farads * 1e15:.4g} fF to its deep n-well is not Magic's count for "
-                             f"{PWELL_AREA} um2 of p-well, so the drawn well changed size")
-        names[well] = f"b{match.group(1)}_well_{match.group(2)}"
+    names, values = {}, {}
+    for well, members in wells.items():
+        matches = [BODY.match(body) for body in members]
+        if not all(matches):
+            raise ValueError(f"p-well nets {sorted(members)} are not all named xbN_body_in_KIND or "
+                             f"xbN_body_out_KIND")
+        spdts = {match.group(1, 2) for match in matches}
+        kinds = sorted(match.group(3) for match in matches)
+        if len(spdts) != 1 or kinds != ["ha", "hb", "sa", "sb"]:
+            raise ValueError(f"the p-wells {sorted(members)} on one deep n-well are not the four of one SPDT")
+        bit, side = spdts.pop()
+        names[well] = f"b{bit}_well_{side}"
+        for body, match in zip(members, matches):
+            kind = match.group(3)[0]
+            wiring = junctions[body][2] - MAGIC_PWELL * PWELL[kind][0]
+            if not -0.02 * MAGIC_PWELL * PWELL[kind][0] <= wiring <= MAX_WIRING:
+                raise ValueError(f"{body}: {junctions[body][2] * 1e15:.4g} fF to its deep n-well is not Magic's "
+                                 f"count for {PWELL[kind][0]} um2 of p-well with its wiring, so the drawn well "
+                                 f"changed size")
+            values[junctions[body][0]] = (body, junction(kind) + wiring)
 
     out = []
     for index, line in enumerate(lines):
         fields = line.split()
-        for well, (capacitor, body, _) in junctions.items():
-            if index == capacitor:
-                fields = [fields[0], body, well, f"{PWELL_JUNCTION:.6g}"]
-            elif index == feeds[well]:
+        if index in values:
+            body, farads = values[index]
+            well = junctions[body][1]
+            fields = [fields[0], body, well, f"{farads:.6g}"]
+        for well, feed in feeds.items():
+            if index == feed:
                 fields = [f"{names[well]}_taps" if field == well else field for field in fields]
                 out.append(f"Rwell_{names[well]} {names[well]} {names[well]}_taps {WELL_OHMS}")
-        if any(field in names for field in fields) or index in feeds.values():
+        if any(field in names for field in fields) or index in feeds.values() or index in values:
             line = " ".join(names.get(field, field) for field in fields)
         out.append(line)
     return out
@@ -242,9 +269,10 @@ def main(source, target):
     header = [
         f"* generated by layout/merge_fingers.py from {source}: {fingers} extracted fingers joined "
         f"into {devices} devices, {removed * 1e15:.4g} fF of met4 over met3 under the MIMs taken off",
-        f"* each p-well to deep n-well capacitor is the kit's pw2dn at 1.8 V reverse for {PWELL_AREA} um2 and "
-        f"{PWELL_PERIMETER} um ({PWELL_JUNCTION * 1e15:.4g} fF, in place of Magic's linear count), and each "
-        f"deep n-well reaches its feed through {WELL_OHMS} Ohm, an estimate of its own resistance",
+        f"* each p-well to deep n-well capacitor is the kit's pw2dn at 1.8 V reverse for its well "
+        f"({junction('s') * 1e15:.4g} fF a series well, {junction('h') * 1e15:.4g} fF a shunt well, in place "
+        f"of Magic's linear count), and each deep n-well reaches its feed through {WELL_OHMS} Ohm, an "
+        f"estimate of its own resistance",
         f"* nrd and nrs from each device's drawn strips at {LICON_OHMS:g} Ohm a licon, with the diffusion "
         f"between gate and contacts",
     ]

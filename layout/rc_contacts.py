@@ -26,7 +26,9 @@ MCON_OHMS = 9.3
 MCONS = 13  # a strip's mcon column
 STRIP_METAL = 1.4  # Ohm, the 0.23 um met1 strip from its contacts to the bus, by hand
 SHARED = 20.0  # Ohm; a terminal on a shared strip sees about 6 Ohm in Magic's netlist
-END = (60.0, 150.0)  # Ohm, a terminal on an end strip, about 93 Ohm
+# Ohm, a terminal on an end strip: about 93 Ohm, or about 50 Ohm where signoff's node reduction keeps
+# a node of the strip beside it
+END = (40.0, 150.0)
 LINK = 10e3  # Ohm, least resistor between two end strips
 END_OHMS = DIFFUSION_OHMS / WIDTH + LICON_OHMS / int((WIDTH - 0.12 + 0.17) / LICON_PITCH) \
     + MCON_OHMS / MCONS + STRIP_METAL

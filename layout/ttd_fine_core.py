@@ -34,18 +34,33 @@ GROUP_FINGERS = 5
 SHUNT_FINGERS = 8
 TAP = 0.41  # p-tap width, one licon column
 TAP_SPACE = 0.27  # tap to diffusion (difftap.3)
-GROUP_GAP = TAP + 2 * TAP_SPACE  # body tap between finger groups
+# A floated well that no other switch shares needs few taps: one in the middle gap of the series device
+# keeps every n-diffusion within 15 um of a p-tap (LU.2.1), and the other gaps are bare diffusion spacing.
+GROUP_GAP = TAP_SPACE
+TAP_GAP = TAP + 2 * TAP_SPACE
+TAPPED_GAPS = (SERIES_GROUPS // 2 - 1,)
+FAR_TAP = False  # a tap beyond the shunt device
+
+# WELL WALLS
+# Each switch has a p-well of its own, split from its neighbours by n-well walls over the SPDT's deep
+# n-well. A wall keeps 0.34 um from n-diffusion (difftap.9) and 0.13 um from a p-tap (difftap.11),
+# with a little added as to the ring.
+WALL = 0.84  # nwell.1
+WALL_TO_DIFF = 0.38
+WALL_TO_TAP = 0.15
 
 # SPDT FLOORPLAN, distances from the COM axis
-SERIES_START = GROUP_GAP / 2  # body tap on the axis
-SHUNT_GAP = 1.25  # body tap, and room for the body drop in met3 beside the COM bus
+SERIES_START = WALL / 2 + WALL_TO_DIFF  # wall on the axis between the two series devices
+# between the series and shunt devices: the series well's tap, a wall and the shunt well's tap, with
+# room for both body drops in met3 beside the COM bus and the shunt sources' bus
+SHUNT_GAP = 2 * (TAP_SPACE + TAP + WALL_TO_TAP) + WALL
 SHUNT_TAP = TAP_SPACE + TAP / 2  # body tap beyond the shunt device
 STACK = 1.0  # width of the MIM tabs and their via stacks
 RISER = 4.0  # widest arm riser, met3 and met4 from the arm bus up to the MIM
 TAB_CLEARANCE = 1.5
 ARM_SLOT = 12.0
 MID_SLOT = 26.0
-SPDT_PITCH = 76.0
+SPDT_PITCH = 71.0
 MID_PITCH = 28.0  # one mid slot and the gap to the next
 
 # Y LEVELS
@@ -61,8 +76,8 @@ VSS_BUS = (-14.8, -14.0)
 GATE_ROW = -3.5
 SHUNT_GATE_ROW = -4.5
 RPAD_TOP = -4.4
-BODY_BUS = (2.2, 2.8)  # met2 joining the body taps of one SPDT
-BODY_ROW = -10.5  # body resistor, between the select lines and the VSS bus
+BODY_BUS = (2.2, 2.8)  # met2 joining the body taps of one well
+BODY_ROWS = (-11.6, -12.85)  # series and shunt wells' body resistors, below the COM pad
 GROUND = (-0.6, 10.4)  # met5 ground strap, below the MIM slots
 GROUND_VIA = (1.6, 3.4)  # met4 landing of each tap's via stack
 PAD_TONGUE = (3.4, 6.6)  # met5 from the strap down to each COM pad's ground end, beside the COM pin
@@ -100,8 +115,10 @@ assert VSS_RAIL[1] < MIM_LANDING[1] <= GROUND[1] - 0.31, "MIM landings must sit 
 assert BIAS_ROW - RPM_HALF - RING[1] >= 0.3, "arm bias resistors run into the n-well ring"
 assert RPAD_TOP + 2.1 + 0.11 <= RING[0] - 0.2, "COM pad head runs into the n-well ring"
 assert GATE_ROW + RPM_HALF <= RING[0] - 0.3, "gate resistors run into the n-well ring"
-assert SEL_B_BUS[0] - 0.5 >= BODY_ROW + RPM_HALF and BODY_ROW - RPM_HALF >= VSS_BUS[1] + 0.5, \
-    "body resistor must sit between the select lines and the VSS bus"
+assert SEL_B_BUS[0] - 0.5 >= BODY_ROWS[0] + RPM_HALF and BODY_ROWS[1] - RPM_HALF >= VSS_BUS[1] + 0.5, \
+    "body resistors must sit between the select lines and the VSS bus"
+assert 2 * RPM_HALF >= BODY_ROWS[0] - BODY_ROWS[1], "rpm of the body resistors must merge"
+assert SHUNT_GAP - 2 * 0.6 >= 0.9, "no room for two body drops between the series and shunt devices"
 assert VDD_RAIL[0] - VSS_RAIL[1] >= 0.5, "VDD rail on the VSS rail"
 assert WELL_TAP[0] >= 0.18 and WELL_TAP[1] - WELL_TAP[0] >= 0.41, "well tap out of the ring"
 assert ARM_BUS[1] + 0.14 <= WELL_LINE[0] and WELL_LINE[1] + 0.14 <= VDD_RAIL[0], "well line on the arm bus or VDD rail"
@@ -131,7 +148,7 @@ class Core:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell("ttd_fine_core")
         self.index = {name: self.layout.layer(*number) for name, number in LAYER.items()}
-        self.implants = {name: db.Region() for name in ("rpm", "psdm", "npc", "nwell")}
+        self.implants = {name: db.Region() for name in ("rpm", "psdm", "nsdm", "npc", "nwell")}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -385,39 +402,70 @@ def well_feed(side):
 
 # SPDT
 
+def series_groups():
+    """Start of each finger group of a series device and the device's end, from the axis."""
+    width = (GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE
+    starts, start = [], SERIES_START
+    for group in range(SERIES_GROUPS):
+        starts.append(start)
+        start += width + (TAP_GAP if group in TAPPED_GAPS else GROUP_GAP)
+    return starts, starts[-1] + width
+
+
 def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     """One arm of an SPDT: series and shunt devices, gate and bias resistors, body taps, ring tap."""
     side = Side(core, axis, sign)
-    group_width = (GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE
-    group_starts = [SERIES_START + group * (group_width + GROUP_GAP) for group in range(SERIES_GROUPS)]
-    series_end = group_starts[-1] + group_width
+    group_starts, series_end = series_groups()
     shunt_start = series_end + SHUNT_GAP
     shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
     gate_drop = series_end + SHUNT_GAP / 2
     shunt_drop = shunt_end + 0.7
     # the p-tap beyond the shunt device keeps 0.13 um from the ring (difftap.11), and the n-tap and
     # VSS strap follow it out
-    hole = max(shunt_end + WELL_CLEARANCE, shunt_end + SHUNT_TAP + TAP / 2 + 0.15)
+    if FAR_TAP:
+        hole = max(shunt_end + WELL_CLEARANCE, shunt_end + SHUNT_TAP + TAP / 2 + 0.15)
+    else:
+        hole = shunt_end + WELL_CLEARANCE
     well_tap = (hole + WELL_TAP[0], hole + WELL_TAP[1])
     strap = (well_tap[1] + 0.34, well_tap[1] + 0.94)  # clear of the shunt gate's drop and resistor head
     dnwell = max(hole + RING_INSIDE, strap[1])
     ring = dnwell + RING_OUTSIDE
     assert ring - strap[1] >= 0.4, "VSS strap off the ring"
 
-    # series device in groups of five fingers, drains up to the arm bus, sources down to COM, with a
-    # body tap in every gap, one between the series and shunt devices and one beyond the shunt device
+    # series device in groups of five fingers, drains up to the arm bus, sources down to COM, one
+    # nsdm over the groups between taps
     for start in group_starts:
         nfet(side, start, GROUP_FINGERS, gate_drop + 0.15)
-    taps = [start - GROUP_GAP / 2 for start in group_starts[1:]] + [gate_drop, shunt_end + SHUNT_TAP]
-    for d in taps:
-        body_tap(side, d)
-    side.box("met2", 0, BODY_BUS[0], taps[-1] + 0.3, BODY_BUS[1])
+    for gap, start in enumerate(group_starts[1:]):
+        if gap not in TAPPED_GAPS:
+            side.box("nsdm", start - GROUP_GAP - 0.125, -0.125, start + 0.125, FINGER + 0.125)
 
-    # deep n-well and this side's half of the n-well ring
+    # deep n-well and this side's half of the n-well ring, with a wall on the axis and one between the
+    # series and shunt devices, so that each device sits in a p-well of its own
+    wall = series_end + TAP_SPACE + TAP + WALL_TO_TAP
     side.box("dnwell", 0, DNWELL[0], dnwell, DNWELL[1])
     side.box("nwell", 0, RING[0], ring, HOLE[0])
     side.box("nwell", 0, HOLE[1], ring, RING[1])
     side.box("nwell", hole, RING[0], ring, RING[1])
+    side.box("nwell", 0, HOLE[0], WALL / 2, HOLE[1])
+    side.box("nwell", wall, HOLE[0], wall + WALL, HOLE[1])
+    wells = {"series": (WALL / 2, wall), "shunt": (wall + WALL, hole)}
+
+    # body taps of the series well, joined in met2 and dropped in met3 beside the COM bus
+    series_tap = series_end + TAP_SPACE + TAP / 2
+    series_taps = [group_starts[gap + 1] - TAP_GAP / 2 for gap in TAPPED_GAPS]
+    for d in series_taps + [series_tap]:
+        body_tap(side, d)
+    series_drop = series_end + 0.6
+    side.box("met2", min(series_taps + [series_tap]) - 0.3, BODY_BUS[0], series_drop + 0.3, BODY_BUS[1])
+
+    # body taps of the shunt well, beside the wall and beyond the device
+    shunt_taps = [shunt_start - TAP_SPACE - TAP / 2] + ([shunt_end + SHUNT_TAP] if FAR_TAP else [])
+    for d in shunt_taps:
+        body_tap(side, d)
+    shunt_drop_body = shunt_start - 0.6
+    side.box("met2", shunt_drop_body - 0.3, BODY_BUS[0], shunt_taps[-1] + 0.3, BODY_BUS[1])
+    assert round(shunt_drop_body - series_drop, 3) >= 0.9, "body drops too close"
 
     # shunt device, drains up to the arm bus, sources down to VSS
     nfet(side, shunt_start, SHUNT_FINGERS, shunt_drop + 0.15)
@@ -471,7 +519,20 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     cuts(side, "via1", well_tap[0], FINGER - 1.0, well_tap[1], FINGER, 0.15, 0.17, 0.085)
     side.box("met2", well_tap[0], FINGER - 1.0, well_tap[1], WELL_LINE[1])
     side.box("met2", 0, WELL_LINE[0], well_tap[1], WELL_LINE[1])
-    return ring, series_end, gate_drop
+
+    # body resistors, 0.35 x 19.13 each, in two rows below the select lines from the drops toward the
+    # axis, where both land on one met1 strap down to the VSS bus
+    assert series_drop - 0.3 - series_end >= 0.3, "body drop on the COM bus"
+    inward = Side(core, axis + sign * (series_drop + 1.05), -sign)
+    for drop, row in ((series_drop, BODY_ROWS[0]), (shunt_drop_body, BODY_ROWS[1])):
+        inner, outer = resistor(inward, 0, row, 0.35, 19.13)
+        cuts(side, "via2", drop - 0.3, BODY_BUS[0], drop + 0.3, BODY_BUS[1], 0.2, 0.2, 0.085)
+        side.box("met3", drop - 0.3, row - 0.3, drop + 0.3, BODY_BUS[1])
+        stack(side, drop - 0.3, row - 0.3, drop + 0.3, row + 0.3, top="met3")
+        side.box("met1", series_drop, row - 0.125, drop + 0.3, row + 0.125)
+    assert abs(inner - 1.05) < 0.01 and series_drop + 1.05 - outer > 1.5, "body resistor off its drop"
+    inward.box("met1", outer - 0.25, VSS_BUS[1] - 0.1, outer + 0.25, BODY_ROWS[0])
+    return ring, series_end, wells
 
 
 def spdt(core, axis, com, arms, rpad, a_sign):
@@ -479,38 +540,29 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     # each side's series gate resistor goes to its own select line, the shunt one to the other
     for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
                                  (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
-        edge, series_end, drop = half_spdt(core, axis, sign, arm, near, far)
+        edge, series_end, wells = half_spdt(core, axis, sign, arm, near, far)
 
     # well feed on the B arm's side, which faces the bit's middle
-    series_centre = SERIES_START + (SERIES_GROUPS * ((GROUP_FINGERS + 1) * STRIP + GROUP_FINGERS * GATE)
-                                    + (SERIES_GROUPS - 1) * GROUP_GAP) / 2
+    series_centre = (SERIES_START + series_groups()[1]) / 2
     tab_edge = series_centre + MIM_SIDE[arms[1]] / 2 + TAB_CLEARANCE + STACK / 2 + 0.65
     assert tab_edge + 1.0 <= FEED_START, f"tab of {arms[1]} runs into the well feed"
     well_feed(Side(core, axis, -a_sign))
 
-    # substrate tie along the VSS bus, and the body tap on the axis
+    # substrate tie along the VSS bus
     centre = Side(core, axis, 1)
     tap(centre, 1.1 - edge, VSS_BUS[0] + 0.195, edge - 1.1, VSS_BUS[1] - 0.195)
-    body_tap(centre, 0)
     core.pin("met5", "VSS", axis, sum(GROUND) / 2)
     core.pin("met2", "VDD", axis, sum(VDD_RAIL) / 2)
-
-    # body resistor, 0.35 x 19.13, from the body tap beside the shunt device down in met3 to the row
-    # below the select lines, and on toward the axis to the VSS bus
-    assert drop - 0.3 - series_end >= 0.3, "body drop on the COM bus"
-    inward = Side(core, axis + drop + 1.05, -1)
-    inner, outer = resistor(inward, 0, BODY_ROW, 0.35, 19.13)
-    assert abs(inner - 1.05) < 0.01 and drop + 1.05 - outer > 2.5, "body resistor off its drop"
-    cuts(centre, "via2", drop - 0.3, BODY_BUS[0], drop + 0.3, BODY_BUS[1], 0.2, 0.2, 0.085)
-    centre.box("met3", drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_BUS[1])
-    stack(centre, drop - 0.3, BODY_ROW - 0.3, drop + 0.3, BODY_ROW + 0.3, top="met3")
-    inward.box("met1", outer - 0.25, VSS_BUS[1] - 0.1, outer + 0.25, BODY_ROW)
 
     # COM pad, 2.85 wide, from the COM bus down to the VSS bus
     length = round((rpad - 137) / 115, 3)
     # the pad and its two contact heads must end above the VSS bus that its lower head lands on
     assert RPAD_TOP + 2.1 - (length + 2 * 2.1) >= VSS_BUS[1] + 0.5, f"COM pad of {rpad} Ohm is too long"
     _, bottom = resistor(centre, RPAD_TOP + 2.1, 0, 2.85, length, vertical=True, toward=-1)
+    # the body resistors' outer heads end on the pad's met1 to VSS, and their rpm joins the pad's
+    assert (bottom - 1.05 - 0.11) - (BODY_ROWS[0] + 0.175 + 0.11) >= 0.38, "COM pad on the body resistors"
+    core.implants["rpm"].insert(db.DBox(snap(axis - 1.715), BODY_ROWS[1] - RPM_HALF, snap(axis + 1.715), bottom)
+                                .to_itype(core.layout.dbu))
     centre.box("met1", -1.375, VSS_BUS[1], 1.375, bottom)
     centre.box("met1", -1.375, RPAD_TOP + 1.1, 1.375, COM_BUS[1])
 

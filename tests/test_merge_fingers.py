@@ -10,27 +10,35 @@ import merge_fingers  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 FEED = "sky130_fd_pr__res_high_po_0p35"
-MAGIC_WELL = 0.120e-15 * 382.0  # Magic's count for the drawn p-well
+KINDS = ("sa", "sb", "ha", "hb")
+WIRING = 0.4e-15  # Magic's fringe of the tap metal onto the walls, on top of its area count
 
 
-def finger(name, drain, source, ad, as_, body="xb0_body_in"):
+def magic_well(kind, factor=1.0):
+    return 0.120e-15 * merge_fingers.PWELL[kind[0]][0] * factor + WIRING
+
+
+def finger(name, drain, source, ad, as_, body="xb0_body_in_sa"):
     return f"{name} {drain} g {source} {body} {NFET} l=0.15 w=5 ad={ad} as={as_} pd=11 ps=12"
 
 
-def spdt_wells(wells=8, segments=8, magic=MAGIC_WELL, skip_capacitor=None):
-    """Magic's lines for the wells of `wells` SPDTs: one finger on each p-well, a feed chain from VDD
-    to each deep n-well, the p-well to deep n-well capacitor and the deep n-well to VSS."""
+def spdt_wells(wells=8, segments=8, factor=1.0, skip_capacitor=None, swap=False):
+    """Magic's lines for the wells of `wells` SPDTs: one finger on each of the four p-wells, a feed chain
+    from VDD to each deep n-well, each p-well to deep n-well capacitor and the deep n-well to VSS."""
     lines = [".subckt ttd_fine_core IN OUT VDD VSS"]
     for index in range(wells):
         bit, side = divmod(index, 2)
-        body = f"xb{bit}_body_{('in', 'out')[side]}"
         well = f"well_{index}_dw"
-        lines.append(finger(f"X{index}f", "IN", "OUT", 1.45, 1.45, body))
+        for kind in KINDS:
+            body = f"xb{bit}_body_{('in', 'out')[side]}_{kind}"
+            if swap and index == 1 and kind == "ha":
+                body = "xb0_body_in_ha"
+            lines.append(finger(f"X{index}{kind}", "IN", "OUT", 1.45, 1.45, body))
+            if (index, kind) != skip_capacitor:
+                lines.append(f"Cw{index}{kind} {well} {body} {magic_well(kind, factor):.6g}")
         nodes = ["VDD"] + [f"net_{index}_{segment}" for segment in range(1, segments)] + [well]
         for segment in range(segments):
             lines.append(f"X{index}r{segment} {nodes[segment]} {nodes[segment + 1]} VSS {FEED} l=5.3")
-        if index != skip_capacitor:
-            lines.append(f"Cw{index}a {well} {body} {magic:.6g}")
         lines.append(f"Cw{index}b VSS {well} 8.4e-14")
     lines.append(".ends")
     return lines
@@ -119,11 +127,20 @@ class MimOverlapTest(unittest.TestCase):
 class WellTest(unittest.TestCase):
     def test_junction_and_well_resistance(self):
         out = merged(spdt_wells())
-        junctions = [line.split() for line in out if line.startswith("Cw") and "a " in line[:6]]
-        self.assertEqual(len(junctions), 8)
+        junctions = [line.split() for line in out if line.startswith("Cw") and line.split()[0][-1] in "ab"
+                     and line.split()[0][-2] in "sh"]
+        self.assertEqual(len(junctions), 32)
+
+        # the kit's pw2dn at 1.8 V for each well's area and perimeter, with Magic's wiring kept
+        series = 0.2375e-15 * 137.46 + 0.2653e-15 * 59.0 + WIRING
+        shunt = 0.2375e-15 * 29.232 + 0.2653e-15 * 21.68 + WIRING
+        self.assertAlmostEqual(series, 48.71e-15, delta=0.02e-15)
+        self.assertAlmostEqual(shunt, 13.09e-15, delta=0.02e-15)
         for fields in junctions:
-            self.assertAlmostEqual(float(fields[3]), 128.7e-15, delta=0.1e-15)
-        self.assertIn("Cw3a xb1_body_out b1_well_out 1.28742e-13", out)
+            expected = series if fields[0][-2] == "s" else shunt
+            self.assertAlmostEqual(float(fields[3]), expected, delta=0.01e-15)
+        self.assertIn(f"Cw3sb xb1_body_out_sb b1_well_out {series:.6g}", out)
+        self.assertIn(f"Cw3ha xb1_body_out_ha b1_well_out {shunt:.6g}", out)
 
         # the deep n-well keeps its capacitance to VSS, and only the segment that reaches it moves
         self.assertIn("Cw3b VSS b1_well_out 8.4e-14", out)
@@ -133,8 +150,8 @@ class WellTest(unittest.TestCase):
         self.assertFalse(any("_dw" in line for line in out))
 
     def test_missing_junction_fails(self):
-        with self.assertRaisesRegex(ValueError, "7 p-well junctions"):
-            merged(spdt_wells(skip_capacitor=5))
+        with self.assertRaisesRegex(ValueError, "31 p-well junctions"):
+            merged(spdt_wells(skip_capacitor=(5, "hb")))
 
     def test_missing_feed_fails(self):
         lines = [line for line in spdt_wells() if not line.startswith("X2r")]
@@ -146,9 +163,13 @@ class WellTest(unittest.TestCase):
             merged(spdt_wells(segments=7))
 
     def test_well_of_another_size_fails(self):
-        for factor in (0.5, 2.0):
+        for factor in (0.5, 1.1):
             with self.assertRaisesRegex(ValueError, "changed size"):
-                merged(spdt_wells(magic=MAGIC_WELL * factor))
+                merged(spdt_wells(factor=factor))
+
+    def test_wells_of_two_spdts_on_one_deep_nwell_fail(self):
+        with self.assertRaisesRegex(ValueError, "not the four of one SPDT|two capacitors"):
+            merged(spdt_wells(swap=True))
 
     def test_long_resistor_fails(self):
         lines = spdt_wells()

@@ -64,7 +64,7 @@ class CorrectTest(unittest.TestCase):
 
     def test_odd_terminal_fails(self):
         with self.assertRaisesRegex(ValueError, "neither a shared strip"):
-            rc_contacts.correct(group(end_ohms=40.0))
+            rc_contacts.correct(group(end_ohms=30.0))
 
     def test_c_only_netlist_fails(self):
         lines = [line for line in group() if not line.startswith("R")]
