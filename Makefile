@@ -15,6 +15,7 @@ STIMULUS   := benches/function_stimulus.inc
 CORE_GDS   := $(BUILD)/layout/ttd_fine_core.gds
 CORE_PEX   := $(BUILD)/layout/ttd_fine_core.pex.spice
 CORE_RC    := $(BUILD)/layout/ttd_fine_core.rc.spice
+CORE_PINS  := $(BUILD)/layout/ttd_fine_core.pins
 
 .PHONY: all setup test test-measure test-ctrl states bits bits-corners crossings signoff layout-png clean
 
@@ -65,9 +66,12 @@ $(IDD_STIMULUS): khudel/stimulus.py
 
 # DRAWN CORE
 # PYTHON_EXE is the interpreter that has the klayout module.
+# The script writes each pin's place beside the GDS.
 $(CORE_GDS): layout/ttd_fine_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ttd_fine_core.py $@
+
+$(CORE_PINS): $(CORE_GDS) ;
 
 # Magic's C-only extraction with the fingers joined into the schematic's instances, so that the
 # whole-line transients stay within their time limit, and Magic's met4 over met3 count under the MIMs
@@ -76,10 +80,14 @@ $(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py layout/extract.toml circuits/tt
 	$(SIGNOFF) extract layout/extract.toml ttd_fine_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ttd_fine_core.spice $@
 
-# Magic's rc extraction with the fingers' contacts counted once and as drawn, for the core's rc row
-$(CORE_RC): $(CORE_GDS) layout/rc_contacts.py layout/merge_fingers.py layout/extract_rc.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
-	$(SIGNOFF) extract layout/extract_rc.toml ttd_fine_core --to $(BUILD)/extracted_rc
-	$(PYTHON) layout/rc_contacts.py $(BUILD)/extracted_rc/ttd_fine_core.spice $@
+# Magic's rc extraction with the fingers' contacts counted once and as drawn and the ground joined at
+# every VSS pin, for the core's rc row. The join reads Magic's own network and node places, which
+# signoff extract leaves in its run folder.
+CORE_RC_RUN := $(BUILD)/extracted_rc/run
+$(CORE_RC): $(CORE_GDS) $(CORE_PINS) layout/rc_contacts.py layout/merge_fingers.py layout/extract_rc.toml circuits/ttd_fine_core.spice circuits/ttd_spdt.spice
+	$(SIGNOFF) extract layout/extract_rc.toml ttd_fine_core --to $(BUILD)/extracted_rc --out $(CORE_RC_RUN)
+	$(PYTHON) layout/rc_contacts.py $(BUILD)/extracted_rc/ttd_fine_core.spice \
+	  $(CORE_RC_RUN)/cells/ttd_fine_core/rc $(CORE_PINS) $@
 
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py $< doc/ttd_fine_core.png
