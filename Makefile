@@ -67,7 +67,7 @@ $(IDD_STIMULUS): khudel/stimulus.py
 # DRAWN CORE
 # PYTHON_EXE is the interpreter that has the klayout module.
 # The script writes each pin's place beside the GDS.
-$(CORE_GDS): layout/ttd_fine_core.py
+$(CORE_GDS): layout/ttd_fine_core.py layout/merge_fingers.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ttd_fine_core.py $@
 

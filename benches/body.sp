@@ -1,65 +1,47 @@
-KHUDEL body: tied and floated switch bodies swept on one SPDT and on the whole line, at 4 GHz and over 2 to 4 GHz
+KHUDEL body: the switch wells' body resistance swept on one SPDT and on the whole line, at 4 GHz and over 2 to 4 GHz
 
 * BODY NETWORK
-* Two ways to give the switches their body, swept one after the other:
-* tied: every switch instance's bulk to VSS through its own rtie, on top of the kit's own body
-* network; the smallest point (10 mOhm) stands for none added.
-* floated: every bulk of one SPDT on the isolated p-well's node, that node to VSS through rwell,
-* with the p-well's junction to the deep n-well (held at VDD) at the drawn well's size.
-.param rtie=0.01 rwell=0.01
+* Each of the SPDT's four p-wells (one for each series and shunt device, as drawn) reaches VSS through
+* rwell, swept from a body tied to VSS (10 Ohm) to far above the drawn 20 kOhm, with its junction to
+* the deep n-well at the drawn well's size and the deep n-well floated through its feed.
+.param rwell=20k
 
-* The SPDT of the fine bits has no VDD port, so the well diode reaches the supply as a global node.
+* The SPDT has no VDD port, so its well feed reaches the supply as a global node.
 .global vdd
 
 * SPDT WITH ITS BODY NETWORK
-* Defined ahead of the circuit files, so that every bit of this deck uses it: ngspice keeps the
-* first definition of a subcircuit. Devices and sizes as in ttd_spdt; the well diode is here, so
-* ttd_spdt_well becomes a plain wrapper.
-.subckt ttd_spdt COM A B SEL_A SEL_B BODY VSS rpad=660
-xms_a1 A ga COM ba1 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a2 A ga COM ba2 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a3 A ga COM ba3 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_a4 A ga COM ba4 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b1 B gb COM bb1 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b2 B gb COM bb2 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b3 B gb COM bb3 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xms_b4 B gb COM bb4 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmh_a A ha VSS bha sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmh_b B hb VSS bhb sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrtie_a1 ba1 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_a2 ba2 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_a3 ba3 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_a4 ba4 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_b1 bb1 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_b2 bb2 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_b3 bb3 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_b4 bb4 BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_ha bha BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrtie_hb bhb BODY sky130_fd_pr__res_generic_po w=1 l={rtie/48.2}
-xrwell BODY VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
-xwell BODY vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=370.9 perim=139.5
-xrga SEL_A ga VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrgb SEL_B gb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrha SEL_B ha VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrhb SEL_A hb VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
+* Defined ahead of the circuit files, so that every SPDT of the fine core uses it: ngspice keeps the
+* first definition of a subcircuit. The devices and resistors are ttd_spdt's own; the bias block's
+* body resistors are left on spare nodes, so that rwell stands in their place.
+.subckt ttd_spdt COM A B SEL_A SEL_B BODY_SA BODY_SB BODY_HA BODY_HB VSS rpad=660
+xfets COM A B ga gb ha hb BODY_SA BODY_SB BODY_HA BODY_HB VSS ttd_spdt_fets
+xbias A B SEL_A SEL_B ga gb ha hb spare_sa spare_sb spare_ha spare_hb VSS ttd_spdt_bias
 xrpad COM VSS VSS sky130_fd_pr__res_high_po w=2.85 l={(rpad-137)/115}
-xrba A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
-xrbb B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
+xrwell_sa BODY_SA VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
+xrwell_sb BODY_SB VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
+xrwell_ha BODY_HA VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
+xrwell_hb BODY_HB VSS sky130_fd_pr__res_generic_po w=1 l={rwell/48.2}
+xpwell_sa BODY_SA dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=137.46 perim=59.0
+xpwell_sb BODY_SB dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=137.46 perim=59.0
+xpwell_ha BODY_HA dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=29.232 perim=21.68
+xpwell_hb BODY_HB dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=29.232 perim=21.68
+xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=505.6 perim=142.4
+rdnwell dnwell taps 800
+xfeed taps vdd VSS ttd_well_feed
 .ends ttd_spdt
 
-.subckt ttd_spdt_well COM A B SEL_A SEL_B VDD VSS rpad=660
-xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-.ends ttd_spdt_well
-
+.include ../circuits/ttd_spdt.spice
 .include ../circuits/ttd_coil.spice
 .include ../circuits/ttd_driver.spice
+.include ../circuits/ttd_decap.spice
 .include ../circuits/ttd_fine_core.spice
 .include ../circuits/ttd_fine_bit.spice
 .include ../circuits/ttd_bit_coarse.spice
 
 * WHOLE LINE ON THE SCHEMATIC CORE
 * The line and its fine chain as in ttd_line and ttd_fine_chain, with the core built from its four
-* bits here, since the sweep needs the body network above in every SPDT.
+* bits here, since the configuration holds the drawn core's extraction and the sweep needs the body
+* network above in every SPDT of the fine bits. The coarse bits keep their own SPDTs (ttd_spdt_well).
 .subckt body_core IN B0_OUT B1_IN B1_OUT B2_IN B2_OUT B3_IN OUT
 + B0_DS B0_DE B0_RS B0_RE
 + B1_DS B1_DM B1_DE B1_RS B1_RM B1_RE
@@ -89,6 +71,7 @@ xcoils3 j23 b3_in b3_out OUT b3_ds b3_dm b3_dn b3_de b3_rs b3_rm b3_re ttd_fine_
 xb4 RF_IN j40 sel4 sel_b4 VDD VSS ttd_bit_b4
 xfine j40 j35 sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 sel3 sel_b3 VSS body_chain
 xb5 j35 RF_OUT sel5 sel_b5 VDD VSS ttd_bit_b5
+xdecap VDD VSS ttd_decap
 xdrv0 D0 sel0 sel_b0 VDD VSS ttd_driver
 xdrv1 D1 sel1 sel_b1 VDD VSS ttd_driver
 xdrv2 D2 sel2 sel_b2 VDD VSS ttd_driver
@@ -98,7 +81,11 @@ xdrv5 D5 sel5 sel_b5 VDD VSS ttd_driver
 .ends body_line
 
 .csparam vddc={vdd}
-vsup vdd 0 dc {vdd}
+
+* SUPPLY, 1 nH bond wire and pad
+.include supply.inc
+vsup board 0 dc {vdd}
+xsupply board vdd 0 ttd_supply
 
 * ONE SPDT, COM at port 1, A (on) at port 2, B (off) at port 3
 * 1 mV at COM gives the switches a defined drain and source, as in the line benches
@@ -108,7 +95,7 @@ vp3 arm_b 0 dc 0 ac 1 portnum 3 z0 50
 vds dss 0 dc {vdd}
 rds dss ds 1k
 xdrvs ds sel_a sel_b vdd 0 ttd_driver
-xspdt com arm_a arm_b sel_a sel_b body 0 ttd_spdt rpad=660
+xspdt com arm_a arm_b sel_a sel_b body_sa body_sb body_ha body_hb 0 ttd_spdt rpad=660
 
 * WHOLE LINE, ports 4 and 5, code pins through 1 kOhm
 vp4 rf_in 0 dc 1m ac 1 portnum 4 z0 50
@@ -128,52 +115,37 @@ rd5 d5s d5 1k
 xline rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 body_line
 
 .control
-foreach floated 0 1
-  if $floated = 0
-    set option = tied
-    set values = ( 0.01 30 100 300 1000 3000 10000 )
-  else
-    set option = floated
-    set values = ( 300 1000 3000 10000 20000 30000 100000 )
-  end
-  let point = 0
-  foreach ohms $values
-    if $floated = 0
-      alterparam rtie = $ohms
-      alterparam rwell = 0.01
-    else
-      alterparam rtie = 0.01
-      alterparam rwell = $ohms
-    end
-    reset
+let point = 0
+foreach ohms 10 100 300 1000 3000 10000 20000 30000 100000
+  alterparam rwell = $ohms
+  reset
 
-    * codes 0, 8 and 63 over 2 to 4 GHz, each in a plot of its own
-    foreach code 0 8 63
-      alter vd0 dc = vddc * ($code % 2)
-      alter vd1 dc = vddc * (floor($code / 2) % 2)
-      alter vd2 dc = vddc * (floor($code / 4) % 2)
-      alter vd3 dc = vddc * (floor($code / 8) % 2)
-      alter vd4 dc = vddc * (floor($code / 16) % 2)
-      alter vd5 dc = vddc * (floor($code / 32) % 2)
-      sp lin 41 2g 4g
-      set plot{$code} = $curplot
-    end
-
-    * SPDT and line loss at 4 GHz, b3's step error over the band
-    let spdt_loss = -db({$plot0}.s_2_1[40])
-    let loss0 = -db({$plot0}.s_5_4[40])
-    let loss63 = -db({$plot63}.s_5_4[40])
-    let tau0 = -deriv(cph({$plot0}.s_5_4)) / (2 * pi)
-    let tau8 = -deriv(cph({$plot8}.s_5_4)) / (2 * pi)
-    let b3_error = vecmax(abs(tau8 - tau0 - 25p)) * 1e12
-    echo "{$option}_r{$&point}_ohms = $ohms"
-    echo "{$option}_r{$&point}_spdt_loss_4ghz_db = $&spdt_loss"
-    echo "{$option}_r{$&point}_code0_loss_4ghz_db = $&loss0"
-    echo "{$option}_r{$&point}_code63_loss_4ghz_db = $&loss63"
-    echo "{$option}_r{$&point}_b3_step_error_ps = $&b3_error"
-    destroy all
-    let point = point + 1
+  * codes 0, 8 and 63 over 2 to 4 GHz, each in a plot of its own
+  foreach code 0 8 63
+    alter vd0 dc = vddc * ($code % 2)
+    alter vd1 dc = vddc * (floor($code / 2) % 2)
+    alter vd2 dc = vddc * (floor($code / 4) % 2)
+    alter vd3 dc = vddc * (floor($code / 8) % 2)
+    alter vd4 dc = vddc * (floor($code / 16) % 2)
+    alter vd5 dc = vddc * (floor($code / 32) % 2)
+    sp lin 41 2g 4g
+    set plot{$code} = $curplot
   end
+
+  * SPDT and line loss at 4 GHz, b3's step error over the band
+  let spdt_loss = -db({$plot0}.s_2_1[40])
+  let loss0 = -db({$plot0}.s_5_4[40])
+  let loss63 = -db({$plot63}.s_5_4[40])
+  let tau0 = -deriv(cph({$plot0}.s_5_4)) / (2 * pi)
+  let tau8 = -deriv(cph({$plot8}.s_5_4)) / (2 * pi)
+  let b3_error = vecmax(abs(tau8 - tau0 - 25p)) * 1e12
+  echo "well_r{$&point}_ohms = $ohms"
+  echo "well_r{$&point}_spdt_loss_4ghz_db = $&spdt_loss"
+  echo "well_r{$&point}_code0_loss_4ghz_db = $&loss0"
+  echo "well_r{$&point}_code63_loss_4ghz_db = $&loss63"
+  echo "well_r{$&point}_b3_step_error_ps = $&b3_error"
+  destroy all
+  let point = point + 1
 end
 .endc
 .end

@@ -1,17 +1,32 @@
-KHUDEL junction: one SPDT with the kit's well diodes against the same SPDT with a linear p-well junction
+KHUDEL junction: one SPDT with the kit's well diodes against the same SPDT with linear p-well junctions
 .include ../circuits/ttd_spdt.spice
 .include ../circuits/ttd_driver.spice
 
 .csparam vddc={vdd}
 
-* SPDT WITH THE LINEAR JUNCTION
-* As ttd_spdt_well, with the p-well to deep n-well diode replaced by the capacitor that the core's
-* joined extraction holds in its place: the kit's pw2dn at 1.8 V reverse for the drawn p-well
+* SPDT WITH ITS WELLS
+* The drawn SPDT's four p-wells over one deep n-well, which floats at RF through its feed. The junctions
+* are the kit's diodes in junction_diode and, in junction_linear, the capacitors that the core's joined
+* extraction holds in their place: the kit's pw2dn at 1.8 V reverse for each drawn p-well
 * (layout/merge_fingers.py), at every corner.
+.subckt junction_diode COM A B SEL_A SEL_B VDD VSS rpad=660
+xsw COM A B SEL_A SEL_B body_sa body_sb body_ha body_hb VSS ttd_spdt rpad={rpad}
+xpwell_sa body_sa dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=137.46 perim=59.0
+xpwell_sb body_sb dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=137.46 perim=59.0
+xpwell_ha body_ha dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=29.232 perim=21.68
+xpwell_hb body_hb dnwell sky130_fd_pr__model__parasitic__diode_pw2dn area=29.232 perim=21.68
+xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=505.6 perim=142.4
+rwell dnwell taps 800
+xfeed taps VDD VSS ttd_well_feed
+.ends junction_diode
+
 .subckt junction_linear COM A B SEL_A SEL_B VDD VSS rpad=660
-xsw COM A B SEL_A SEL_B body VSS ttd_spdt rpad={rpad}
-cpwell body dnwell 128.7f
-xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=552.6 perim=154.1
+xsw COM A B SEL_A SEL_B body_sa body_sb body_ha body_hb VSS ttd_spdt rpad={rpad}
+cpwell_sa body_sa dnwell 48.3f
+cpwell_sb body_sb dnwell 48.3f
+cpwell_ha body_ha dnwell 12.69f
+cpwell_hb body_hb dnwell 12.69f
+xdnwell VSS dnwell sky130_fd_pr__model__parasitic__diode_ps2dn area=505.6 perim=142.4
 rwell dnwell taps 800
 xfeed taps VDD VSS ttd_well_feed
 .ends junction_linear
@@ -32,7 +47,7 @@ xdrv_linear d_linear sel_linear sel_b_linear vdd_linear 0 ttd_driver
 * RF, 50 Ohm source and loads, as b4's input SPDT, where the line compresses first
 vrf_diode src_diode 0 dc 1m ac 1 sin(1m 0.2 3g 0 0 0)
 rsrc_diode src_diode com_diode 50
-xdiode com_diode a_diode b_diode sel_diode sel_b_diode vdd_diode 0 ttd_spdt_well rpad=659
+xdiode com_diode a_diode b_diode sel_diode sel_b_diode vdd_diode 0 junction_diode rpad=659
 rload_a_diode a_diode 0 50
 rload_b_diode b_diode 0 50
 

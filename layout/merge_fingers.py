@@ -271,7 +271,7 @@ def main(source, target):
         f"into {devices} devices, {removed * 1e15:.4g} fF of met4 over met3 under the MIMs taken off",
         f"* each p-well to deep n-well capacitor is the kit's pw2dn at 1.8 V reverse for its well "
         f"({junction('s') * 1e15:.4g} fF a series well, {junction('h') * 1e15:.4g} fF a shunt well, in place "
-        f"of Magic's linear count), and each deep n-well reaches its feed through {WELL_OHMS} Ohm, an "
+        f"of Magic's area count, its wiring kept), and each deep n-well reaches its feed through {WELL_OHMS} Ohm, an "
         f"estimate of its own resistance",
         f"* nrd and nrs from each device's drawn strips at {LICON_OHMS:g} Ohm a licon, with the diffusion "
         f"between gate and contacts",

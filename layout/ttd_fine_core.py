@@ -2,6 +2,8 @@ import sys
 
 import klayout.db as db
 
+from merge_fingers import PWELL
+
 # MIM SIDES
 # Square cap_mim_m3_1 side in um at each coil terminal, equal to the schematic of ttd_fine_core.
 # 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
@@ -39,7 +41,6 @@ TAP_SPACE = 0.27  # tap to diffusion (difftap.3)
 GROUP_GAP = TAP_SPACE
 TAP_GAP = TAP + 2 * TAP_SPACE
 TAPPED_GAPS = (SERIES_GROUPS // 2 - 1,)
-FAR_TAP = False  # a tap beyond the shunt device
 
 # WELL WALLS
 # Each switch has a p-well of its own, split from its neighbours by n-well walls over the SPDT's deep
@@ -54,7 +55,6 @@ SERIES_START = WALL / 2 + WALL_TO_DIFF  # wall on the axis between the two serie
 # between the series and shunt devices: the series well's tap, a wall and the shunt well's tap, with
 # room for both body drops in met3 beside the COM bus and the shunt sources' bus
 SHUNT_GAP = 2 * (TAP_SPACE + TAP + WALL_TO_TAP) + WALL
-SHUNT_TAP = TAP_SPACE + TAP / 2  # body tap beyond the shunt device
 STACK = 1.0  # width of the MIM tabs and their via stacks
 RISER = 4.0  # widest arm riser, met3 and met4 from the arm bus up to the MIM
 TAB_CLEARANCE = 1.5
@@ -95,8 +95,9 @@ FEED_START = 22.5  # distance from the axis, on the side toward the bit's middle
 FEED_ROW = 12.0  # lowest segment, above the VDD rail
 FEED_PITCH = 1.25  # the rpm of neighbouring segments overlap and merge
 
-# ISOLATED P-WELL
-# Each SPDT sits in a hole of an n-well ring over its own deep n-well. The ring's inner edge keeps
+# ISOLATED P-WELLS
+# Each SPDT's devices sit in the holes of an n-well ring over its own deep n-well, one hole a switch,
+# split by the walls above. The ring's inner edge keeps
 # 0.34 um from the n-diffusions, the deep n-well reaches 1.03 um under the ring and the ring 0.4 um
 # beyond the deep n-well (the kit's nwell.5a and 7 as Magic reads them); a little is added to each.
 WELL_CLEARANCE = 0.4
@@ -432,12 +433,8 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     shunt_end = shunt_start + (SHUNT_FINGERS + 1) * STRIP + SHUNT_FINGERS * GATE
     gate_drop = series_end + SHUNT_GAP / 2
     shunt_drop = shunt_end + 0.7
-    # the p-tap beyond the shunt device keeps 0.13 um from the ring (difftap.11), and the n-tap and
-    # VSS strap follow it out
-    if FAR_TAP:
-        hole = max(shunt_end + WELL_CLEARANCE, shunt_end + SHUNT_TAP + TAP / 2 + 0.15)
-    else:
-        hole = shunt_end + WELL_CLEARANCE
+    # the n-tap of the ring and the VSS strap follow the shunt device out
+    hole = shunt_end + WELL_CLEARANCE
     well_tap = (hole + WELL_TAP[0], hole + WELL_TAP[1])
     strap = (well_tap[1] + 0.34, well_tap[1] + 0.94)  # clear of the shunt gate's drop and resistor head
     dnwell = max(hole + RING_INSIDE, strap[1])
@@ -471,12 +468,11 @@ def half_spdt(core, axis, sign, arm, sel_near, sel_far):
     series_drop = series_end + 0.6
     side.box("met2", min(series_taps + [series_tap]) - 0.3, BODY_BUS[0], series_drop + 0.3, BODY_BUS[1])
 
-    # body taps of the shunt well, beside the wall and beyond the device
-    shunt_taps = [shunt_start - TAP_SPACE - TAP / 2] + ([shunt_end + SHUNT_TAP] if FAR_TAP else [])
-    for d in shunt_taps:
-        body_tap(side, d)
+    # body tap of the shunt well, beside the wall
+    shunt_tap = shunt_start - TAP_SPACE - TAP / 2
+    body_tap(side, shunt_tap)
     shunt_drop_body = shunt_start - 0.6
-    side.box("met2", shunt_drop_body - 0.3, BODY_BUS[0], shunt_taps[-1] + 0.3, BODY_BUS[1])
+    side.box("met2", shunt_drop_body - 0.3, BODY_BUS[0], shunt_tap + 0.3, BODY_BUS[1])
     assert round(shunt_drop_body - series_drop, 3) >= 0.9, "body drops too close"
 
     # shunt device, drains up to the arm bus, sources down to VSS
@@ -553,6 +549,13 @@ def spdt(core, axis, com, arms, rpad, a_sign):
     for sign, arm, near, far in ((a_sign, arms[0], SEL_BUS, SEL_B_BUS),
                                  (-a_sign, arms[1], SEL_B_BUS, SEL_BUS)):
         edge, series_end, wells = half_spdt(core, axis, sign, arm, near, far)
+
+    # the join puts the kit's junction of each drawn well in Magic's place, so the two must agree
+    height = HOLE[1] - HOLE[0]
+    for kind, (start, end) in wells.items():
+        area, perimeter = PWELL[{"series": "s", "shunt": "h"}[kind]]
+        assert abs((end - start) * height - area) < 0.01 and abs(2 * (end - start + height) - perimeter) < 0.01, \
+            f"{kind} p-well of {end - start:.3f} x {height:.3f} um is not the join's {area} um2"
 
     # well feed on the B arm's side, which faces the bit's middle
     series_centre = (SERIES_START + series_groups()[1]) / 2
