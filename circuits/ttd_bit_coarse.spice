@@ -11,35 +11,35 @@
 .subckt ttd_bit_b4 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms; the bit matches to -25.6 dB with the deep n-well at VDD (bits, tt)
-xlin IN com_in ttd_coil lc=0.5481n
-xlout com_out OUT ttd_coil lc=0.5481n
-xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=659
-xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=659
+xlin IN com_in ttd_coil lc=0.6807n
+xlout com_out OUT ttd_coil lc=0.6807n
+xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=693
+xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=693
 
 * DELAY ARM, 9 SECTIONS
 * step -0.06 ps at 2 GHz and +0.38 ps at 4 GHz, 0.44 ps flat (bits, tt), between the corners' errors
 * of +3.13 / +3.29 ps (slow_cold) and -3.56 / -2.45 ps (fast_hot)
 * Inner sections are 51.4 Ohm and 8.4 ps. The SPDT puts 112 fF on ds and de (spdt_cap, tt), and the
 * end sections were set with the link coils for the match.
-xld1 ds m1 ttd_coil lc=0.3753n
-xld2 m1 m2 ttd_coil lc=0.4102n
-xld3 m2 m3 ttd_coil lc=0.4297n
-xld4 m3 m4 ttd_coil lc=0.4297n
-xld5 m4 m5 ttd_coil lc=0.4297n
-xld6 m5 m6 ttd_coil lc=0.4297n
-xld7 m6 m7 ttd_coil lc=0.4297n
-xld8 m7 m8 ttd_coil lc=0.4102n
-xld9 m8 de ttd_coil lc=0.3753n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
+xld1 ds m1 ttd_coil lc=0.1443n
+xld2 m1 m2 ttd_coil lc=0.3730n
+xld3 m2 m3 ttd_coil lc=0.5148n
+xld4 m3 m4 ttd_coil lc=0.5148n
+xld5 m4 m5 ttd_coil lc=0.5148n
+xld6 m5 m6 ttd_coil lc=0.5148n
+xld7 m6 m7 ttd_coil lc=0.5148n
+xld8 m7 m8 ttd_coil lc=0.3730n
+xld9 m8 de ttd_coil lc=0.1443n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.46 l=7.46
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=7.46 l=7.46
 
 * REFERENCE LINE AND LOSS PAD
 * outer sections: 0.459 nH between rs and r1, 41.7 Ohm and 11.0 ps
@@ -47,19 +47,19 @@ xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=9.29 l=9.29
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 144 fF each: 135 fF of MIM, 5 fF of wire and 4 fF of the shunt resistor
 * reference state matched to -25.6 dB, loss 0.015 dB above the delay state's at 3 GHz (bits, tt)
-xlr1 rs r1 ttd_coil lc=0.4594n
+xlr1 rs r1 ttd_coil lc=0.2176n
 xlr2 r1 r1p ttd_coil lc=0.5n
 * 1.93 Ohm at 27 C, as the balance needs: 0.87 Ohm of body (45 x 0.64 um) and 0.53 Ohm a head
 * (kit's sheet at tt and the heads' estimates, DC through the pad).
 * The pad is 45 um wide, because at 30 um the two heads alone would take 1.6 of the 1.93 Ohm.
-xrpad_ser r1p r2 ttd_coarse_pad w=45 l=0.64 licons=132 mcons=125
-xlr3 r2 re ttd_coil lc=0.4594n
-xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
-xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
-xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
-xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
-xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
-xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=23.95
+xrpad_ser r1p r2 ttd_coarse_pad w=45 l=0.822 licons=132 mcons=125
+xlr3 r2 re ttd_coil lc=0.2176n
+xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22
+xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22
+xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.92 l=8.92
+xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.40
+xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=32.40
 
 * ESTIMATED WIRE LOADS
 * The SPDT nodes carry the drawn SPDT's own wiring (ttd_spdt_well); these are the coil landings.
@@ -83,48 +83,48 @@ cw_pad_r2 r2 VSS 10.3f
 .subckt ttd_bit_b5 IN OUT SEL SEL_B VDD VSS
 * HALF LINKS AND SWITCHES
 * link coils and COM pads set with the arms; the bit matches to -26.6 dB with the deep n-well at VDD (bits, tt)
-xlin IN com_in ttd_coil lc=0.3213n
-xlout com_out OUT ttd_coil lc=0.3213n
-xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=720
-xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=720
+xlin IN com_in ttd_coil lc=0.3140n
+xlout com_out OUT ttd_coil lc=0.3140n
+xsw_in com_in ds rs SEL SEL_B VDD VSS ttd_spdt_well rpad=554
+xsw_out com_out de re SEL SEL_B VDD VSS ttd_spdt_well rpad=554
 
 * DELAY ARM, 16 SECTIONS
 * step +0.26 ps at 2 GHz and +0.02 ps at 4 GHz, 0.34 ps flat (bits, tt), between the corners' errors
 * of +5.91 / +7.32 ps (slow_cold) and -6.10 / -6.24 ps (fast_hot)
 * Inner sections are 50.2 Ohm and 7.3 ps.
-xld1 ds m1 ttd_coil lc=0.7890n
-xld2 m1 m2 ttd_coil lc=0.2094n
-xld3 m2 m3 ttd_coil lc=0.3653n
-xld4 m3 m4 ttd_coil lc=0.3653n
-xld5 m4 m5 ttd_coil lc=0.3653n
-xld6 m5 m6 ttd_coil lc=0.3653n
-xld7 m6 m7 ttd_coil lc=0.3653n
-xld8 m7 m8 ttd_coil lc=0.3653n
-xld9 m8 m9 ttd_coil lc=0.3653n
-xld10 m9 m10 ttd_coil lc=0.3653n
-xld11 m10 m11 ttd_coil lc=0.3653n
-xld12 m11 m12 ttd_coil lc=0.3653n
-xld13 m12 m13 ttd_coil lc=0.3653n
-xld14 m13 m14 ttd_coil lc=0.3653n
-xld15 m14 m15 ttd_coil lc=0.2094n
-xld16 m15 de ttd_coil lc=0.7890n
-xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
-xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm10 m10 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm11 m11 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm12 m12 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm13 m13 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm14 m14 VSS sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
+xld1 ds m1 ttd_coil lc=0.7872n
+xld2 m1 m2 ttd_coil lc=0.1704n
+xld3 m2 m3 ttd_coil lc=0.3772n
+xld4 m3 m4 ttd_coil lc=0.3772n
+xld5 m4 m5 ttd_coil lc=0.3772n
+xld6 m5 m6 ttd_coil lc=0.3772n
+xld7 m6 m7 ttd_coil lc=0.3772n
+xld8 m7 m8 ttd_coil lc=0.3772n
+xld9 m8 m9 ttd_coil lc=0.3772n
+xld10 m9 m10 ttd_coil lc=0.3772n
+xld11 m10 m11 ttd_coil lc=0.3772n
+xld12 m11 m12 ttd_coil lc=0.3772n
+xld13 m12 m13 ttd_coil lc=0.3772n
+xld14 m13 m14 ttd_coil lc=0.3772n
+xld15 m14 m15 ttd_coil lc=0.1704n
+xld16 m15 de ttd_coil lc=0.7872n
+xcds ds VSS sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
+xcde de VSS sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
+xcm1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82
+xcm2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm3 m3 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm4 m4 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm5 m5 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm6 m6 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm7 m7 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm8 m8 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm9 m9 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm10 m10 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm11 m11 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm12 m12 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm13 m13 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm14 m14 VSS sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26
+xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82
 
 * REFERENCE LINE AND LOSS PAD
 * outer sections: 0.444 nH between rs and r1, 41.5 Ohm and 10.7 ps
@@ -132,18 +132,18 @@ xcm15 m15 VSS sky130_fd_pr__cap_mim_m3_1 w=9.36 l=9.36
 * middle section: 0.5 nH with 44.4 fF of r1 and of r2, 75.0 Ohm
 * r1 and r2 hold 143 fF each: 135 fF of MIM, 5 fF of wire and 2 fF of the shunt resistor
 * reference state matched to -30.1 dB, loss 0.045 dB below the delay state's at 3 GHz (bits, tt)
-xlr1 rs r1 ttd_coil lc=0.4441n
+xlr1 rs r1 ttd_coil lc=0.5683n
 xlr2 r1 r1p ttd_coil lc=0.5n
 * 4.59 Ohm at 27 C, as the balance needs: 2.99 Ohm of body (30 x 1.69 um) and 0.80 Ohm a head
 * (kit's sheet at tt and the heads' estimates, DC through the pad)
-xrpad_ser r1p r2 ttd_coarse_pad w=30 l=1.69 licons=88 mcons=83
-xlr3 r2 re ttd_coil lc=0.4441n
-xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
-xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
-xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
-xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.10
+xrpad_ser r1p r2 ttd_coarse_pad w=30 l=1.962 licons=88 mcons=83
+xlr3 r2 re ttd_coil lc=0.5683n
+xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xcre re VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xcr1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+xcr2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+xrp1 r1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=15.70
+xrp2 r2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=15.70
 
 * ESTIMATED WIRE LOADS
 * The SPDT nodes carry the drawn SPDT's own wiring (ttd_spdt_well); these are the coil landings.

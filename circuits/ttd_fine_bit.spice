@@ -3,44 +3,44 @@
 
 * B0 COILS
 .subckt ttd_fine_coils_b0 LIN IN OUT LOUT DS DE RS RE
-xlin LIN IN ttd_coil lc=0.226n
-xlout OUT LOUT ttd_coil lc=0.226n
-xld DS DE ttd_coil lc=1.0132n
-xlr RS RE ttd_coil lc=0.8723n
+xlin LIN IN ttd_coil lc=0.2081n
+xlout OUT LOUT ttd_coil lc=0.2081n
+xld DS DE ttd_coil lc=1.0345n
+xlr RS RE ttd_coil lc=0.8695n
 .ends ttd_fine_coils_b0
 
 * B1 COILS
 .subckt ttd_fine_coils_b1 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.2475n
-xlout OUT LOUT ttd_coil lc=0.2475n
-xld1 DS DM ttd_coil lc=0.7165n
-xld2 DM DE ttd_coil lc=0.7165n
-xlr1 RS RM ttd_coil lc=0.5608n
-xlr2 RM RE ttd_coil lc=0.5608n
+xlin LIN IN ttd_coil lc=0.1686n
+xlout OUT LOUT ttd_coil lc=0.1686n
+xld1 DS DM ttd_coil lc=0.7347n
+xld2 DM DE ttd_coil lc=0.7347n
+xlr1 RS RM ttd_coil lc=0.5470n
+xlr2 RM RE ttd_coil lc=0.5470n
 .ends ttd_fine_coils_b1
 
 * B2 COILS
 * delay coils 6.6 pH short of the matched 0.9051 nH to centre b2 between slow_cold and fast_hot
 .subckt ttd_fine_coils_b2 LIN IN OUT LOUT DS DM DE RS RM RE
-xlin LIN IN ttd_coil lc=0.3371n
-xlout OUT LOUT ttd_coil lc=0.3371n
-xld1 DS DM ttd_coil lc=0.8985n
-xld2 DM DE ttd_coil lc=0.8985n
-xlr1 RS RM ttd_coil lc=0.5839n
-xlr2 RM RE ttd_coil lc=0.5839n
+xlin LIN IN ttd_coil lc=0.2262n
+xlout OUT LOUT ttd_coil lc=0.2262n
+xld1 DS DM ttd_coil lc=0.9390n
+xld2 DM DE ttd_coil lc=0.9390n
+xlr1 RS RM ttd_coil lc=0.6205n
+xlr2 RM RE ttd_coil lc=0.6205n
 .ends ttd_fine_coils_b2
 
 * B3 COILS
 * delay coils set so that the line's b3 sits centred between the cap corners, 1.70 ps at slow_cold and
 * fast_hot (mismatch, extracted core)
 .subckt ttd_fine_coils_b3 LIN IN OUT LOUT DS DM DN DE RS RM RE
-xlin LIN IN ttd_coil lc=0.4155n
-xlout OUT LOUT ttd_coil lc=0.4155n
-xld1 DS DM ttd_coil lc=0.8412n
-xld2 DM DN ttd_coil lc=0.8412n
-xld3 DN DE ttd_coil lc=0.8412n
-xlr1 RS RM ttd_coil lc=0.6228n
-xlr2 RM RE ttd_coil lc=0.6228n
+xlin LIN IN ttd_coil lc=0.2231n
+xlout OUT LOUT ttd_coil lc=0.2231n
+xld1 DS DM ttd_coil lc=0.8672n
+xld2 DM DN ttd_coil lc=0.8672n
+xld3 DN DE ttd_coil lc=0.8672n
+xlr1 RS RM ttd_coil lc=0.6759n
+xlr2 RM RE ttd_coil lc=0.6759n
 .ends ttd_fine_coils_b3
 
 * FINE BITS IN LINE

@@ -6,26 +6,26 @@
 * VDD: -44.1, -35.0 and -33.6 dB at tt, slow_cold and fast_hot, step within 0.14 ps at tt (bits,
 * extracted); 0.13 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b0 IN OUT DS DE RS RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=600
-xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=600
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=546
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=546
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 .ends ttd_fine_b0
 
 * B1 SHARE, 6.25 PS
 * two pi-sections per arm, matched to -43.8, -30.3 and -31.4 dB at tt, slow_cold and fast_hot, step
 * within 0.11 ps at tt (bits, extracted); 0.11 ps in the fine chain (core, tt, extracted)
 .subckt ttd_fine_b1 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=554
-xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=554
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.69 l=11.69
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=605
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=605
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=11.59 l=11.59
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends ttd_fine_b1
 
 * B2 SHARE, 12.5 PS
@@ -33,14 +33,14 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 * set short so that the line's b2 sits centred between the cap corners, 0.945 and 0.948 ps at
 * slow_cold and fast_hot and 0.231 ps at tt (mismatch, extracted core)
 .subckt ttd_fine_b2 IN OUT DS DM DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=537
-xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=537
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=13.33 l=13.33
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
-xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=598
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=598
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=6.39 l=6.39
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=13.16 l=13.16
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=6.39 l=6.39
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=8.14 l=8.14
+xcrm RM VSS sky130_fd_pr__cap_mim_m3_1 w=2.23 l=2.23
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=8.14 l=8.14
 .ends ttd_fine_b2
 
 * B3 SHARE, 25 PS
@@ -49,14 +49,14 @@ xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=7.84 l=7.84
 * and -28.7 dB at tt, slow_cold and fast_hot, step -0.08 to +0.23 ps at tt (bits, extracted), 0.26 ps
 * in the fine chain (core, tt). The reference mid node needs no MIM of its own
 .subckt ttd_fine_b3 IN OUT DS DM DN DE RS RM RE SEL SEL_B VSS
-xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=543
-xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=543
-xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94
-xcdn DN VSS sky130_fd_pr__cap_mim_m3_1 w=12.94 l=12.94
-xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
-xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
-xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
+xsw_in IN DS RS SEL SEL_B body_in_sa body_in_sb body_in_ha body_in_hb VSS ttd_spdt rpad=630
+xsw_out OUT DE RE SEL SEL_B body_out_sa body_out_sb body_out_ha body_out_hb VSS ttd_spdt rpad=630
+xcds DS VSS sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
+xcdm DM VSS sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+xcdn DN VSS sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+xcde DE VSS sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
+xcrs RS VSS sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19
+xcre RE VSS sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19
 .ends ttd_fine_b3
 
 * CORE

@@ -6,14 +6,14 @@ import klayout.db as db
 # Square cap_mim_m3_1 side in um at each coil terminal, equal to the schematic of ttd_fine_core.
 # 0 or a missing entry leaves the slot with a bare met4 pad for the pin.
 MIM_SIDE = {
-    "B0_DS": 5.54, "B0_DE": 5.54, "B0_RS": 3.99, "B0_RE": 3.99,
-    "B1_DS": 2.06, "B1_DM": 11.69, "B1_DE": 2.06, "B1_RS": 2.7, "B1_RM": 8.47, "B1_RE": 2.7,
-    "B2_DS": 5.91, "B2_DM": 13.33, "B2_DE": 5.91, "B2_RS": 7.84, "B2_RM": 2.81, "B2_RE": 7.84,
-    "B3_DS": 5.75, "B3_DM": 12.94, "B3_DN": 12.94, "B3_DE": 5.75, "B3_RS": 9.14, "B3_RM": 0, "B3_RE": 9.14,
+    "B0_DS": 5.52, "B0_DE": 5.52, "B0_RS": 4.35, "B0_RE": 4.35,
+    "B1_DS": 2.08, "B1_DM": 11.59, "B1_DE": 2.08, "B1_RS": 3.16, "B1_RM": 8.69, "B1_RE": 3.16,
+    "B2_DS": 6.39, "B2_DM": 13.16, "B2_DE": 6.39, "B2_RS": 8.14, "B2_RM": 2.23, "B2_RE": 8.14,
+    "B3_DS": 6.87, "B3_DM": 12.55, "B3_DN": 12.55, "B3_DE": 6.87, "B3_RS": 9.19, "B3_RM": 0, "B3_RE": 9.19,
 }
 
 # COM pad length from the schematic's l = (rpad - 137) / 115
-RPAD = {0: 600, 1: 554, 2: 537, 3: 543}
+RPAD = {0: 546, 1: 605, 2: 598, 3: 630}
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
