@@ -39,7 +39,7 @@ xdut rf_in rf_out d0 d1 d2 d3 d4 d5 vdd 0 ttd_line
 set wr_singlescale
 set wr_vecnames
 save src rf_out d0 d1 d2 d3 d4 d5 xdut.sel5 xdut.sel_b5
-save xdut.xb5.xsw_in.xsw.ga xdut.xb5.xsw_in.xsw.gb xdut.xb5.xsw_in.xsw.ha xdut.xb5.xsw_in.xsw.hb
+save xdut.xb5.xsw_in.ga xdut.xb5.xsw_in.gb xdut.xb5.xsw_in.ha xdut.xb5.xsw_in.hb
 tran 2p 1410n 0 5p
 let out = v(rf_out)
 wrdata function.dat src out d0 d1 d2 d3 d4 d5
@@ -50,10 +50,10 @@ let half = vddc / 2
 meas tran t_d5 when v(d5)=$&half rise=1 from=980n
 meas tran t_sel when v(xdut.sel5)=$&half rise=1 from=980n
 meas tran t_sel_b when v(xdut.sel_b5)=$&half fall=1 from=980n
-meas tran t_series_on when v(xdut.xb5.xsw_in.xsw.ga)=$&half rise=1 from=980n
-meas tran t_series_off when v(xdut.xb5.xsw_in.xsw.gb)=$&half fall=1 from=980n
-meas tran t_shunt_off when v(xdut.xb5.xsw_in.xsw.ha)=$&half fall=1 from=980n
-meas tran t_shunt_on when v(xdut.xb5.xsw_in.xsw.hb)=$&half rise=1 from=980n
+meas tran t_series_on when v(xdut.xb5.xsw_in.ga)=$&half rise=1 from=980n
+meas tran t_series_off when v(xdut.xb5.xsw_in.gb)=$&half fall=1 from=980n
+meas tran t_shunt_off when v(xdut.xb5.xsw_in.ha)=$&half fall=1 from=980n
+meas tran t_shunt_on when v(xdut.xb5.xsw_in.hb)=$&half rise=1 from=980n
 let b5_sel_ns = 1e9 * (t_sel - t_d5)
 let b5_sel_b_ns = 1e9 * (t_sel_b - t_d5)
 let b5_series_on_ns = 1e9 * (t_series_on - t_d5)
