@@ -202,7 +202,9 @@ Misses
   integration setting that was tried runs both crossings without moving the locked corners' figures: xmu=0.49
   reaches 14.4 dBm at ff_hot_low_vdd but stops at 15 dBm at ss_cold_cap_low (note on junction conduction at
   large input). It stands in the pending list.
-- Every other row of the specification is met at every crossing.
+- The b3 step misses 1 ps at the crossings as well, by more than at the locked corners, most with slow devices
+  at 85 C and 1.62 V. The other fine steps were not run at the crossings. Every other row of the benches above
+  is met at every crossing.
 - The plan budgets each bit's match at -24 dB at every crossing. b4 misses it at every crossing, down to
   -21.1 dB at ff_hot_low_vdd, b5 at ff_hot_cap_high and ss_hot_low_vdd, and b3 at ss_hot_low_vdd (-23.6 dB),
   while the line keeps 21.5 dB of return loss or more. The project's bits row (-20 dB), which the crossings

@@ -321,6 +321,12 @@ bench now runs in every sign-off under the bits row (F5).
      - Asserts stand beside the fixed levels (arm bus against the finger length, the COM pad's room, the
        wells, the strap), and the README calls the slip a pad.
      - ``make all`` (the asserts), reading of the README
+   * - E16
+     - The crossings run no fine step, and the records named only slow_cold and fast_hot for b3, which misses
+       by more at the crossings.
+     - Minor
+     - None in the circuit; the crossings note and the pending list say so.
+     - none (a statement)
    * - F1
      - Each SPDT's through path crosses two 1 um via stacks and a 1 um met1 COM bus, about 6.3 Ohm by hand
        and 8.1 Ohm by Magic's rc extraction against 3.8 Ohm of switch, so code 0 loses 16.4 to 18.6 dB at

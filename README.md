@@ -83,8 +83,9 @@ at tt and 0.55 dB at slow_cold). The core row comes from the core's own configur
 
 The last line of `signoff run signoff/khudel.toml` reads `SIGNOFF OPEN`: every check that fails stands in
 signoff/pending, so the run exits 0 but signs nothing off. The open items are rms_delay_error at slow_cold and
-fast_hot and fine_step_b3 at both, each out of reach untrimmed with its recorded attempts, and the goal that
-every bit match to -24 dB at every corner. The core's configuration reads `SIGNOFF PASS`.
+fast_hot; fine_step_b3 at both, and at the crossings, by more than at the locked corners; each out of reach
+untrimmed with its recorded attempts; and the goal that every bit match to -24 dB at every corner. The core's
+configuration reads `SIGNOFF PASS`.
 
 The cap corners move every matched arm by about half of the MIM and junction change, so the coarse bits and
 b3 follow the corner. The closed form is in the MIM corner analysis note, and the attempts on each missed

@@ -233,9 +233,9 @@ corners and crossings (ff_hot_cap_high).
   bits' match (-17.7 dB at fast_hot) and 0.7 dB of reference loss, and with the side offset alone at
   3 sigma of the kit's process statistics the line would err by 4.57 ps at tt. The same misses hold at every
   crossing.
-- The b3 step error misses 1 ps at slow_cold (1.70 ps) and fast_hot (1.70 ps). b3 follows the cap corner in the
-  same way, and a lean toward it tilts the step at 4 GHz and moves b2 in the line. Three recorded attempts are
-  kept.
+- The b3 step error misses 1 ps at slow_cold (1.70 ps) and fast_hot (1.70 ps), and at the crossings, by more
+  than at the locked corners. b3 follows the cap corner in the same way, and a lean toward it tilts the step
+  at 4 GHz and moves b2 in the line. Three recorded attempts are kept.
 
 ## Real-number model
 
